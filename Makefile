@@ -1,0 +1,35 @@
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CELLS := replica_core
+
+export PDK_ROOT PDK
+
+.PHONY: all layout signoff test clean
+
+all: layout signoff
+
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet ".[test]"
+	touch $@
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
+	mkdir -p build/gds build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -n 30 $*.log; exit 1; }
+	test -s $@
+
+signoff: layout
+	signoff run signoff/channel.toml
+
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

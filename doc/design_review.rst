@@ -1,0 +1,121 @@
+Design review
+=============
+
+The channel plan was reviewed before any design work, and each finding below was shown with a failing case. The fix stands in the plan. The last column names the test or run that covers the finding in this tree, or the later step that adds it. A pending key refers to a row of signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - At ss_cold_low with +100 uA at the upper window edge and ratio 10, the floating control holds the MP gate above about 0.5 V, where an MP of W/L = 20 carries only 36 to 65 uA at 0.15 V, so WE is dragged and no window is found.
+     - serious (headroom, replica_error)
+     - Gate floor in sizing step 1, MP W/L of 40 to 56, output quiescent current about 2 uA.
+     - MP is drawn at W/L = 56 and carries 99 uA at the floor (benches/devices/output_on_ss.spice). In benches/devices/replica_core_edges.spice the bench holds WE with the MP gate at 0.500 V. The headroom bench at ss_cold_low and the sizing test of the floor come with the channel and the sizing core (channel:spec:headroom, finch:sizing).
+   * - D2
+     - The quiescent current budget counted the P and N replicas twice, although they are in series through IOUT.
+     - budget error
+     - Budget recounted to 11.8 uA.
+     - The iq bench at every corner, with the channel (channel:spec:quiescent_current).
+   * - D3
+     - At tt, ratio 10 and +100 uA, the regulated replica unit dumps to VSS while the IOUT unit drains to 0.75 V, so the IOUT unit's drain sits 9 to 32 mV off XP and the copy is 2 % to 19 % low.
+     - serious (replica_error)
+     - Regulate the centre unit, which feeds IOUT at both ratios.
+     - The replica core's centre unit drain is YP (YN), which the replica_core bench holds at XP (XN). Row replica_core_error covers ratio 10 up to 100 uA at the upper edge at all seven corners after extraction.
+   * - D4
+     - At ff_hot_high, ratio 1 and +-100 nA, ten off pfet_01v8_lvt N dump switches with their source at VDD leak 5.4 nA into IOUT (5.4 %).
+     - serious (replica_error)
+     - N dump switches are nfet_01v8_lvt, and no pfet_01v8_lvt that can be off with its source at VDD may reach WE, IOUT or a folding node.
+     - Row replica_core_error at ratio 1, +-100 nA, ff_hot_high, after extraction.
+   * - D5
+     - Tables at two unit widths against the kit's width bins: pfet_01v8_lvt at tt, L = 1 um and VSG = 0.4 V carries 99, 63 and 35 nA/um at W = 0.8, 2 and 20 um, so weak-inversion predictions miss by 1.8 to 2.8 times.
+     - moderate (proof tests)
+     - One finger width per device type, tables at exactly that width, sizing by finger count, other widths refused.
+     - The replica core uses 5.6 um pfet and 2 um nfet fingers only (doc/sizing.rst). The look-up test comes with the tables (finch:tables).
+   * - D6
+     - On the 1 MOhm load at ss_hot_low, plain Miller capacitors to the output gates let VSG of MP see 96 % of the ripple at 10 kHz, and the margin allows two slices, giving 38 dB.
+     - serious (psrr)
+     - Indirect compensation through the cascode sources, and a slice choice that checks a predicted rejection of at least 43 dB.
+     - The psrr bench on load 2 at ss_hot_low and the sizing prediction, with the channel (channel:spec:psrr, finch:sizing).
+   * - D7
+     - A control PMOS twice too wide gives about 11 uA, because the control pairs are in parallel and share the diode stacks, so class_ab_missized is not caught.
+     - serious (faults)
+     - Plant the control PMOS of every slice ten times too wide (about 19 uA), after the sizing core predicts the faulted current above 18 uA.
+     - The fault and its proof test come with the slices (finch:fault:class_ab_missized).
+   * - D8
+     - The aggressor alone took 87 s for 300 us, and with about 370 extracted transistors a psrr run takes 10 to 15 minutes.
+     - serious (CI time)
+     - Short psrr form in CI, the 300 us form outside it, one run timed on the first extraction.
+     - .ci/run prints the time of the tests and of layout and sign-off. The psrr bench comes with the channel (channel:spec:psrr).
+   * - D9
+     - At tt, ratio 1 and 100 nA, each millivolt between XP and the replica drain moves the copy by 0.5 %, and no offset budget existed for the regulating amplifiers.
+     - moderate (replica_error, mismatch row)
+     - Regulation offset budgeted at 2 mV, the mismatch row measured and printed.
+     - The replica_core bench holds the replica drains with ideal bench amplifiers, so the offset budget is not tested yet. It is tested with the regulating amplifiers in the transfer bench (channel:spec:replica_error).
+   * - D10
+     - At ff_hot_high with VSET at VDD - 0.25 V, the idle native pair's source floats to the folding nodes and it conducts between them, costing 12 to 18 dB of first-stage gain.
+     - moderate (headroom)
+     - The idle pair's tail node is held at least 0.1 V below the folding nodes.
+     - Shown insufficient by case R2 below. The headroom bench at ff_hot_high, with the channel (channel:spec:headroom).
+   * - D11
+     - At ff_hot_high an off folding source of a disabled slice leaks about 9 nA, 120 nA over seven slices, against 0.2 uA of branch current.
+     - moderate (iq, loop gain)
+     - Disabled slices cut by 0.42/2 um series switches.
+     - iq and loopgain at ff_hot_high with one slice on, with the channel (channel:spec:quiescent_current, channel:spec:phase_margin).
+   * - D12
+     - At ff_hot_high an off 0.42/0.35 um pfet_01v8_lvt in the control logic leaks 0.14 uA, and 33 of them use up the current margin.
+     - moderate (iq)
+     - Logic devices at least 1 um long, their leakage counted in the budget.
+     - The replica core's RANGE inverter is 0.42/1 um. The iq bench at ff_hot_high comes with the channel (channel:spec:quiescent_current).
+   * - D13
+     - Both tap kinds are drawn on one layer, so a check that finds any closed tap ring still passes on the n-well ring after the p+ ring is deleted.
+     - moderate (faults)
+     - The check requires a closed p+ ring (tap under psdm) outside the n-well ring, and the n+ ring alone is a case that must fail.
+     - The guard ring check and its tests come with the amplifier layout (finch:fault:guard_ring_deleted).
+   * - D14
+     - sf and fs are sign-off corners, but the tables held only tt, ss and ff.
+     - moderate (sizing)
+     - Tables also at sf and fs, 45 sweeps in all.
+     - The replica_core bench runs at all seven corners. The tables come later (finch:tables).
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. Each was checked with the shortest run that could show it, where a run was possible before the channel exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 25 35
+
+   * - id
+     - case
+     - run and result
+     - rule and status
+   * - R1
+     - WE is the channel's only output and the feedback to the inverting inputs is inside the cell, so a Tian probe at the WE pin sits between two one-ports and reads a loop gain of zero at every frequency.
+     - No run: the result follows from the probe's equations for two one-ports.
+     - The channel gets a port SENSE that feeds only the inverting input gates. The bench ties it to WE outside the cell and breaks the loop there, and the compensation capacitors stay on WE. Not built yet (channel:spec:phase_margin).
+   * - R2
+     - At ff_hot_high with WE at VDD - 0.25 V, the idle native pair's tail held 0.1 V below the folding nodes has VGS near -0.05 V, above its threshold, so the pair conducts between the folding nodes.
+     - benches/devices/nfet_03v3_nvt_idle_ff.spice: a 5/0.5 um device with its tail at 1.375 V carries 16.3 uA, against a working current of 50 to 100 nA. At L = 0.9 um it carries 17.5 nA. The 0.5 to 0.6 um model bin is steep.
+     - Holds at L = 0.5 um. The idle pair is cut from the folding nodes by pfet_01v8_lvt series switches that open once the tail current has been handed over, and its tail is not pulled down. Not built yet (channel:spec:headroom).
+   * - R3
+     - At ff and 85 C, MP must keep VSG at 0.2 V or more at half its quiescent current, and its leakage at VSG = 0 leaves too little room below 1 uA.
+     - benches/devices/pfet_01v8_lvt_leak_ff.spice: the first-cut MP (ten units of 2 x 5.6/2 um) leaks 38 nA at VSG = 0 and needs 1.63 uA for VSG = 0.2 V. The case's own size (W/L = 40, L = 2 um) leaks 21 nA, not 68 nA, and needs 0.98 uA.
+     - Holds for the first cut in a weaker form: the output quiescent current must be about 3.3 uA, or the class-AB control must keep 1.63 uA in the idle device. The budget then reaches 14.4 uA against 15. Still open (channel:spec:quiescent_current, finch:sizing).
+   * - R4
+     - loopgain and psrr name no WE potential. First-stage gm varies by 1.5 over the window, so both rows can pass at VDD/2 and fail at an electrode potential inside the window.
+     - No run: the channel is not built.
+     - loopgain runs at WE of 0.25 V, VDD/2 and VDD - 0.25 V and reports the worst. psrr runs at the potential where an AC sweep finds the least rejection, and the sizing core sizes the slice counts over the same potentials. Not built yet (channel:spec:phase_margin, channel:spec:psrr).
+   * - R5
+     - A replica regulation loop that oscillates at 100 uA passes every row, because transfer and headroom are DC sweeps and psrr reads WE with no sensor current.
+     - No run: the regulating amplifiers are not built. The replica_core bench holds the replica drains with ideal bench amplifiers and cannot show it.
+     - The transfer bench also steps the sensor current across each range in a transient, in both directions and at the window edges, and error_pct fails unless IOUT settles within 2 %. Not built yet (channel:spec:replica_error).

@@ -1,0 +1,39 @@
+# FINCH
+
+FINCH is a Python sizing tool for SKY130 low-threshold and native devices at a 1.5 V supply. It reads a block's specification table, looks devices up in gm/ID tables built from ngspice sweeps, and writes device sizes. Generators turn the sizes into netlists and Magic layouts, and the sign-off command `signoff` judges the result after extraction.
+
+Two blocks of an electrochemical sensor chip prove the tool: one channel of a bidirectional current-mirror potentiostat, whose class-AB working-electrode amplifier copies its output current into 1:1 and 10:1 replica mirrors, and a sub-1 V reference. The first cell in the tree is the channel's replica core (cells/replica_core.spice, layout/replica_core.tcl). Its sizes are a first cut chosen by hand and recorded in doc/sizing.rst. The sizing core, gm/ID tables and generators are not written yet.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make` | draws every cell into build/ and runs `signoff run signoff/channel.toml` on it |
+| `make test` | runs the unit and bench tests (pytest) |
+| `make layout` | draws the layouts only (build/gds/) |
+| `bash .ci/run` | the CI job: installs what it uses, runs `make test` and `make`, prints signoff/pending |
+
+`PDK_ROOT` must name the folder that holds sky130A.
+
+## Tools
+
+| tool | use |
+| --- | --- |
+| ngspice | benches and tests |
+| Magic | layout scripts, extraction |
+| Netgen, KLayout | LVS and DRC, run by `signoff` |
+| `signoff` | the sign-off: DRC, LVS, extraction and the specification rows at every corner |
+| Python 3.11 with pytest | bench post scripts and tests (installed into build/venv) |
+
+Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item stands on signoff/pending, which lists what is not met or not built yet with its reason.
+
+## Layout of the tree
+
+| path | contents |
+| --- | --- |
+| cells/ | schematic netlists |
+| layout/ | Magic Tcl scripts, one per cell, with procedures in layout/lib/ |
+| benches/ | ngspice decks and their post scripts |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | sizing notes and the design review table |
+| tests/ | pytest tests, cases written here (cases/), planted faults (faults/) |
