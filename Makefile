@@ -23,6 +23,8 @@ layout: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	mkdir -p build/gds build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -n 30 $*.log; exit 1; }
+	@# magic exits 0 after a script error, so its log is read too
+	@! grep -n -i "^error\|error parsing\|invalid command name" build/layout/$*.log
 	test -s $@
 
 signoff: layout

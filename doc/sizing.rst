@@ -40,59 +40,3 @@ Every analog pfet_01v8_lvt has fingers 5.6 um wide and every analog nfet_01v8_lv
      - The logic rule for a pfet_01v8_lvt that can be off with its source at VDD: at most 0.42 um wide and at least 1 um long.
 
 The figures above come from the schematic and single devices in the decks of benches/devices/, which benches/devices/run.sh runs from the top of the tree. No figure here comes from a sign-off run.
-
-Steering
---------
-
-With RANGE low, all ten replica units of each polarity feed IOUT and the copy is 1:1. With RANGE high, only unit 0 of each polarity feeds IOUT and the other nine feed the dump node (VSS for P, VDD for N), so the copy is 10:1. Unit 0 sits at the centre of its common-centroid array and its drain is the port YP (YN), which the regulating amplifier holds at XP (XN) at both ratios.
-
-.. list-table::
-   :header-rows: 1
-
-   * - switch
-     - device
-     - gate, units 1 to 9
-     - gate, unit 0
-   * - P to IOUT
-     - pfet_01v8_lvt
-     - RANGE
-     - VSS
-   * - P to VSS
-     - pfet_01v8_lvt
-     - RANGEB
-     - VDD
-   * - N to IOUT
-     - nfet_01v8_lvt
-     - RANGEB
-     - VDD
-   * - N to VDD
-     - nfet_01v8_lvt
-     - RANGE
-     - VSS
-
-Ports
------
-
-.. list-table::
-   :header-rows: 1
-
-   * - port
-     - function
-   * - VDD, VSS
-     - supply and ground
-   * - WE
-     - working electrode, the drains of both shift devices
-   * - IOUT
-     - replica output, held at 0.75 V by the ADC input
-   * - RANGE
-     - low for 1:1, high for 10:1
-   * - GP, GN
-     - gates of MP and MN and of their replicas
-   * - SP, SN
-     - shift-device gates
-   * - CP, CN
-     - cascode gate lines, driven by the regulating amplifiers
-   * - XP, XN
-     - output drains (MP and MN side of the shift devices)
-   * - YP, YN
-     - drains of the centre replica units

@@ -27,8 +27,10 @@ def run_deck(deck, cell_netlist, folder, corner="tt", temp=27, vdd=1.5):
             f".include {pathlib.Path(cell_netlist).resolve()}", *body]
     run = pathlib.Path(folder) / "run.sp"
     run.write_text("\n".join(text) + "\n")
-    (pathlib.Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    # the sign-off's start-up settings for sky130, which slow the bench's dc sweeps several times
+    (pathlib.Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=900)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log[-2000:]
     assert "aborted" not in log, log[-2000:]

@@ -1,0 +1,99 @@
+Replica core
+============
+
+The replica core is the part of the channel that sets its copy accuracy. It holds the class-AB output devices MP and MN with their shift devices, and the P and N replica arrays that copy them into IOUT. The output gates (GP, GN), the shift-device gates (SP, SN) and the cascode gate lines (CP, CN) come from outside the cell. The WE amplifier, the bias block and the regulating amplifiers are later cells.
+
+Each output device is an array of ten units. A constant-bias shift device sits between each array and WE, so the output drains XP and XN stay in a range that the replicas can follow. Each replica array holds ten units identical to the output units, each unit with its own cascode and a pair of steering switches. A regulating amplifier drives the cascode gate line of each polarity so that the drain of the centre replica unit (YP, YN) equals XP (XN). The other units follow because they match. The P replica sources into IOUT and the N replica sinks from it, so IOUT carries the difference, which is the copy of the sensor current in both directions.
+
+Sizes and the reasons for them are in doc/sizing.rst.
+
+Ports
+-----
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - VDD, VSS
+     - supply and ground
+   * - WE
+     - working electrode, the drains of both shift devices
+   * - IOUT
+     - replica output, held at 0.75 V by the ADC input
+   * - RANGE
+     - low for 1:1, high for 10:1
+   * - GP, GN
+     - gates of MP and MN and of their replicas
+   * - SP, SN
+     - shift-device gates
+   * - CP, CN
+     - cascode gate lines, driven by the regulating amplifiers
+   * - XP, XN
+     - output drains (MP and MN side of the shift devices)
+   * - YP, YN
+     - drains of the centre replica units
+
+Steering
+--------
+
+With RANGE low, all ten replica units of each polarity feed IOUT and the copy is 1:1. With RANGE high, only unit 0 of each polarity feeds IOUT and the other nine feed the dump node (VSS for P, VDD for N), so the copy is 10:1. Unit 0 sits at the centre of its common-centroid array and its drain is the port YP (YN), which the regulating amplifier holds at XP (XN) at both ratios.
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch
+     - device
+     - gate, units 1 to 9
+     - gate, unit 0
+   * - P to IOUT
+     - pfet_01v8_lvt
+     - RANGE
+     - VSS
+   * - P to VSS
+     - pfet_01v8_lvt
+     - RANGEB
+     - VDD
+   * - N to IOUT
+     - nfet_01v8_lvt
+     - RANGEB
+     - VDD
+   * - N to VDD
+     - nfet_01v8_lvt
+     - RANGE
+     - VSS
+
+Layout
+------
+
+layout/replica_core.tcl draws the cell in Magic with the kit's transistor generators, and ``make layout`` writes build/gds/replica_core.gds. The P half (in its n-well) lies above the N half. Each half holds one common-centroid array of its 10 output and 10 replica units, with the switch row, the shift device and the inverter beside it.
+
+Each unit's two fingers are placed point-symmetrically about the array centre, so every unit has its centroid there. The array has two unit rows, the inner row being the outer row reversed and shifted by half a column. Unit 0 of the replica is the pair next to the centre. M stands for an output unit, R for a replica unit and D for a dummy in the map of the P array below, and the N array mirrors it below the cell's middle.
+
+.. code-block:: text
+
+   outer dummy row   D D D ... (22 fingers)
+   outer unit row    D M9 R8 M7 R6 M5 R4 M3 R2 M1 R0 M0 R1 M2 R3 M4 R5 M6 R7 M8 R9 D
+   routing channel   VDD, XP, YP, DP1 to DP9 on metal2 tracks
+   inner unit row    D R9 M8 R7 M6 R5 M4 R3 M2 R1 M0 R0 M1 R2 M3 R4 M5 R6 M7 R8 M9 D
+   inner dummy row   D D D ... (22 fingers)
+
+Dummies have the unit's size, with gate, source and drain tied to VDD (VSS on the N side). An n-tap ring (VDD) surrounds the P half and a p-tap ring (VSS) the N half, with tap strips between the arrays and the switch rows. Every port is labelled on metal in the top cell. The finger width of the P replica's centre unit is the variable centre_width at the top of the script, so that the planted fault finger_widened changes one line.
+
+Bench
+-----
+
+benches/replica_core.sp runs on the extracted cell, one polarity at a time. A bench current source forces the sensor current out of WE, an ideal bench amplifier drives the active output gate so that WE stays at its setpoint, and the other output gate is held at its rail. Two more bench amplifiers hold YP at XP and YN at XN through CP and CN. IOUT is held at 0.75 V and RANGE selects the ratio. The shift-device gates are biased as the bias block will bias them, each by one finger of its shift device as a diode at 0.5 uA.
+
+The sensor current is swept at five points per decade, 100 nA to 10 uA at ratio 1 and 1 uA to 100 uA at ratio 10, in both directions, with WE at 0.25 V, VDD/2 and VDD - 0.25 V. benches/replica_core.py reads the data and prints these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - error_pct
+     - worst of abs(I_OUT x ratio / I_WE - 1) x 100 over all points
+   * - we_offset_mv
+     - worst distance of WE from its setpoint, which the bench amplifier's finite gain leaves
+
+The post script fails when the data is missing, unreadable or does not cover every ratio, direction, setpoint and current. Its figure was compared with a hand calculation on tests/cases/replica_core_12_10.spice, whose replica units have six fingers against five in each output unit. The copy is then 12/10 of the sensor current, and the bench reads 20.0 % at tt.
