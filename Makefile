@@ -5,15 +5,18 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
 CELLS := replica_core
 
 export PDK_ROOT PDK
 
-.PHONY: all layout signoff test clean
+.PHONY: all venv layout signoff test clean
 
 all: layout signoff
 
-$(PYTHON): pyproject.toml
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet ".[test]"
 	touch $@
@@ -30,7 +33,7 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 signoff: layout
 	signoff run signoff/channel.toml
 
-test: $(PYTHON)
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -97,3 +97,44 @@ The sensor current is swept at five points per decade, 100 nA to 10 uA at ratio 
      - worst distance of WE from its setpoint, which the bench amplifier's finite gain leaves
 
 The post script fails when the data is missing, unreadable or does not cover every ratio, direction, setpoint and current. Its figure was compared with a hand calculation on tests/cases/replica_core_12_10.spice, whose replica units have six fingers against five in each output unit. The copy is then 12/10 of the sensor current, and the bench reads 20.0 % at tt.
+
+Sign-off results
+----------------
+
+The figures below come from the sign-off run that .ci/run made on a clean clone of commit d934b14 (2026-12-20), on the netlist extracted from the layout. The row replica_core_error (at most 2 %) holds at every corner, and drc, lvs and pex pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - error_pct (%)
+     - finger_widened (%)
+   * - tt
+     - 0.012
+     - 9.87
+   * - ss_cold_low
+     - 0.013
+     - 7.39
+   * - ss_hot_low
+     - 0.045
+     - 10.45
+   * - ff_cold_high
+     - 0.011
+     - 8.70
+   * - ff_hot_high
+     - 0.035
+     - 11.30
+   * - sf
+     - 0.012
+     - 8.72
+   * - fs
+     - 0.010
+     - 11.05
+
+The second column is the same row with the planted fault finger_widened, whose centre P replica unit is 10 % wider. The cell measures 69.96 um by 78.31 um (5478 um2) and carries 912.5 fF of extracted wiring capacitance. The whole sign-off, fault included, took 871 s on 8 cores, and the replica_core bench took about 7 minutes per corner. Most of that time is spent in gmin stepping, which the sign-off's HSPICE compatibility setting for sky130 starts at every point of the dc sweeps. Without that setting, the deck ran on the schematic at tt in 14 s to 21 s with gmin stepping at 20 of its 132 points, against 99 s with it.
+
+Wiring resistance
+-----------------
+
+The sign-off extracts wiring capacitance only (parasitics "c"). Because the bench is a DC sweep, the extracted run checks the drawn devices and their connections but not the wiring resistance. An extraction with resistance gave 12,200 resistors, and no corner had finished its first sweep after 7 minutes, so the drop is estimated instead. In the 10:1 range at 100 uA, about 200 uA leaves each array through its source track, a metal2 line 1 um wide and 70 um long that is fed from both ends. Its largest drop, at the centre, is I R / 8 = 0.22 mV, and the output units see 2/3 of that on average. The centre replica unit's source-gate voltage therefore differs by about 0.07 mV from the mean of the output units, which moves the copy by about 0.05 % at the unit's gm/ID of 6.7 per volt at 10 uA (benches/devices/unit_gm_over_id.spice).
+

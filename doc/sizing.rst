@@ -4,7 +4,7 @@ Sizing
 Replica core
 ------------
 
-The replica core holds the class-AB output devices MP and MN, their shift devices, and the P and N replica arrays with their cascodes and steering switches. Its sizes are a first cut chosen by hand from the channel plan and single-device ngspice runs. The sizing core will replace them.
+The replica core holds the class-AB output devices MP and MN, their shift devices, and the P and N replica arrays with their cascodes and steering switches. Its sizes are a first cut, taken from the channel plan and single-device ngspice runs. The sizing core will replace them.
 
 Every analog pfet_01v8_lvt has fingers 5.6 um wide and every analog nfet_01v8_lvt has fingers 2 um wide, so that the gm/ID tables can be swept at exactly these two widths (finding D5). A size below is finger width / length x fingers.
 

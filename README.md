@@ -2,7 +2,7 @@
 
 FINCH is a Python sizing tool for SKY130 low-threshold and native devices at a 1.5 V supply. It reads a block's specification table, looks devices up in gm/ID tables built from ngspice sweeps, and writes device sizes. Generators turn the sizes into netlists and Magic layouts, and the sign-off command `signoff` judges the result after extraction.
 
-Two blocks of an electrochemical sensor chip prove the tool: one channel of a bidirectional current-mirror potentiostat, whose class-AB working-electrode amplifier copies its output current into 1:1 and 10:1 replica mirrors, and a sub-1 V reference. The first cell in the tree is the channel's replica core (cells/replica_core.spice, layout/replica_core.tcl), described in doc/replica_core.rst. Its sizes are a first cut chosen by hand and recorded in doc/sizing.rst. The sizing core, gm/ID tables and generators are not written yet.
+Two blocks of an electrochemical sensor chip prove the tool: one channel of a bidirectional current-mirror potentiostat, whose class-AB working-electrode amplifier copies its output current into 1:1 and 10:1 replica mirrors, and a sub-1 V reference. The first cell in the tree is the channel's replica core (cells/replica_core.spice, layout/replica_core.tcl), described in doc/replica_core.rst. Its sizes are a first cut, taken from the channel plan and single-device runs, and recorded in doc/sizing.rst. The sizing core, gm/ID tables and generators are not written yet.
 
 ## Commands
 
