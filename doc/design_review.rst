@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before any design work, and each finding below was shown with a failing case. The fix stands in the plan. The last column names the test or run that covers the finding in this tree, or the later step that adds it. A pending key refers to a row of signoff/pending.
+The channel plan had one design review before any design work, and each finding below came with a failing case. The fix stands in the plan. The last column names the test or run that covers the finding in this tree, or the later step that adds it. A pending key refers to a row of signoff/pending.
 
 First review
 ------------

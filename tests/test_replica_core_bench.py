@@ -132,7 +132,7 @@ def test_damaged_data_fails(tmp_path, capsys, damage):
 
 
 def test_twelve_tenths_replica_reads_twenty_percent(tmp_path, capsys):
-    """A replica six fingers wide against five in its output unit copies 12/10: 20 % by hand."""
+    """A replica six fingers wide against five in its output unit copies 12/10, so the error is 20 % by the finger ratio."""
     run_deck(ROOT / "benches/replica_core.sp", ROOT / "tests/cases/replica_core_12_10.spice", tmp_path)
     status, values, _ = figures(tmp_path, capsys)
     assert status == 0
