@@ -82,7 +82,7 @@ Dummies have the unit's size, with gate, source and drain tied to VDD (VSS on th
 Bench
 -----
 
-benches/replica_core.sp runs on the extracted cell, one polarity at a time. A bench current source forces the sensor current out of WE, an ideal bench amplifier drives the active output gate so that WE stays at its setpoint, and the other output gate is held at its rail. Two more bench amplifiers hold YP at XP and YN at XN through CP and CN. IOUT is held at 0.75 V and RANGE selects the ratio. The shift-device gates are biased as the bias block will bias them, each by one finger of its shift device as a diode at 0.5 uA.
+benches/replica_core.sp runs on the extracted cell, one polarity at a time. A bench current source forces the sensor current out of WE, an ideal bench amplifier drives the active output gate so that WE stays at its setpoint, and the other output gate is held at its rail. Two more bench amplifiers hold YP at XP and YN at XN through CP and CN. IOUT is held at 0.75 V and RANGE selects the ratio. The shift-device gates are biased as the bias block will bias them, each by one finger of its shift device as a diode at 0.5 uA. These sources are in benches/replica_core.inc, which benches/devices/replica_core_edges.spice includes as well.
 
 The sensor current is swept at five points per decade, 100 nA to 10 uA at ratio 1 and 1 uA to 100 uA at ratio 10, in both directions, with WE at 0.25 V, VDD/2 and VDD - 0.25 V. benches/replica_core.py reads the data and prints these figures.
 

@@ -28,7 +28,8 @@ def run_deck(deck, cell_netlist, folder, corner="tt", temp=27, vdd=1.5):
     run = pathlib.Path(folder) / "run.sp"
     run.write_text("\n".join(text) + "\n")
     # the sign-off's start-up settings for sky130, which slow the bench's dc sweeps several times
-    (pathlib.Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (pathlib.Path(folder) / ".spiceinit").write_text(
+        f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=900)
     log = result.stdout + result.stderr
