@@ -77,7 +77,7 @@ Each unit's two fingers are placed point-symmetrically about the array centre, s
    inner unit row    D R9 M8 R7 M6 R5 M4 R3 M2 R1 M0 R0 M1 R2 M3 R4 M5 R6 M7 R8 M9 D
    inner dummy row   D D D ... (22 fingers)
 
-Dummies have the unit's size, with gate, source and drain tied to VDD (VSS on the N side). An n-tap ring (VDD) surrounds the P half and a p-tap ring (VSS) the N half, with tap strips between the arrays and the switch rows. Every port is labelled on metal in the top cell. The finger width of the P replica's centre unit is the variable centre_width at the top of the script, so that the planted fault finger_widened changes one line.
+Dummies have the unit's size, with gate, source and drain tied to VDD (VSS on the N side). An n-tap ring (VDD) surrounds the P half and a p-tap ring (VSS) the N half, with tap strips between the arrays and the switch rows. Every port is labelled on metal in the top cell. The variable centre_width at the top of the script sets the width of the outer-row finger of the P replica's centre unit, so that the planted fault finger_widened changes one line of the layout.
 
 Bench
 -----

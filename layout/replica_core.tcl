@@ -1,4 +1,4 @@
-# finger width of the p replica centre unit XRP0
+# width of the outer-row finger of XRP0
 set centre_width 5.6
 
 set library [file join [file dirname [info script]] lib]
@@ -144,14 +144,15 @@ foreach {half spec} $halves {
             dict set drains XR$half$i $branch$i
         }
     }
-    set cells [dict create * $unit XR${half}0 $centre_cell]
+    set inner_cells [dict create * $unit]
+    set outer_cells [dict create * $unit XR${half}0 $centre_cell]
     set ends [list -$ring_middle $ring_middle]
     set columns [llength $outer_row]
 
     dummy_row $unit $columns $array_pitch -$array_shift [at $sign $inner_dummy_edge] $inward $ends ${half}_inner_edge
-    unit_row $inner_row $cells $drains $supply $array_height $array_pitch -$array_shift \
+    unit_row $inner_row $inner_cells $drains $supply $array_height $array_pitch -$array_shift \
         [at $sign $inner_edge] $inward $ends ${half}_inner
-    unit_row $outer_row $cells $drains $supply $array_height $array_pitch $array_shift \
+    unit_row $outer_row $outer_cells $drains $supply $array_height $array_pitch $array_shift \
         [at $sign $outer_edge] $outward $ends ${half}_outer
     dummy_row $unit $columns $array_pitch $array_shift [at $sign $outer_dummy_edge] $outward $ends ${half}_outer_edge
 
