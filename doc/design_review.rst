@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan had one design review before any design work, and each finding below came with a failing case. The fix stands in the plan. The last column names the test or run that covers the finding in this tree, or the later step that adds it. A pending key refers to a row of signoff/pending.
+The channel plan had a design review before any design work. A second reading of the plan followed, then a review of the first cell as built and one of the plan as changed after it. Each finding below came with a failing case, and its fix stands in the plan. The last column names the test or run that covers the finding in this tree, or the later step that adds it. A pending key refers to a row of signoff/pending.
 
 First review
 ------------
@@ -59,7 +59,7 @@ First review
      - At tt, ratio 1 and 100 nA, each millivolt between XP and the replica drain moves the copy by 0.5 %, and no offset budget existed for the regulating amplifiers.
      - moderate (replica_error, mismatch row)
      - Regulation offset budgeted at 2 mV, the mismatch row measured and printed.
-     - The replica_core bench holds the replica drains with ideal bench amplifiers, so the offset budget is not tested yet. It is tested with the regulating amplifiers in the transfer bench (channel:spec:replica_error).
+     - Case R9 below lowers the budget to 0.5 mV. The replica_core bench holds the replica drains with ideal bench amplifiers, so the offset budget is not tested yet. It is tested with the regulating amplifiers in the transfer bench (channel:spec:replica_error).
    * - D10
      - At ff_hot_high with VSET at VDD - 0.25 V, the idle native pair's source floats to the folding nodes and it conducts between them, costing 12 to 18 dB of first-stage gain.
      - moderate (headroom)
@@ -119,3 +119,73 @@ These cases were found by reading the plan and the specification. Each was check
      - A replica regulation loop that oscillates at 100 uA passes every row, because transfer and headroom are DC sweeps and psrr reads WE with no sensor current.
      - No run: the regulating amplifiers are not built. The replica_core bench holds the replica drains with ideal bench amplifiers and cannot show it.
      - The transfer bench also steps the sensor current across each range in a transient, in both directions and at the window edges, and error_pct fails unless IOUT settles within 2 %. Not built yet (channel:spec:replica_error).
+
+Review of the first cell
+------------------------
+
+The replica core was built with its layout and sign-off, and its sign-off was run again from a clean clone with an empty HOME. These cases came from that cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R6
+     - The iq row was written for ratio 1 only. At 10:1 the nine dumped units of each polarity still carry their share of the output quiescent current, so the first-cut replica core draws 1.91 uA at 1:1 and 2.67 uA at 10:1 at tt. With 3.3 uA of output quiescent current the channel would exceed 15 uA at 10:1.
+     - serious (quiescent_current)
+     - Row quiescent_current runs at ratios 1 and 10. At 10:1 the dumped units are turned off at their gates, and their drains stay steered to the dump.
+     - The replica core as drawn does not cut the gates of its dumped units yet, because the gate cut is part of the channel. iq at ratio 10 comes with the channel (channel:spec:quiescent_current).
+   * - R7
+     - The DC sweeps of the replica_core bench fell back on gmin stepping at almost every point. The channel adds transfer, headroom and 30 mismatch samples of the same kind, which would not fit in the 60-minute CI.
+     - serious (CI time)
+     - Find why the Newton steps fail and fix the bench, with the same points and figures. The cause and the fix are in doc/replica_core.rst.
+     - The replica_core bench run times in the sign-off logs, recorded in doc/replica_core.rst (Bench).
+   * - R8
+     - The specification's fault widens one finger, but the first patch widened both fingers of the centre unit.
+     - moderate (faults)
+     - tests/faults/finger_widened.patch widens exactly one finger of the centre P replica unit, in the schematic and in the layout. The copy at 10:1 is then expected to read about 5 % high.
+     - [[fault]] finger_widened, which must fail spec:replica_core_error at every corner.
+
+Review of the changed plan
+--------------------------
+
+A reader who had no part in the changes above read the changed plan and the first cell, and checked five cases with single-device and sub-circuit runs. None of the parts that these fixes touch is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - The 2 mV regulation offset budget was written for 2 uA of output quiescent current. At 3.3 uA with 0.25 V across MP, each millivolt moves the copy at 100 nA by 0.92 to 1.08 % (tt and ss_cold_low), so 2 mV on each polarity reads about 3.7 %.
+     - serious (replica_error)
+     - Offset budget of 0.5 mV, which the sizing core checks from the tables at every corner and WE potential. The regulating amplifiers are auto-zeroed if it cannot be met.
+     - Transfer at +-100 nA at every corner and the sizing report, with the channel and the sizing core (channel:spec:replica_error, finch:sizing).
+   * - R10
+     - At ff_hot_high the gate cut's off pull-up leaks 0.48 nA through a 0.42/2 um P series switch (about 79 kOhm), so the nine gates sit 36 uV high and the copy at 1:1 and 100 nA is 1.7 % low.
+     - serious (replica_error)
+     - The P series switch is one 5.6/2 um finger, which leaves 0.14 nA of error, and its leakage at 10:1 is counted on GP. The pull-up is 0.42/2 um or stacked.
+     - Transfer at ratio 1, +-100 nA, ff_hot_high, and loopgain at both ratios, because the closed switch joins the nine gates to GP at 1:1. Both come with the channel (channel:spec:replica_error, channel:spec:phase_margin).
+   * - R11
+     - Raising the idle MN current from 1 uA to 1.65 uA raises the MP gate floor by 18 mV at ss_cold_low, so MP needs 0.22 V for 100 uA and the headroom reaches about 0.52 V.
+     - serious (headroom)
+     - The floor is computed from the chosen idle current. The control's minima may differ by polarity, or MN is made wider (twice the W/L gives 0.464 V at 1.65 uA).
+     - Headroom at ss_cold_low and the sizing report, with the channel and the sizing core (channel:spec:headroom, finch:sizing).
+   * - R12
+     - Closing the gate cut while current flows joins about 1.7 pF held at the rail to GP. GP rises 0.19 V at tt and 3 uA (0.33 V at ss_cold_low and 10 uA), which nearly turns MP off for 0.3 to 0.5 us.
+     - moderate (range change)
+     - The cut gate line is precharged from a copy of the output gate voltage, or the switch is closed slowly. Transfer changes range while current flows, and loopgain runs at both ratios.
+     - Transfer with range changes at 1 and 10 uA in both directions, and loopgain at both ratios, with the channel (channel:spec:replica_error, channel:spec:phase_margin).
+   * - R13
+     - With three source-bulk points and linear interpolation, an nfet_01v8_lvt at tt and VGS = 0.5 V falls from 0.724 uA to 0.076 uA between 0 and 0.6 V, and the look-up at 0.3 V reads 0.40 uA against 0.229 uA.
+     - moderate (proof tests, iq prediction)
+     - At least five source-bulk points from 0 to 1.2 V, and interpolation in log(ID) and in quantities per unit of ID.
+     - The tables' second-simulation test at a source-bulk voltage between grid points, with the tables (finch:tables).
