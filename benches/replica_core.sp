@@ -2,8 +2,6 @@ replica core copy error after extraction
 
 .include benches/replica_core.inc
 
-.option itl1=500
-
 .control
 set num_threads=1
 set wr_singlescale

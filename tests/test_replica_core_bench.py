@@ -137,3 +137,34 @@ def test_twelve_tenths_replica_reads_twenty_percent(tmp_path, capsys):
     status, values, _ = figures(tmp_path, capsys)
     assert status == 0
     assert values["error_pct"] == pytest.approx(20, abs=0.5)
+
+
+@pytest.fixture(scope="module")
+def cell_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("replica_core_tt")
+    log = run_deck(ROOT / "benches/replica_core.sp", ROOT / "cells/replica_core.spice", folder)
+    return folder, log
+
+
+def gmin_stepped_points(log):
+    return log.count("Starting dynamic gmin stepping")
+
+
+def test_cell_bench_covers_every_point(cell_run, capsys):
+    folder, _ = cell_run
+    status, values, _ = figures(folder, capsys)
+    assert status == 0
+    assert values["error_pct"] < 2
+
+
+def test_dc_points_rarely_step_gmin(cell_run):
+    """The tanh bench amplifiers stepped gmin at all 132 points; the clamped ones at 59 of them."""
+    _, log = cell_run
+    assert gmin_stepped_points(log) <= 66
+    assert "source stepping" not in log
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: 59 of 132 dc points still step gmin on the schematic at tt")
+def test_dc_points_never_step_gmin(cell_run):
+    _, log = cell_run
+    assert gmin_stepped_points(log) == 0
