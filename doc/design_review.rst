@@ -143,7 +143,7 @@ The replica core was built with its layout and sign-off, and its sign-off was ru
      - The DC sweeps of the replica_core bench fell back on gmin stepping at almost every point. The channel adds transfer, headroom and 30 mismatch samples of the same kind, which would not fit in the 60-minute CI.
      - serious (CI time)
      - Find why the Newton steps fail and fix the bench, with the same points and figures. The cause and the fix are in doc/replica_core.rst.
-     - The replica_core bench run times in the sign-off logs, recorded in doc/replica_core.rst (Bench).
+     - The sign-off on commit 8cfd761 ran the bench in 16 s to 35 s a corner on the extracted cell (doc/replica_core.rst, Sign-off results). tests/test_replica_core_bench.py fails when more than half of the dc points step gmin on the schematic at tt, and lists a bench that never steps gmin as a miss.
    * - R8
      - The specification's fault widens one finger, but the first patch widened both fingers of the centre unit.
      - moderate (faults)

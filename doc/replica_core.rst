@@ -82,7 +82,29 @@ Dummies have the unit's size, with gate, source and drain tied to VDD (VSS on th
 Bench
 -----
 
-benches/replica_core.sp runs on the extracted cell, one polarity at a time. A bench current source forces the sensor current out of WE, an ideal bench amplifier drives the active output gate so that WE stays at its setpoint, and the other output gate is held at its rail. Two more bench amplifiers hold YP at XP and YN at XN through CP and CN. IOUT is held at 0.75 V and RANGE selects the ratio. The shift-device gates are biased as the bias block will bias them, each by one finger of its shift device as a diode at 0.5 uA. These sources are in benches/replica_core.inc, which benches/devices/replica_core_edges.spice includes as well.
+benches/replica_core.sp runs on the extracted cell, one polarity at a time. A bench current source forces the sensor current out of WE, a bench amplifier drives the active output gate so that WE stays at its setpoint, and the other output gate is held at its rail. Two more bench amplifiers hold YP at XP and YN at XN through CP and CN. IOUT is held at 0.75 V and RANGE selects the ratio. The shift-device gates are biased as the bias block will bias them, each by one finger of its shift device as a diode at 0.5 uA. These sources are in benches/replica_core.inc, which benches/devices/replica_core_edges.spice includes as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench amplifier
+     - input
+     - output
+     - gain
+   * - follower
+     - WE - VSET
+     - GP (sourcing) or GN (sinking)
+     - 1000
+   * - P regulator
+     - XP - YP
+     - CP
+     - 10000
+   * - N regulator
+     - XN - YN
+     - CN
+     - 10000
+
+Each bench amplifier is a transconductance into 1 MOhm, centred at VDD/2, with soft diode clamps to the rails. The sign-off runs ngspice in its HSPICE compatibility mode for sky130, in which every point of a dc sweep is solved as a new operating point from the device start values, not from the point before. The first bench amplifiers were tanh sources, which are flat beyond +-75 uV of input (regulators) and +-0.75 mV (follower), so Newton flipped them between the rails and gmin stepping was needed at every point. The clamped amplifiers have the same gain inside the rails and keep a slope beyond them, so most points converge directly. At tt on the extracted cell, 34 of the 132 points still step gmin (59 on the schematic), and a bench that never steps gmin is listed as a miss in tests/test_replica_core_bench.py.
 
 The sensor current is swept at five points per decade, 100 nA to 10 uA at ratio 1 and 1 uA to 100 uA at ratio 10, in both directions, with WE at 0.25 V, VDD/2 and VDD - 0.25 V. benches/replica_core.py reads the data and prints these figures.
 
@@ -94,14 +116,14 @@ The sensor current is swept at five points per decade, 100 nA to 10 uA at ratio 
    * - error_pct
      - worst of abs(I_OUT x ratio / I_WE - 1) x 100 over all points
    * - we_offset_mv
-     - worst distance of WE from its setpoint, which the bench amplifier's finite gain leaves
+     - worst distance of WE from its setpoint, which the follower's finite gain leaves
 
 The post script fails when the data is missing, unreadable or does not cover every ratio, direction, setpoint and current. Its figure was compared with a hand calculation on tests/cases/replica_core_12_10.spice, whose replica units have six fingers against five in each output unit. The copy is then 12/10 of the sensor current, and the bench reads 20.0 % at tt.
 
 Sign-off results
 ----------------
 
-The figures below come from the sign-off run that .ci/run made on a clean clone of commit d934b14 (2026-12-20), on the netlist extracted from the layout. The row replica_core_error (at most 2 %) holds at every corner, and drc, lvs and pex pass.
+The figures below come from the sign-off run that .ci/run made on a clean clone of commit 8cfd761 (2026-12-20), on the netlist extracted from the layout. The row replica_core_error (at most 2 %) holds at every corner, and drc, lvs and pex pass. Each bench run took the time in the last column, read from its run folder, with eight runs sharing eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -109,29 +131,42 @@ The figures below come from the sign-off run that .ci/run made on a clean clone 
    * - corner
      - error_pct (%)
      - finger_widened (%)
+     - bench run (s)
    * - tt
-     - 0.012
-     - 9.87
+     - 0.0119
+     - 4.93
+     - 20
    * - ss_cold_low
-     - 0.013
-     - 7.39
+     - 0.0126
+     - 3.69
+     - 31
    * - ss_hot_low
-     - 0.045
-     - 10.45
+     - 0.0450
+     - 5.22
+     - 18
    * - ff_cold_high
-     - 0.011
-     - 8.70
+     - 0.0113
+     - 4.35
+     - 35
    * - ff_hot_high
-     - 0.035
-     - 11.30
+     - 0.0352
+     - 5.65
+     - 16
    * - sf
-     - 0.012
-     - 8.72
+     - 0.0120
+     - 4.36
+     - 18
    * - fs
-     - 0.010
-     - 11.05
+     - 0.0099
+     - 5.53
+     - 19
 
-The second column is the same row with the planted fault finger_widened, whose centre P replica unit is 10 % wider. The cell measures 69.96 um by 78.31 um (5478 um2) and carries 912.5 fF of extracted wiring capacitance. The whole sign-off, fault included, took 871 s on 8 cores, and the replica_core bench took about 7 minutes per corner. Most of that time is spent in gmin stepping, which the sign-off's HSPICE compatibility setting for sky130 starts at every point of the dc sweeps. Without that setting, the deck ran on the schematic at tt in 14 s to 21 s with gmin stepping at 20 of its 132 points, against 99 s with it.
+The third column is the same row with the planted fault finger_widened, whose centre P replica unit has one finger 10 % wider. Rounded to three decimals, each error_pct equals the figure that the earlier tanh bench amplifiers gave on commit d934b14, which took about 7 minutes per corner. The whole sign-off, with the fault and 30 mismatch samples, took 160 s on 8 cores, against 871 s for the tanh bench without the samples. The cell measures 69.96 um by 78.31 um (5478 um2) and carries 912.5 fF of extracted wiring capacitance.
+
+Mismatch
+--------
+
+The stretch row replica_core_error_mc runs the same bench on 30 mismatch samples at tt with the sign-off's fixed seeds. In the run above, the worst error of a sample ranged from 1.08 % to 10.67 %, with a mean of 5.40 % and a standard deviation of 2.33 %. The row's figure, the mean plus three standard deviations, is 12.40 % against 2 %, so the row is missed. The worst point of 24 samples is at ratio 10 and 1 uA, where the centre unit alone feeds IOUT, and that of the other 6 at ratio 1 and 100 nA. The row gates nothing. Dynamic element matching of the replica units is expected to bring it down.
 
 Wiring resistance
 -----------------
