@@ -161,7 +161,7 @@ The figures below come from the sign-off run that .ci/run made on a clean clone 
      - 5.53
      - 19
 
-The third column is the same row with the planted fault finger_widened, whose centre P replica unit has one finger 10 % wider. Rounded to three decimals, each error_pct equals the figure that the earlier tanh bench amplifiers gave on commit d934b14, which took about 7 minutes per corner. The whole sign-off, with the fault and 30 mismatch samples, took 160 s on 8 cores, against 871 s for the tanh bench without the samples. The cell measures 69.96 um by 78.31 um (5478 um2) and carries 912.5 fF of extracted wiring capacitance.
+The third column is the same row with the planted fault finger_widened, whose centre P replica unit has one finger 10 % wider. Rounded to three decimals, each error_pct equals the figure that the earlier tanh bench amplifiers gave on commit d934b14, which took about 7 minutes per corner. In .ci/run, layout and sign-off took 160 s on 8 cores with the fault and the 30 mismatch samples, against 871 s for the earlier sign-off without the samples. The cell measures 69.96 um by 78.31 um (5478 um2) and carries 912.5 fF of extracted wiring capacitance.
 
 Mismatch
 --------
@@ -171,5 +171,6 @@ The stretch row replica_core_error_mc runs the same bench on 30 mismatch samples
 Wiring resistance
 -----------------
 
-The sign-off extracts wiring capacitance only (parasitics "c"). Because the bench is a DC sweep, the extracted run checks the drawn devices and their connections but not the wiring resistance. An extraction with resistance gave 12,200 resistors, and no corner had finished its first sweep after 7 minutes, so the drop is estimated instead. In the 10:1 range at 100 uA, about 200 uA leaves each array through its source track, a metal2 line 1 um wide and 70 um long that is fed from both ends. Its largest drop, at the centre, is I R / 8 = 0.22 mV, and the output units see 2/3 of that on average. The centre replica unit's source-gate voltage therefore differs by about 0.07 mV from the mean of the output units, which moves the copy by about 0.05 % at the unit's gm/ID of 6.7 per volt at 10 uA (benches/devices/unit_gm_over_id.spice).
+The sign-off extracts wiring capacitance only (parasitics "c"), so its extracted run checks the drawn devices and their connections but not the wiring resistance. An extraction with resistance (parasitics = "rc" in a copy of signoff/channel.toml) gives 12,200 resistors. With the clamped bench amplifiers, the bench ran on it at tt in 1325 s on commit 8cfd761, outside CI, and read an error_pct of 0.108 % at ratio 10, 100 uA and WE at VDD - 0.25 V, against 0.012 % without resistance. The row still holds there, but resistance is now the largest systematic term at full scale.
 
+A hand estimate gives half of that increase. In the 10:1 range at 100 uA, about 200 uA leaves each array through its source track, a metal2 line 1 um wide and 70 um long that is fed from both ends. Its largest drop, at the centre, is I R / 8 = 0.22 mV, and the output units see 2/3 of that on average. The centre replica unit's source-gate voltage therefore differs by about 0.07 mV from the mean of the output units, which moves the copy by about 0.05 % at the unit's gm/ID of 6.7 per volt at 10 uA (benches/devices/unit_gm_over_id.spice). The estimate counts the source track only, and leaves out the rest of the supply and drain wiring that the extraction includes.
