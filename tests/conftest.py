@@ -27,7 +27,7 @@ def run_deck(deck, cell_netlist, folder, corner="tt", temp=27, vdd=1.5):
             f".include {pathlib.Path(cell_netlist).resolve()}", *body]
     run = pathlib.Path(folder) / "run.sp"
     run.write_text("\n".join(text) + "\n")
-    # the sign-off's start-up settings for sky130, which slow the bench's dc sweeps several times
+    # the sign-off's start-up settings for sky130; HSPICE mode solves every dc point from a cold start
     (pathlib.Path(folder) / ".spiceinit").write_text(
         f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))

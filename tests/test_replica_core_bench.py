@@ -150,11 +150,12 @@ def gmin_stepped_points(log):
     return log.count("Starting dynamic gmin stepping")
 
 
-def test_cell_bench_covers_every_point(cell_run, capsys):
+def test_cell_figure_matches_the_tanh_bench(cell_run, capsys):
+    """The tanh bench amplifiers read 0.011894 % on the schematic at tt; changing the amplifiers must not move it."""
     folder, _ = cell_run
     status, values, _ = figures(folder, capsys)
     assert status == 0
-    assert values["error_pct"] < 2
+    assert values["error_pct"] == pytest.approx(0.011894, abs=0.01)
 
 
 def test_dc_points_rarely_step_gmin(cell_run):
