@@ -5,21 +5,29 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+FINCH := $(VENV)/bin/finch
 INSTALLED := $(VENV)/installed
 CELLS := replica_core
 
 export PDK_ROOT PDK
 
-.PHONY: all venv layout signoff test clean
+.PHONY: all venv tables plots layout signoff test clean
 
-all: layout signoff
+all: tables layout signoff
 
 venv: $(INSTALLED)
 
 $(INSTALLED): pyproject.toml
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet ".[test]"
+	$(PYTHON) -m pip install --quiet --editable ".[test]"
 	touch $@
+
+# finch does nothing when build/tables/manifest.json matches
+tables: $(INSTALLED)
+	$(FINCH) tables
+
+plots: tables
+	$(FINCH) plot
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -33,8 +41,8 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 signoff: layout
 	signoff run signoff/channel.toml
 
-test: $(INSTALLED)
-	$(PYTHON) -m pytest -q
+test: tables
+	$(PYTHON) -m pytest -q -n auto
 
 clean:
 	rm -rf build

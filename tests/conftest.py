@@ -36,3 +36,44 @@ def run_deck(deck, cell_netlist, folder, corner="tt", temp=27, vdd=1.5):
     assert result.returncode == 0, log[-2000:]
     assert "aborted" not in log, log[-2000:]
     return log
+
+
+# tables that the look-up tests read
+TABLE_CORNERS = (("tt", 27), ("ff", 85))
+
+
+@pytest.fixture(scope="session")
+def tables_folder(tmp_path_factory):
+    """The CI's build/tables when it is complete and current, else tt 27 C and ff 85 C built once for all workers."""
+    import fcntl
+    from finch import tables
+
+    pdk_root()
+    shared = tmp_path_factory.getbasetemp().parent / "tables"
+    shared.mkdir(exist_ok=True)
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        # one checksum pass over build/tables for all workers
+        verdict = shared / "build_tables_current"
+        if not verdict.is_file():
+            verdict.write_text(str(tables.current(ROOT / "build/tables")))
+        if verdict.read_text() == "True":
+            return ROOT / "build/tables"
+        for corner, temp in TABLE_CORNERS:
+            folder = shared / f"{corner}_{temp}"
+            if not tables.current(folder, corners=(corner,), temps=(temp,)):
+                tables.build(folder, corners=(corner,), temps=(temp,), echo=lambda line: None)
+    return shared
+
+
+@pytest.fixture(scope="session")
+def table_of(tables_folder):
+    """Opens one table of the session's tables by device, corner and temperature."""
+    from finch import tables
+
+    def opener(device, corner, temp):
+        folder = tables_folder
+        if not (folder / "manifest.json").is_file():
+            folder = folder / f"{corner}_{temp}"
+        return tables.load(device, corner, temp, folder)
+    return opener
