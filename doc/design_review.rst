@@ -39,7 +39,7 @@ First review
      - Tables at two unit widths against the kit's width bins: pfet_01v8_lvt at tt, L = 1 um and VSG = 0.4 V carries 99, 63 and 35 nA/um at W = 0.8, 2 and 20 um, so weak-inversion predictions miss by 1.8 to 2.8 times.
      - moderate (proof tests)
      - One finger width per device type, tables at exactly that width, sizing by finger count, other widths refused.
-     - The replica core uses 5.6 um pfet and 2 um nfet fingers only (doc/sizing.rst). The look-up test comes with the tables (finch:tables).
+     - The replica core uses 5.6 um pfet and 2 um nfet fingers only (doc/sizing.rst). The tables are swept at exactly these widths and 5 um for nfet_03v3_nvt, and tests/test_tables_lookup.py asks for a width of the next bin of each device, which the look-up refuses.
    * - D6
      - On the 1 MOhm load at ss_hot_low, plain Miller capacitors to the output gates let VSG of MP see 96 % of the ripple at 10 kHz, and the margin allows two slices, giving 38 dB.
      - serious (psrr)
@@ -84,7 +84,7 @@ First review
      - sf and fs are sign-off corners, but the tables held only tt, ss and ff.
      - moderate (sizing)
      - Tables also at sf and fs, 45 sweeps in all.
-     - The replica_core bench runs at all seven corners. The tables come later (finch:tables).
+     - The replica_core bench runs at all seven corners. The tables hold tt, ss, ff, sf and fs at -40, 27 and 85 C (45 sweeps, doc/tables.rst). The sizing report's seven corners come with the sizing core (finch:sizing).
 
 Second review
 -------------
@@ -188,4 +188,4 @@ A reader who had no part in the changes above read the changed plan and the firs
      - With three source-bulk points and linear interpolation, an nfet_01v8_lvt at tt and VGS = 0.5 V falls from 0.724 uA to 0.076 uA between 0 and 0.6 V, and the look-up at 0.3 V reads 0.40 uA against 0.229 uA.
      - moderate (proof tests, iq prediction)
      - At least five source-bulk points from 0 to 1.2 V, and interpolation in log(ID) and in quantities per unit of ID.
-     - The tables' second-simulation test at a source-bulk voltage between grid points, with the tables (finch:tables).
+     - The tables hold seven source-bulk points (0 to 1.2 V in 0.2 V steps), and tests/test_tables_simulation.py repeats this case at VSB = 0.3 V, halfway between two of them. The look-up must agree with an ngspice operating point within 5 %.

@@ -1,0 +1,146 @@
+gm/ID tables
+============
+
+FINCH sizes every device from gm/ID tables of one finger, swept by ngspice at each process corner and temperature of the specification. The tables are generated data. They are written to build/tables/ and never committed.
+
+Devices and grid
+----------------
+
+The kit's models are binned by finger width, and the current density at a fixed VGS changes by up to 2.8 times between bins (finding D5 of doc/design_review.rst). Each device is therefore tabled at one finger width only, and devices are sized by finger count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - finger width (um)
+     - lengths (um)
+     - VGS (V)
+   * - nfet_01v8_lvt
+     - 2
+     - 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4
+     - 0 to 1.58
+   * - pfet_01v8_lvt
+     - 5.6
+     - 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8
+     - 0 to 1.58
+   * - nfet_03v3_nvt
+     - 5
+     - 0.5 to 0.9 in 0.05 steps
+     - -0.5 to 1.58
+
+The two low-threshold widths are those of the replica core. The native device has 5 um fingers because that width lies inside the model's widest bin (4 um to 101 um), 1 um clear of its lower edge, so process shrink of the drawn width never moves it into the next bin. The lower input pair needs tens of micrometres per side, which five to twenty fingers give. Every length that the replica core uses (0.5, 1 and 2 um) is tabled.
+
+VGS runs in 10 mV steps up to 1.58 V, just above the highest supply of 1.575 V. VDS runs from 0.05 V to 1.6 V in 50 mV steps, and VSB from 0 to 1.2 V in 0.2 V steps (seven points). The drain current vanishes at VDS = 0, where its logarithm has no value, so the grid starts at 50 mV. Every device is swept at tt, ss, ff, sf and fs and at -40, 27 and 85 C, which gives 15 tables per device and 45 in all. The pfet is tabled in magnitudes (VSG, VSD, VBS and the current out of its drain).
+
+Sweeps
+------
+
+One ngspice deck builds one table. It places one instance per length and source-bulk voltage on a common gate and drain, each with its own bulk source and a zero-volt source in its drain, and runs a nested DC sweep of VGS and VDS. ngspice starts with the sign-off's settings for sky130 (HSPICE compatibility mode, one thread), so the kit's scale and model bins apply exactly as in the sign-off runs. A sweep is read from ngspice's binary output, and a missing vector, a short vector, a non-finite value or a drain current that is not positive stops the build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - contents
+   * - ID
+     - drain terminal current (A), junction leakage included
+   * - GM, GDS, GMB
+     - small-signal conductances (S)
+   * - VT, VDSAT
+     - threshold and saturation voltage from the model (V)
+   * - CGG, CGS, CGD, CDD
+     - terminal capacitances (F), overlap and drain junction included
+
+ngspice reports the overlap capacitances apart from the intrinsic ones, so CGG is the sum of cgg, cgso and cgdo, and CDD the sum of cdd, cgdo and capbd. The gate-bulk overlap is below 1e-20 F and is left out. A 1 MHz AC run of one device gives the same CGG from its gate current (tests/test_tables_simulation.py).
+
+The sweeps keep ngspice's default gmin of 1 pS, as the sign-off runs do. It sits in parallel with the junctions, so no drain current in the tables falls below VDS x 1 pS (0.75 pA at 0.75 V). The floor is reached only at -40 C and at VGS near 0, far below any current that the channel biases a device at.
+
+The sweeps run on as many workers as there are cores, each ngspice in its own run folder under build/tables/run/ with one thread. A line per finished sweep gives the count done and left, and the build ends with its wall time and the sum of the sweep times.
+
+Storage
+-------
+
+Each table is written through SciPy as a MATLAB structure in the layout of the gm/ID starter kit, in build/tables/DEVICE/CORNER_TEMP.mat (for example build/tables/pfet_01v8_lvt/ff_85.mat). The structure is named after the device. It holds INFO, CORNER, TEMP (C), W and L (um), NFING, the axes VGS, VDS and VSB, and every quantity on the (L, VGS, VDS, VSB) grid, so pygmid's Lookup and the starter kit's look_up read it unchanged. A table is written to a temporary name and renamed when complete, so a failed build leaves no half-written file.
+
+build/tables/manifest.json records the checksum of the model files, the ngspice version, the grid, a checksum of the decks and the checksum of every table. `finch tables` does nothing when the manifest matches. Any change of the models, the grid, the decks or a table file rebuilds all 45.
+
+Look-up
+-------
+
+finch/tables.py interpolates linearly on the grid, in log(ID), in GM, GDS and GMB per unit of ID, and in the voltages and capacitances as they are. In weak inversion, log(ID) is nearly linear in VGS and in VSB, while ID itself is not. At tt, L = 0.5 um and VGS = 0.5 V, an nfet_01v8_lvt carries 0.334 uA at VSB = 0.2 V and 0.158 uA at 0.4 V. Linear interpolation of ID would read 0.246 uA at 0.3 V, where ngspice gives 0.229 uA (finding R13), and the look-up reads 0.2297 uA.
+
+A look-up gives a quantity or a ratio (GM_ID, GM_GDS, ID_W in A/um, FT) at a point, and VGS at a given gm/ID or current density. VGS at a given gm/ID is taken on the branch above the gm/ID peak. The look-up refuses, with a one-line error, a finger width other than the tabled one, a length or voltage outside the grid, a gm/ID or current density that the table does not reach at that bias, a corner or temperature without a table, a device or kit that is not in the device list, and a file that is missing, truncated or lacks a quantity. It never extrapolates and never returns NaN.
+
+``finch.tables.worst_corner`` returns the table whose value of a quantity at a point is the least or the greatest, with that value. The sizing core uses it at every step.
+
+Agreement with ngspice
+----------------------
+
+tests/test_tables_simulation.py compares the look-up with an ngspice operating point of one finger at points off the VGS or VSB grid. ID, gm and gds come from the operating point, and CGG from the gate current of a 1 MHz AC run. The test limits are 2 % for ID and gm, 10 % for gds and CGG, 10 % for the leakage and 5 % at the source-bulk point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device, L (um)
+     - bias (V)
+     - ngspice
+     - look-up error
+   * - nfet_01v8_lvt, 0.5
+     - VGS 0.615, VDS 0.5, tt 27 C
+     - ID 6.29 uA, gm/ID 15.0
+     - ID -0.09 %, gm -0.08 %, gds -0.04 %, CGG +0.23 %
+   * - pfet_01v8_lvt, 1
+     - VSG 0.485, VSD 0.5, tt 27 C
+     - ID 0.823 uA, gm/ID 15.0
+     - ID -0.05 %, gm -0.06 %, gds -0.02 %, CGG +0.05 %
+   * - nfet_03v3_nvt, 0.7
+     - VGS 0.055, VDS 0.5, tt 27 C
+     - ID 8.69 uA, gm/ID 15.2
+     - ID -0.08 %, gm -0.07 %, gds -0.09 %, CGG +0.09 %
+   * - nfet_01v8_lvt, 0.5
+     - VGS 0, VDS 0.5, ff 85 C
+     - ID 52.1 pA
+     - below 0.001 %
+   * - pfet_01v8_lvt, 2
+     - VSG 0, VSD 0.5, ff 85 C
+     - ID 1.81 nA
+     - below 0.001 %
+   * - nfet_03v3_nvt, 0.7
+     - VGS 0, VDS 0.5, ff 85 C
+     - ID 12.0 uA
+     - below 0.001 %
+   * - nfet_01v8_lvt, 0.5
+     - VGS 0.5, VDS 0.5, VSB 0.3, tt 27 C
+     - ID 0.229 uA, gm/ID 24.3
+     - ID +0.29 %
+
+The leakage points lie on the grid, so they check the terminals and signs of the sweep rather than the interpolation.
+
+Leakage
+-------
+
+Of the sign-off corners, ff at 85 C leaks most. The tables also hold sf and fs at 85 C, which are not sign-off corners and leak more. At L = 0.35 um a pfet_01v8_lvt finger leaks 1.2 uA at fs and 85 C against 0.53 uA at ff and 85 C, and an nfet_01v8_lvt of 0.18 um or longer leaks most at sf and 85 C. The nfet_03v3_nvt conducts at VGS = 0 (12 uA per finger at L = 0.7 um, ff and 85 C) and must be cut off with a negative VGS.
+
+Charts
+------
+
+`finch plot` draws four charts per device, each with all 15 corners and temperatures overlaid (colour by process corner, line style by temperature) at VDS = 0.75 V and VSB = 0: gm/ID against current density, gm/gds and fT against gm/ID at each length, and ID at VGS = 0 against length with ff at 85 C drawn heaviest. A chart is named KIND_DEVICE and written to build/tables/plots/KIND_DEVICE.png. A missing table stops the command before any chart is drawn.
+
+.. code-block:: sh
+
+   make plots
+   build/venv/bin/finch plot --chart gm_id_density_nfet_01v8_lvt --chart leakage_pfet_01v8_lvt
+
+The first command draws every chart after `make tables`, and the second redraws the gm/ID chart of nfet_01v8_lvt and the leakage chart of pfet_01v8_lvt.
+
+Commands
+--------
+
+.. code-block:: sh
+
+   make tables
+   build/venv/bin/finch tables --jobs 4 --device nfet_01v8_lvt --corner tt --temp 27 --folder /tmp/tables
+   build/venv/bin/finch lookup nfet_01v8_lvt GM_ID --corner ss --temp -40 --L 0.5 --VGS 0.45 --VDS 0.75 --VSB 0.2
+   build/venv/bin/finch lookup pfet_01v8_lvt VGS --corner ff --temp 85 --L 2 --VDS 0.3 --gm-id 20
+
+A command prints its error on one line and exits with status 1 (2 for a malformed command line).
