@@ -57,6 +57,32 @@ The sweeps keep ngspice's default gmin of 1 pS, as the sign-off runs do. It sits
 
 The sweeps run on as many workers as there are cores, each ngspice in its own run folder under build/tables/run/ with one thread. A line per finished sweep gives the count done and left, and the build ends with its wall time and the sum of the sweep times.
 
+Build time
+----------
+
+The 45 sweeps must finish within 3 minutes on 8 cores. On a machine with 2 cores, the tables and the tests together may use at most 15 core-minutes, so that CI ends within its hour.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - workers
+     - wall time (s)
+     - sum of sweeps (s)
+     - CPU time (core-min)
+   * - `bash .ci/run` on a clean clone of 031ffcd, empty HOME
+     - 8
+     - 86.6
+     - 630
+     - not measured
+   * - `taskset -c 0,1 finch tables --jobs 2` with the same decks
+     - 2
+     - 271.9
+     - 526
+     - 8.9
+
+The tests of the same CI run took 39 s on 8 cores, and `make test` used 3.1 core-minutes in a separate run, so tables and tests together come to about 12 core-minutes.
+
 Storage
 -------
 

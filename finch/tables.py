@@ -320,7 +320,13 @@ class Table:
             if not target > 0 or target < density[0] or target > density[-1]:
                 raise FinchError(f"current density {target:g} A/um is outside the {self.device.name} table "
                                  f"at this L, VDS and VSB ({density[0]:.3g} to {density[-1]:.3g} A/um)")
-            return float(np.interp(math.log(target), np.log(density), grid))
+            # first crossing from below, because the gmin floor leaves the lowest densities flat
+            above = int(np.argmax(density >= target))
+            if above == 0:
+                return float(grid[0])
+            low, high = math.log(density[above - 1]), math.log(density[above])
+            fraction = (math.log(target) - low) / (high - low)
+            return float(grid[above - 1] + fraction * (grid[above] - grid[above - 1]))
         target = float(gm_id)
         ratio = self._base("GM", point) / self._base("ID", point)
         peak = int(np.argmax(ratio))

@@ -310,6 +310,18 @@ def test_current_density_ends_accepted(table, device):
     assert opened.vgs(length, 0.75, 0.0, id_w=greatest) == pytest.approx(grid[-1], abs=1e-9)
 
 
+@pytest.mark.parametrize("device", DEVICES)
+def test_vgs_round_trip(table, device):
+    opened = table(device)
+    length = middle(device)
+    for density in (1e-9, 1e-7, 1e-5):
+        vgs = opened.vgs(length, 0.75, 0.2, id_w=density)
+        assert opened.lookup("ID_W", length, vgs, 0.75, 0.2) == pytest.approx(density, rel=1e-6)
+    for gm_id in (20, 15, 8):
+        vgs = opened.vgs(length, 0.75, 0.2, gm_id=gm_id)
+        assert opened.lookup("GM_ID", length, vgs, 0.75, 0.2) == pytest.approx(gm_id, rel=2e-3)
+
+
 # worst corner
 
 @pytest.fixture(scope="module")
