@@ -11,9 +11,9 @@ CELLS := replica_core
 
 export PDK_ROOT PDK
 
-.PHONY: all venv tables plots layout signoff test clean
+.PHONY: all venv tables size plots layout signoff test clean
 
-all: tables layout signoff
+all: tables size layout signoff
 
 venv: $(INSTALLED)
 
@@ -29,6 +29,9 @@ tables: $(INSTALLED)
 plots: tables
 	$(FINCH) plot
 
+size: tables
+	$(FINCH) size
+
 layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
@@ -41,7 +44,7 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 signoff: layout
 	signoff run signoff/channel.toml
 
-test: tables
+test: tables size
 	$(PYTHON) -m pytest -q -n auto
 
 clean:

@@ -34,6 +34,11 @@ def _lookup(arguments):
     print(f"{value:.6g} {unit}".rstrip())
 
 
+def _size(arguments):
+    from finch import sizing
+    sizing.run(arguments.designs, arguments.tables, arguments.out, arguments.jobs)
+
+
 def _plot(arguments):
     from finch import plots
     plots.draw(arguments.folder, arguments.out, arguments.chart)
@@ -74,6 +79,13 @@ def _parser():
     query.add_argument("--width", type=float, help="finger width in um, refused unless tabled")
     query.add_argument("--folder", default="build/tables")
     query.set_defaults(run=_lookup)
+
+    sizing = commands.add_parser("size", help="size the channel from the designs file and the tables")
+    sizing.add_argument("--designs", default="designs/channel.toml")
+    sizing.add_argument("--tables", default="build/tables")
+    sizing.add_argument("--out", default="build/size")
+    sizing.add_argument("--jobs", type=int)
+    sizing.set_defaults(run=_size)
 
     chart = commands.add_parser("plot", help="draw the charts of the tables")
     chart.add_argument("--folder", default="build/tables")

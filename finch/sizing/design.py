@@ -1,0 +1,169 @@
+"""The designs file and the corners of the specification."""
+
+import dataclasses
+import math
+import pathlib
+import tomllib
+
+from finch import FinchError
+from finch import pdk
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: int
+
+
+def _read_toml(path, what):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FinchError(f"{what} not found: {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise FinchError(f"{what} {path} is not valid TOML ({str(error).splitlines()[0]})") from None
+
+
+def corners(limits_path):
+    """The sign-off corners of a locked limits file, each of which must have tables."""
+    limits = _read_toml(limits_path, "limits file")
+    entries = limits.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise FinchError(f"limits file {limits_path} lists no [[corner]]")
+    found = []
+    for entry in entries:
+        try:
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), int(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise FinchError(f"limits file {limits_path}: a [[corner]] lacks name, process, vdd or temp") from None
+        pdk.check_corner(corner.process, corner.temp)
+        found.append(corner)
+    return found
+
+
+class Design:
+    """Design choices with every key checked, so that a bad file fails before any sizing."""
+
+    def __init__(self, path):
+        self.path = pathlib.Path(path)
+        self.data = _read_toml(self.path, "designs file")
+        self.limits = self._text("limits")
+        self.pfet = self._device("devices.pfet", "devices.pfet_finger_um")
+        self.nfet = self._device("devices.nfet", "devices.nfet_finger_um")
+        if self.pfet.polarity != "p" or self.nfet.polarity != "n":
+            raise FinchError(f"{self.path}: devices.pfet must be a pfet and devices.nfet an nfet")
+
+        self.units = self._integer("output.units", 1, 100)
+        self.drive_corner = self._text("output.drive_corner")
+        self.idle_corner = self._text("output.idle_corner")
+        self.first_cut = (self._integer("output.first_cut.mp_fingers_per_unit", 1, 64),
+                          self._lengths("output.first_cut.mp_length_um", self.pfet, single=True),
+                          self._integer("output.first_cut.mn_fingers_per_unit", 1, 64),
+                          self._lengths("output.first_cut.mn_length_um", self.nfet, single=True))
+        self.drive = self._number("output.drive_ua", 1, 10000) * 1e-6
+        self.mp_vsd_drive = self._number("output.mp_vsd_drive_v", 0.05, 1.0)
+        self.mn_vds_drive = self._number("output.mn_vds_drive_v", 0.05, 1.0)
+        self.idle_vgs_min = self._number("output.idle_vgs_min_v", 0.0, 1.0)
+        self.offset_vds = self._number("output.offset_vds_v", 0.05, 1.5)
+        self.offset_current = self._number("output.offset_current_na", 1, 1e6) * 1e-9
+        self.mp_lengths = self._lengths("output.mp_lengths_um", self.pfet)
+        self.mp_fingers = self._integers("output.mp_fingers_per_unit", 1, 64)
+        self.mn_lengths = self._lengths("output.mn_lengths_um", self.nfet)
+        self.mn_fingers = self._integers("output.mn_fingers_per_unit", 1, 64)
+        self.quiescent_step = self._number("output.quiescent_step_ua", 0.001, 1) * 1e-6
+
+        self.slices = self._integer("control.slices", 1, 64)
+        self.pair_current = self._number("control.pair_current_ua", 0.001, 100) * 1e-6
+        self.control_length = self._lengths("control.length_um", self.pfet, single=True)
+        self._lengths("control.length_um", self.nfet, single=True)
+        self.mcp_fingers = self._integer("control.mcp_fingers_per_slice", 1, 64)
+        self.mcn_fingers = self._integer("control.mcn_fingers_per_slice", 1, 64)
+        self.stack_fingers = self._integer("control.stack_fingers", 1, 64)
+        self.control_vds = self._number("control.vds_v", 0.05, 1.5)
+        self.idle_minima = self._minima("control.idle_minimum")
+        self.fault_factor = self._number("control.fault_width_factor", 1, 100)
+
+        self.budget = {name: self._pair(f"budget.{name}")
+                       for name in ("slices", "regulating_amplifiers", "bias", "logic")}
+        self.limit = self._number("budget.limit_ua", 0.1, 1000) * 1e-6
+        self.tt_target = self._number("budget.tt_target_ua", 0.1, 1000) * 1e-6
+        self.fault_minimum = self._number("budget.fault_minimum_ua", 0.1, 1000) * 1e-6
+
+    def _value(self, key):
+        node = self.data
+        for part in key.split("."):
+            if not isinstance(node, dict) or part not in node:
+                raise FinchError(f"{self.path}: {key} is missing")
+            node = node[part]
+        return node
+
+    def _text(self, key):
+        value = self._value(key)
+        if not isinstance(value, str) or not value:
+            raise FinchError(f"{self.path}: {key} must be a non-empty string")
+        return value
+
+    def _number(self, key, least, greatest, value=None):
+        value = self._value(key) if value is None else value
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FinchError(f"{self.path}: {key} must be a number")
+        if not least <= value <= greatest:
+            raise FinchError(f"{self.path}: {key} = {value:g} is outside {least:g} to {greatest:g}")
+        return float(value)
+
+    def _integer(self, key, least, greatest, value=None):
+        value = self._value(key) if value is None else value
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise FinchError(f"{self.path}: {key} must be an integer")
+        if not least <= value <= greatest:
+            raise FinchError(f"{self.path}: {key} = {value} is outside {least} to {greatest}")
+        return value
+
+    def _integers(self, key, least, greatest):
+        values = self._value(key)
+        if not isinstance(values, list) or not values:
+            raise FinchError(f"{self.path}: {key} must be a non-empty list")
+        return tuple(self._integer(key, least, greatest, value) for value in values)
+
+    def _pair(self, key):
+        values = self._value(key)
+        if not isinstance(values, list) or len(values) != 2:
+            raise FinchError(f"{self.path}: {key} must list the current at ratio 1 and ratio 10")
+        return tuple(self._number(key, 0, 1000, value) * 1e-6 for value in values)
+
+    def _device(self, name_key, width_key):
+        device = pdk.device(self._text(name_key))
+        width = self._number(width_key, 0.1, 100)
+        if abs(width - device.finger_width) > 1e-9:
+            raise FinchError(f"{self.path}: {width_key} = {width:g} um, but {device.name} is tabled at "
+                             f"{device.finger_width:g} um fingers only")
+        return device
+
+    def _lengths(self, key, device, single=False):
+        values = self._value(key)
+        values = [values] if single else values
+        if not isinstance(values, list) or not values:
+            raise FinchError(f"{self.path}: {key} must be a non-empty list")
+        lengths = []
+        for value in values:
+            length = self._number(key, 0.01, 100, value)
+            if not any(abs(length - tabled) < 1e-9 for tabled in device.lengths):
+                tabled = ", ".join(f"{item:g}" for item in device.lengths)
+                raise FinchError(f"{self.path}: {key} = {length:g} um is not a tabled length of {device.name} "
+                                 f"({tabled})")
+            lengths.append(length)
+        return lengths[0] if single else tuple(lengths)
+
+    def _minima(self, key):
+        values = self._value(key)
+        if not isinstance(values, list) or not values:
+            raise FinchError(f"{self.path}: {key} must be a non-empty list of (P, N) fractions")
+        minima = []
+        for value in values:
+            if not isinstance(value, list) or len(value) != 2:
+                raise FinchError(f"{self.path}: {key} must hold pairs of fractions (P, N)")
+            minima.append(tuple(self._number(key, 0.01, 0.99, fraction) for fraction in value))
+        return tuple(minima)
