@@ -29,7 +29,9 @@ tables: $(INSTALLED)
 plots: tables
 	$(FINCH) plot
 
-size: tables
+size: tables build/size/channel.json
+
+build/size/channel.json: designs/channel.toml signoff/channel.limits.toml $(wildcard finch/*.py finch/sizing/*.py) build/tables/manifest.json
 	$(FINCH) size
 
 layout: $(CELLS:%=build/gds/%.gds)
@@ -44,7 +46,7 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 signoff: layout
 	signoff run signoff/channel.toml
 
-test: tables size
+test: size
 	$(PYTHON) -m pytest -q -n auto
 
 clean:

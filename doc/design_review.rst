@@ -19,7 +19,7 @@ First review
      - At ss_cold_low with +100 uA at the upper window edge and ratio 10, the floating control holds the MP gate above about 0.5 V, where an MP of W/L = 20 carries only 36 to 65 uA at 0.15 V, so WE is dragged and no window is found.
      - serious (headroom, replica_error)
      - Gate floor in sizing step 1, MP W/L of 40 to 56, output quiescent current about 2 uA.
-     - MP is drawn at W/L = 56 and carries 99 uA at the floor (benches/devices/output_on_ss.spice). In benches/devices/replica_core_edges.spice the bench holds WE with the MP gate at 0.500 V. The headroom bench at ss_cold_low and the sizing test of the floor come with the channel and the sizing core (channel:spec:headroom, finch:sizing).
+     - MP is drawn at W/L = 56 and carries 99 uA at the floor (benches/devices/output_on_ss.spice). The sizing core computes the floor from the least idle MN current and checks the MP drive from it at ss_cold_low (build/size/report.md, doc/sizing.rst), and tests/test_sizing.py holds a drive just past the best candidate's figure, which must fail. The headroom bench at ss_cold_low comes with the channel (channel:spec:headroom).
    * - D2
      - The quiescent current budget counted the P and N replicas twice, although they are in series through IOUT.
      - budget error
@@ -49,7 +49,7 @@ First review
      - A control PMOS twice too wide gives about 11 uA, because the control pairs are in parallel and share the diode stacks, so class_ab_missized is not caught.
      - serious (faults)
      - Plant the control PMOS of every slice ten times too wide (about 19 uA), after the sizing core predicts the faulted current above 18 uA.
-     - The fault and its proof test come with the slices (finch:fault:class_ab_missized).
+     - The sizing core predicts the supply current with every control PMOS ten times too wide at every corner (least 19.4 uA at 1:1, doc/sizing.rst), and tests/test_sizing_proof.py compares the faulted quiescent current with the output stage bench. The fault entry comes with the slices (finch:fault:class_ab_missized).
    * - D8
      - The aggressor alone took 87 s for 300 us, and with about 370 extracted transistors a psrr run takes 10 to 15 minutes.
      - serious (CI time)
@@ -110,7 +110,7 @@ These cases were found by reading the plan and the specification. Each was check
    * - R3
      - At ff and 85 C, MP must keep VSG at 0.2 V or more at half its quiescent current, and its leakage at VSG = 0 leaves too little room below 1 uA.
      - benches/devices/pfet_01v8_lvt_leak_ff.spice: the first-cut MP (ten units of 2 x 5.6/2 um) leaks 38 nA at VSG = 0 and needs 1.63 uA for VSG = 0.2 V. The case's own size (W/L = 40, L = 2 um) leaks 21 nA, not 68 nA, and needs 0.98 uA.
-     - Holds for the first cut in a weaker form: the output quiescent current must be about 3.3 uA, or the class-AB control must keep 1.63 uA in the idle device. The budget then reaches 14.4 uA against 15. Still open (channel:spec:quiescent_current, finch:sizing).
+     - Holds for the first cut in a weaker form: the output quiescent current must be about 3.3 uA, or the class-AB control must keep 1.63 uA in the idle device. The sizing core takes the second way, with minima of 0.8 for MP and 0.2 for MN, and predicts 1.70 uA of output quiescent current at tt and a worst supply current of 11.9 uA with the plan's budget lines (doc/sizing.rst). iq comes with the channel (channel:spec:quiescent_current).
    * - R4
      - loopgain and psrr name no WE potential. First-stage gm varies by 1.5 over the window, so both rows can pass at VDD/2 and fail at an electrode potential inside the window.
      - No run: the channel is not built.
@@ -138,7 +138,7 @@ The replica core was built with its layout and sign-off, and its sign-off was ru
      - The iq row was written for ratio 1 only. At 10:1 the nine dumped units of each polarity still carry their share of the output quiescent current, so the first-cut replica core draws 1.91 uA at 1:1 and 2.67 uA at 10:1 at tt. With 3.3 uA of output quiescent current the channel would exceed 15 uA at 10:1.
      - serious (quiescent_current)
      - Row quiescent_current runs at ratios 1 and 10. At 10:1 the dumped units are turned off at their gates, and their drains stay steered to the dump.
-     - The replica core as drawn does not cut the gates of its dumped units yet, because the gate cut is part of the channel. iq at ratio 10 comes with the channel (channel:spec:quiescent_current).
+     - The replica core as drawn does not cut the gates of its dumped units yet, because the gate cut is part of the channel. The sizing report predicts the supply current at both ratios and every corner with the gates cut (doc/sizing.rst). iq at ratio 10 comes with the channel (channel:spec:quiescent_current).
    * - R7
      - The DC sweeps of the replica_core bench fell back on gmin stepping at almost every point. The channel adds transfer, headroom and 30 mismatch samples of the same kind, which would not fit in the 60-minute CI.
      - serious (CI time)
@@ -168,7 +168,7 @@ A reader who had no part in the changes above read the changed plan and the firs
      - The 2 mV regulation offset budget was written for 2 uA of output quiescent current. At 3.3 uA with 0.25 V across MP, each millivolt moves the copy at 100 nA by 0.92 to 1.08 % (tt and ss_cold_low), so 2 mV on each polarity reads about 3.7 %.
      - serious (replica_error)
      - Offset budget of 0.5 mV, which the sizing core checks from the tables at every corner and WE potential. The regulating amplifiers are auto-zeroed if it cannot be met.
-     - Transfer at +-100 nA at every corner and the sizing report, with the channel and the sizing core (channel:spec:replica_error, finch:sizing).
+     - The sizing report gives the copy error per millivolt at 100 nA at every corner (at most 0.68 %/mV with 0.25 V across the output device, doc/sizing.rst). The check over WE potentials and the transfer bench at +-100 nA come with the regulating amplifiers and the channel (channel:spec:replica_error, finch:sizing).
    * - R10
      - At ff_hot_high the gate cut's off pull-up leaks 0.48 nA through a 0.42/2 um P series switch (about 79 kOhm), so the nine gates sit 36 uV high and the copy at 1:1 and 100 nA is 1.7 % low.
      - serious (replica_error)
@@ -178,7 +178,7 @@ A reader who had no part in the changes above read the changed plan and the firs
      - Raising the idle MN current from 1 uA to 1.65 uA raises the MP gate floor by 18 mV at ss_cold_low, so MP needs 0.22 V for 100 uA and the headroom reaches about 0.52 V.
      - serious (headroom)
      - The floor is computed from the chosen idle current. The control's minima may differ by polarity, or MN is made wider (twice the W/L gives 0.464 V at 1.65 uA).
-     - Headroom at ss_cold_low and the sizing report, with the channel and the sizing core (channel:spec:headroom, finch:sizing).
+     - The sizing core computes the floor from the least idle MN current that the control's minimum allows (0.455 V at ss_cold_low with 0.2 of the quiescent current), and the minima differ by polarity (doc/sizing.rst). The headroom bench comes with the channel (channel:spec:headroom).
    * - R12
      - Closing the gate cut while current flows joins about 1.7 pF held at the rail to GP. GP rises 0.19 V at tt and 3 uA (0.33 V at ss_cold_low and 10 uA), which nearly turns MP off for 0.3 to 0.5 us.
      - moderate (range change)

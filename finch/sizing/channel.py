@@ -183,11 +183,10 @@ class Sizer:
             result.drive = self.drive(sizes, result)
         except FinchError as error:
             result.failures.append(f"drive at {design.drive_corner}: {error}")
-            return result
-        if result.drive["mp_current"] < design.drive * (1 - 1e-9):
+        if result.drive and result.drive["mp_current"] < design.drive * (1 - 1e-9):
             result.failures.append(f"MP drive of {design.drive * 1e6:g} uA from the gate floor at "
                                    f"{design.drive_corner}: {result.drive['mp_current'] * 1e6:.1f} uA")
-        if result.drive["mn_current"] < design.drive * (1 - 1e-9):
+        if result.drive and result.drive["mn_current"] < design.drive * (1 - 1e-9):
             result.failures.append(f"MN drive of {design.drive * 1e6:g} uA below the gate ceiling at "
                                    f"{design.drive_corner}: {result.drive['mn_current'] * 1e6:.1f} uA")
 
@@ -370,11 +369,18 @@ def _share(minimum):
 def _evaluate(job):
     sizes, minimum, share = job
     evaluation = _SIZER.evaluate(sizes, minimum, share)
-    idle_only = evaluation.failures and all(f.startswith("idle M") for f in evaluation.failures)
-    if idle_only:
-        # the share of the first cut misses this candidate's minimum, so it gets its own
+    for _ in range(3):
+        # the first cut's share misses this candidate's minimum, so it gets its own at its quiescent current
+        missed = [failure for failure in evaluation.failures if failure.startswith("idle M")]
+        if not missed or math.isnan(evaluation.quiescent):
+            break
         own = _SIZER.share_for(sizes, evaluation.quiescent, minimum)
+        if abs(own - evaluation.share) < 1e-9:
+            break
         evaluation = _SIZER.evaluate(sizes, minimum, own)
+        if any(failure.startswith("idle MN") for failure in evaluation.failures):
+            # the least share that holds MP leaves MN the most, so no other share can hold both
+            break
     return evaluation
 
 
@@ -400,13 +406,18 @@ def size(sizer, jobs, echo=print):
     return points
 
 
+# supply currents closer than this count as equal, and the smaller stage wins
+SUPPLY_TIE = 10e-9
+
+
 def choose(points):
     """The evaluated candidate with the least worst-corner supply current, fewer fingers on a tie."""
     feasible = [each for _, _, tried in points for each in tried if each.feasible]
-    if feasible:
-        return min(feasible, key=lambda each: (round(each.worst_supply(), 12),
-                                               each.sizes.mp_total + each.sizes.mn_total))
-    return None
+    if not feasible:
+        return None
+    least = min(each.worst_supply() for each in feasible)
+    tied = [each for each in feasible if each.worst_supply() <= least + SUPPLY_TIE]
+    return min(tied, key=lambda each: (each.sizes.mp_total + each.sizes.mn_total, each.worst_supply()))
 
 
 def best_failure(points):

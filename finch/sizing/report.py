@@ -67,13 +67,13 @@ def markdown(sizer, points, chosen, fault, factor, predicted):
             "device, worst corner and polarity.", ""]
     rows = []
     for minimum, share, tried in points:
-        feasible = [each for each in tried if each.feasible]
-        pool = feasible or [each for each in tried if each.supply] or tried
+        pool = [each for each in tried if each.supply] or tried
         if not pool:
             rows.append([f"{minimum[0]:g} / {minimum[1]:g}", f"{share:.3f}", "no candidate passed the screen",
                          "", "", "", "", "", "not met"])
             continue
-        best = min(pool, key=lambda each: (not each.supply, len(each.failures), each.worst_supply()))
+        best = channel.choose([(minimum, share, tried)]) or min(
+            pool, key=lambda each: (not each.supply, len(each.failures), each.worst_supply()))
         drive = best.drive
         rows.append([f"{minimum[0]:g} / {minimum[1]:g}", f"{best.share:.3f}", best.sizes.label(design),
                      _ua(best.quiescent) if not math.isnan(best.quiescent) else "n/a", _worst(best),

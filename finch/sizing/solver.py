@@ -291,8 +291,11 @@ class Stage:
             except FinchError:
                 values.append(math.nan)
         values = np.array(values)
-        grid, values = self._edges(surplus, grid, values)
         crossing = np.flatnonzero((values[:-1] > 0) & (values[1:] <= 0))
+        if crossing.size == 0:
+            # the answer may sit between the last valid share and the end of the tables
+            grid, values = self._edges(surplus, grid, values)
+            crossing = np.flatnonzero((values[:-1] > 0) & (values[1:] <= 0))
         valid = values[np.isfinite(values)]
         if crossing.size == 0 and valid.size and np.all(valid < 0):
             return self._cut_off(mp, mn, v_we, load, "p")

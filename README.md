@@ -2,16 +2,17 @@
 
 FINCH is a Python sizing tool for SKY130 low-threshold and native devices at a 1.5 V supply. It reads a block's specification table, looks devices up in gm/ID tables built from ngspice sweeps, and writes device sizes. Generators turn the sizes into netlists and Magic layouts, and the sign-off command `signoff` judges the result after extraction.
 
-Two blocks of an electrochemical sensor chip prove the tool: one channel of a bidirectional current-mirror potentiostat, whose class-AB working-electrode amplifier copies its output current into 1:1 and 10:1 replica mirrors, and a sub-1 V reference. The first cell in the tree is the channel's replica core (cells/replica_core.spice, layout/replica_core.tcl), described in doc/replica_core.rst. Its sizes are a first cut, taken from the channel plan and single-device runs, and recorded in doc/sizing.rst. The first stage of the tool is in place: `finch tables` sweeps the three devices at every process corner and temperature and writes the gm/ID tables, and `finch lookup` reads them (doc/tables.rst). The sizing core and the generators are not written yet.
+Two blocks of an electrochemical sensor chip prove the tool: one channel of a bidirectional current-mirror potentiostat, whose class-AB working-electrode amplifier copies its output current into 1:1 and 10:1 replica mirrors, and a sub-1 V reference. The first cell in the tree is the channel's replica core (cells/replica_core.spice, layout/replica_core.tcl), described in doc/replica_core.rst. Its sizes are a first cut, taken from the channel plan and single-device runs, and recorded in doc/sizing.rst. `finch tables` sweeps the three devices at every process corner and temperature and writes the gm/ID tables, and `finch lookup` reads them (doc/tables.rst). `finch size` sizes the output stage, its quiescent point and the class-AB control from the tables at every corner (doc/sizing.rst). The rest of the sizing core and the generators are not written yet.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the gm/ID tables, draws every cell into build/ and runs `signoff run signoff/channel.toml` on it |
+| `make` | builds the gm/ID tables, sizes the channel, draws every cell into build/ and runs `signoff run signoff/channel.toml` on it |
 | `make test` | runs the unit, look-up and bench tests (pytest, in parallel) |
 | `make tables` | builds the gm/ID tables into build/tables/, or does nothing when they are current |
 | `make plots` | draws the charts of the tables into build/tables/plots/ |
+| `make size` | sizes the channel from designs/channel.toml into build/size/ (channel.json, report.md, the output stage bench) |
 | `make layout` | draws the layouts only (build/gds/) |
 | `build/venv/bin/finch lookup DEVICE QUANTITY ...` | one value from a table (doc/tables.rst) |
 | `bash .ci/run` | the CI job: installs what it uses, runs `make test` and `make`, prints signoff/pending |
@@ -35,7 +36,8 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPE
 
 | path | contents |
 | --- | --- |
-| finch/ | the Python package: device list (pdk.py), sweeps (sweep.py), tables and look-up (tables.py), charts (plots.py), command line (cli.py) |
+| finch/ | the Python package: device list (pdk.py), sweeps (sweep.py), tables and look-up (tables.py), charts (plots.py), sizing core (sizing/), command line (cli.py) |
+| designs/ | design choices per block (channel.toml) |
 | cells/ | schematic netlists |
 | layout/ | Magic Tcl scripts, one per cell, with procedures in layout/lib/ |
 | benches/ | ngspice decks and their post scripts |
