@@ -15,7 +15,7 @@ The report also gives the copy error per millivolt of regulation offset at 100 n
 Results
 ~~~~~~~
 
-The figures below come from `make size` in the .ci/run of commit @COMMIT@ on a clean clone.
+The figures below come from `make size` in the .ci/run of commit 7b8a36f on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The figures below come from `make size` in the .ci/run of commit @COMMIT@ on a c
      - 11.92 uA
      - 3.08 uA
    * - diode stacks
-     - P @STACKP@ nA, N @STACKN@ nA
+     - P 104.6 nA, N 42.5 nA
      - tt
      - control PMOS share 0.812
      -
@@ -87,7 +87,7 @@ MP keeps the first-cut size. MN has 1.5 times the first-cut W/L, because with th
      - 12.10
      - met
 
-A longer MP of the same W/L carries about the same current at VSG = 0.2 V at ff_hot_high, so it lowers the quiescent current only slightly, while it adds gate capacitance. The worst copy error per millivolt of regulation offset at 100 nA is 0.68 % (ff_cold_high, 0.25 V across the output device), so the 0.5 mV offset budget costs up to 0.34 %. With the control PMOS of every slice ten times too wide, the supply current at 1:1 is at least 19.4 uA (ss_cold_low) and 21.8 uA at tt, so the class_ab_missized fault needs no larger factor.
+A longer MP of the same W/L carries about the same current at VSG = 0.2 V at ff_hot_high, so it lowers the quiescent current only slightly, while it adds gate capacitance. The worst copy error per millivolt of regulation offset at 100 nA is 0.68 % (ff_cold_high, 0.25 V across the output device), so the 0.5 mV offset budget costs up to 0.34 %. With the control PMOS of every slice ten times too wide, the supply current at 1:1 is at least 19.4 uA (ss_cold_low) and 21.8 uA at tt, so the class_ab_missized fault needs no larger factor. At 10:1 it is only 14.3 uA (ss_cold_low) to 16.9 uA (ff_hot_high), because the replica pair then copies a tenth of the output current, so the fault is caught by the runs at 1:1.
 
 The seven predicted bench figures (quiescent current and gm of MP and MN, the least idle current while sourcing and while sinking, and the faulted quiescent current) agree with the output stage bench within 0.3 % at tt, ss_cold_low and ff_hot_high, against the 30 % that the proof tests allow. Both sides hold the same stand-ins for the first stage, so this checks the solution of the tables, not the stand-ins.
 

@@ -24,8 +24,6 @@ OUTPUTS = ["channel.json", "output_stage_tb.spice", "report.md"]
 CHOSEN = "MP 10 x 2 x 5.6/2 (W/L 56), MN 10 x 3 x 2/2 (W/L 30)"
 HOT_CORNER = 'name = "ff_hot_high"\nprocess = "ff"\nvdd = 1.575\ntemp = 85\n'
 
-# retry of the candidate's own control PMOS share in channel._evaluate
-
 
 def variant(folder, name, **values):
     """The one-candidate case with some keys set to new values."""

@@ -135,23 +135,6 @@ def markdown(sizer, points, chosen, fault, factor, predicted):
                 f"times the first-cut W/L and MN {sizes.mn_total * design.nfet.finger_width / sizes.mn_length / (first.mn_total * design.nfet.finger_width / first.mn_length):.2f} "
                 "times. The replica core is redrawn from these sizes in the generator step.", ""]
 
-    # supply
-    out += ["### Supply current", "",
-            "Output and replica currents follow from the quiescent current at each corner. The other lines are "
-            "the plan's budget for the later steps, which they still have to meet.", ""]
-    rows = []
-    for corner in sizer.corners:
-        quiescent = chosen.states[corner.name]["quiescent"].i_mp
-        rows.append([corner.name, _ua(quiescent), _ua(chosen.supply[(corner.name, 1)]),
-                     _ua(chosen.supply[(corner.name, 10)]), _ua(sizer.dumped_leakage(sizes, corner))])
-    out += [_table(["corner", "output quiescent", "supply at 1:1", "supply at 10:1", "cut dumped units at 10:1"],
-                   rows), ""]
-    rows = [[name.replace("_", " "), _ua(values[0]), _ua(values[1])] for name, values in design.budget.items()]
-    out += [_table(["budget line", "1:1", "10:1"], rows), "",
-            f"The supply current at tt and 1:1 is {_ua(chosen.supply[tt_key])} uA against the plan's target of "
-            f"{_ua(design.tt_target)} uA, and the worst is {_ua(chosen.supply[worst_key])} uA at {worst_key[0]} and "
-            f"{worst_key[1]}:1 against the limit of {_ua(design.limit)} uA.", ""]
-
     rows = [[corner, f"{errors[0]:.2f}", f"{errors[1]:.2f}"] for corner, errors in chosen.offset_error.items()]
     out += ["### Copy error per millivolt of regulation offset", "",
             f"At {design.offset_current * 1e9:g} nA and ratio 1, with {design.offset_vds:g} V across the output "
@@ -182,9 +165,12 @@ def markdown(sizer, points, chosen, fault, factor, predicted):
     out += ["### Mis-sized control PMOS", "",
             f"With the control PMOS of every slice {design.fault_factor:g} times too wide:", "",
             _table(["corner", "output quiescent", "supply at 1:1", "supply at 10:1"], rows), ""]
+    least_high = min(values[1][10] for values in fault.values())
     if factor is None:
         out += [f"The least supply current at 1:1 is {_ua(least)} uA, above {_ua(design.fault_minimum)} uA at every "
-                f"corner, so a factor of {design.fault_factor:g} is caught by the quiescent current row.", ""]
+                f"corner, so a factor of {design.fault_factor:g} is caught by the quiescent current row at 1:1. At "
+                f"10:1 the least is {_ua(least_high)} uA, because the replica pair then copies a tenth of the output "
+                "current.", ""]
     elif math.isnan(factor):
         out += [f"The least supply current at 1:1 is {_ua(least)} uA, not above {_ua(design.fault_minimum)} uA, and "
                 "no factor up to 100 lifts it there.", ""]
@@ -198,4 +184,21 @@ def markdown(sizer, points, chosen, fault, factor, predicted):
             "build/size/output_stage_tb.spice holds the chosen output stage, control pairs and diode stacks, with "
             "bench current sources in place of the first stage. The proof tests compare these figures with it.", "",
             _table(header, rows), ""]
+    # supply, last
+    out += ["## Supply current", "",
+            "Output and replica currents follow from the quiescent current at each corner. The other lines are "
+            "the plan's budget for the later steps, which they still have to meet.", ""]
+    rows = []
+    for corner in sizer.corners:
+        quiescent = chosen.states[corner.name]["quiescent"].i_mp
+        rows.append([corner.name, _ua(quiescent), _ua(chosen.supply[(corner.name, 1)]),
+                     _ua(chosen.supply[(corner.name, 10)]), _ua(sizer.dumped_leakage(sizes, corner))])
+    out += [_table(["corner", "output quiescent", "supply at 1:1", "supply at 10:1", "cut dumped units at 10:1"],
+                   rows), ""]
+    rows = [[name.replace("_", " "), _ua(values[0]), _ua(values[1])] for name, values in design.budget.items()]
+    out += [_table(["budget line", "1:1", "10:1"], rows), "",
+            f"The supply current at tt and 1:1 is {_ua(chosen.supply[tt_key])} uA against the plan's target of "
+            f"{_ua(design.tt_target)} uA, and the worst is {_ua(chosen.supply[worst_key])} uA at {worst_key[0]} and "
+            f"{worst_key[1]}:1 against the limit of {_ua(design.limit)} uA.", ""]
+
     return "\n".join(out)
