@@ -95,7 +95,7 @@ def test_size_writes_the_chosen_candidate(chosen):
     assert (output["mp"]["length_um"], output["mn"]["length_um"]) == (2.0, 2.0)
 
     report = (chosen / "report.md").read_text()
-    section = report.split("### Supply current", 1)[1].split("\n\n| corner |", 1)[1]
+    section = report.split("## Supply current", 1)[1].split("\n\n| corner |", 1)[1]
     table = section.split("\n\n", 1)[0].splitlines()[2:]
     names = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
     assert len(names) == 7
