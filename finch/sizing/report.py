@@ -199,6 +199,11 @@ def markdown(sizer, points, chosen, fault, factor, predicted):
     out += [_table(["budget line", "1:1", "10:1"], rows), "",
             f"The supply current at tt and 1:1 is {_ua(chosen.supply[tt_key])} uA against the plan's target of "
             f"{_ua(design.tt_target)} uA, and the worst is {_ua(chosen.supply[worst_key])} uA at {worst_key[0]} and "
-            f"{worst_key[1]}:1 against the limit of {_ua(design.limit)} uA.", ""]
+            f"{worst_key[1]}:1 against the limit of {_ua(design.limit)} uA.",
+            "",
+            (f"The {_ua(design.limit)} uA row can be met, with {_ua(design.limit - chosen.supply[worst_key])} uA to "
+             "spare at the worst corner, if the later steps keep to their budget lines."
+             if chosen.supply[worst_key] <= design.limit else
+             f"The {_ua(design.limit)} uA row cannot be met with these budget lines."), ""]
 
     return "\n".join(out)
