@@ -165,7 +165,7 @@ Commands
 .. code-block:: sh
 
    make tables
-   build/venv/bin/finch tables --jobs 4 --device nfet_01v8_lvt --corner tt --temp 27 --folder /tmp/tables
+   build/venv/bin/finch tables --jobs 4 --device nfet_01v8_lvt --corner tt --temp 27 --folder build/tables_tt
    build/venv/bin/finch lookup nfet_01v8_lvt GM_ID --corner ss --temp -40 --L 0.5 --VGS 0.45 --VDS 0.75 --VSB 0.2
    build/venv/bin/finch lookup pfet_01v8_lvt VGS --corner ff --temp 85 --L 2 --VDS 0.3 --gm-id 20
 
