@@ -187,6 +187,19 @@ def build(folder=DEFAULT_FOLDER, devices=None, corners=pdk.CORNERS, temps=pdk.TE
 
 # look-up
 
+def first_crossing(axis, logs, target):
+    """Axis value where a rising log(current) first reaches a target, between grid points.
+
+    The first crossing from below is taken, because the gmin floor leaves the lowest currents flat.
+    The caller keeps the target within the column.
+    """
+    above = int(np.argmax(logs >= target))
+    if above == 0:
+        return float(axis[0])
+    fraction = (target - logs[above - 1]) / (logs[above] - logs[above - 1])
+    return float(axis[above - 1] + fraction * (axis[above] - axis[above - 1]))
+
+
 class Table:
     """One device at one corner and temperature, read from its .mat file."""
 
@@ -320,13 +333,7 @@ class Table:
             if not target > 0 or target < density[0] or target > density[-1]:
                 raise FinchError(f"current density {target:g} A/um is outside the {self.device.name} table "
                                  f"at this L, VDS and VSB ({density[0]:.3g} to {density[-1]:.3g} A/um)")
-            # first crossing from below, because the gmin floor leaves the lowest densities flat
-            above = int(np.argmax(density >= target))
-            if above == 0:
-                return float(grid[0])
-            low, high = math.log(density[above - 1]), math.log(density[above])
-            fraction = (math.log(target) - low) / (high - low)
-            return float(grid[above - 1] + fraction * (grid[above] - grid[above - 1]))
+            return first_crossing(grid, np.log(density), math.log(target))
         target = float(gm_id)
         ratio = self._base("GM", point) / self._base("ID", point)
         peak = int(np.argmax(ratio))

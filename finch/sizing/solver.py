@@ -68,11 +68,7 @@ class Curve:
         if target < column[0] or target > column[-1]:
             raise FinchError(f"{self.name}: {current:.3g} A per finger is outside the table "
                              f"({math.exp(column[0]):.3g} to {math.exp(column[-1]):.3g} A)")
-        above = int(np.argmax(column >= target))
-        if above == 0:
-            return float(self.vgs[0])
-        fraction = (target - column[above - 1]) / (column[above] - column[above - 1])
-        return float(self.vgs[above - 1] + fraction * (self.vgs[above] - self.vgs[above - 1]))
+        return tables.first_crossing(self.vgs, column, target)
 
 
 class DrainCurve:
@@ -117,11 +113,7 @@ class DrainCurve:
         target = math.log(current)
         if target < column[0] or target > column[-1]:
             raise FinchError(f"{self.name}: {current:.3g} A per finger is outside the table")
-        above = int(np.argmax(column >= target))
-        if above == 0:
-            return float(self.vgs[0])
-        fraction = (target - column[above - 1]) / (column[above] - column[above - 1])
-        return float(self.vgs[above - 1] + fraction * (self.vgs[above] - self.vgs[above - 1]))
+        return tables.first_crossing(self.vgs, column, target)
 
     def least_vds(self, current, vgs, vsb):
         """The least drain-source voltage at which the device still carries a current, from the VDS grid up."""
@@ -130,10 +122,7 @@ class DrainCurve:
             return float(self.vds[0])
         if values[-1] < current:
             raise FinchError(f"{self.name}: {current:.3g} A per finger is not reached at VGS = {vgs:.3g} V")
-        above = int(np.argmax(values >= current))
-        low, high = math.log(values[above - 1]), math.log(values[above])
-        fraction = (math.log(current) - low) / (high - low)
-        return float(self.vds[above - 1] + fraction * (self.vds[above] - self.vds[above - 1]))
+        return tables.first_crossing(self.vds, np.log(values), math.log(current))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -216,6 +205,17 @@ class Models:
         return self._curves[key]
 
 
+def _scan(function, grid):
+    """Values of a function over a grid, NaN where it leaves the tables."""
+    values = []
+    for point in grid:
+        try:
+            values.append(function(point))
+        except FinchError:
+            values.append(math.nan)
+    return np.array(values)
+
+
 def _fixed_point(step, start, what):
     value = start
     for _ in range(ITERATIONS):
@@ -284,13 +284,7 @@ class Stage:
 
         # the control PMOS share on a logit scale resolves both nearly-off ends
         grid = np.linspace(-16, 16, 17)
-        values = []
-        for logit in grid:
-            try:
-                values.append(surplus(logit))
-            except FinchError:
-                values.append(math.nan)
-        values = np.array(values)
+        values = _scan(surplus, grid)
         crossing = np.flatnonzero((values[:-1] > 0) & (values[1:] <= 0))
         if crossing.size == 0:
             # the answer may sit between the last valid share and the end of the tables
@@ -311,7 +305,6 @@ class Stage:
         return Point(self.corner.name, self.vdd, v_we, load, v_gp, v_gn,
                      sizes.mp_total * mp.current(self.vdd - v_gp, 0.0), sizes.mn_total * mn.current(v_gn, 0.0),
                      i_mcp, self.pair - i_mcp)
-
 
     @staticmethod
     def _edges(surplus, grid, values):
@@ -389,13 +382,7 @@ def stack_current(models, device, corner, length, voltage):
         return stack_voltage(models, device, corner, length, math.exp(log_current)) - voltage
 
     grid = np.linspace(math.log(1e-13), math.log(1e-3), 81)
-    values = []
-    for point in grid:
-        try:
-            values.append(error(point))
-        except FinchError:
-            values.append(math.nan)
-    values = np.array(values)
+    values = _scan(error, grid)
     crossing = np.flatnonzero((values[:-1] <= 0) & (values[1:] > 0))
     if crossing.size == 0:
         raise FinchError(f"{device.name} diode stack: no bias current gives {voltage:.3g} V at {corner.name}")
