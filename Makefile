@@ -8,12 +8,14 @@ PYTHON := $(VENV)/bin/python
 FINCH := $(VENV)/bin/finch
 INSTALLED := $(VENV)/installed
 CELLS := replica_core
+LIMITS := signoff/channel.limits.toml
+MANIFEST := build/tables/manifest.json
 
 export PDK_ROOT PDK
 
-.PHONY: all venv tables size plots layout signoff test clean
+.PHONY: all venv tables corner-tables size plots layout signoff test clean FORCE
 
-all: tables size layout signoff
+all: size layout signoff
 
 venv: $(INSTALLED)
 
@@ -22,16 +24,26 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet --editable ".[test]"
 	touch $@
 
-# finch does nothing when build/tables/manifest.json matches
+# every device at every process corner and temperature, 45 tables;
+# finch does nothing when build/tables/manifest.json lists them all current
 tables: $(INSTALLED)
 	$(FINCH) tables
+
+# the 21 tables that the sizing reads: every device at the process and temperature of each corner of $(LIMITS)
+corner-tables: $(MANIFEST)
+
+# always run: finch leaves the manifest untouched, and so the sizing up to date, when it lists the 21 current
+$(MANIFEST): $(INSTALLED) FORCE
+	$(FINCH) tables --limits $(LIMITS)
+
+FORCE:
 
 plots: tables
 	$(FINCH) plot
 
-size: tables build/size/channel.json
+size: build/size/channel.json
 
-build/size/channel.json: designs/channel.toml signoff/channel.limits.toml $(wildcard finch/*.py finch/sizing/*.py) build/tables/manifest.json
+build/size/channel.json: designs/channel.toml $(LIMITS) $(wildcard finch/*.py finch/sizing/*.py) $(MANIFEST)
 	$(FINCH) size
 
 layout: $(CELLS:%=build/gds/%.gds)

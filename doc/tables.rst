@@ -57,6 +57,11 @@ The sweeps keep ngspice's default gmin of 1 pS, as the sign-off runs do. It sits
 
 The sweeps run on as many workers as there are cores, each ngspice in its own run folder under build/tables/run/ with one thread. A line per finished sweep gives the count done and left, and the build ends with its wall time and the sum of the sweep times.
 
+Tables that CI builds
+---------------------
+
+The sizing reads each device only at the process and temperature of the corners of signoff/channel.limits.toml: tt at 27 C, ss and ff at -40 and 85 C, and sf and fs at 27 C. These seven pairs give 21 tables. `make corner-tables` runs `finch tables --limits signoff/channel.limits.toml`, which reads the ``[[corner]]`` entries of the limits file and sweeps every device at each pair once. `make size` and `make` depend on these 21 only, and so does CI (.ci/run), which thus sweeps less than half as much as for the 45. `make tables` still builds all 45, and `make plots` needs them. A limits file that is missing, is not TOML, lists no corner, or names a corner or temperature without a table stops the command with a one-line error before any sweep. The look-up tests read tt at 27 C and ff at 85 C, both among the 21.
+
 Build time
 ----------
 
@@ -80,15 +85,20 @@ The 45 sweeps must finish within 3 minutes on 8 cores. On a machine with 2 cores
      - 271.9
      - 526
      - 8.9
+   * - `finch tables --limits signoff/channel.limits.toml` into an empty folder, 21 sweeps
+     - 8
+     - 52.0
+     - 364
+     - not measured
 
-The tests of the same CI run took 39 s on 8 cores, and `make test` used 3.1 core-minutes in a separate run, so tables and tests together come to about 12 core-minutes.
+The tests of the same CI run took 39 s on 8 cores, and `make test` used 3.1 core-minutes in a separate run, so tables and tests together came to about 12 core-minutes when CI built all 45. .ci/run prints the wall time and the CPU time (user and system time of the stage's processes) of each stage and of the whole job.
 
 Storage
 -------
 
 Each table is written through SciPy as a MATLAB structure in the layout of the gm/ID starter kit, in build/tables/DEVICE/CORNER_TEMP.mat (for example build/tables/pfet_01v8_lvt/ff_85.mat). The structure is named after the device. It holds INFO, CORNER, TEMP (C), W and L (um), NFING, the axes VGS, VDS and VSB, and every quantity on the (L, VGS, VDS, VSB) grid, so pygmid's Lookup and the starter kit's look_up read it unchanged. A table is written to a temporary name and renamed when complete, so a failed build leaves no half-written file.
 
-build/tables/manifest.json records the checksum of the model files, the ngspice version, the grid, a checksum of the decks and the checksum of every table. `finch tables` does nothing when the manifest matches. Any change of the models, the grid, the decks or a table file rebuilds all 45.
+build/tables/manifest.json describes the set of tables that the folder holds, whatever it is: the checksum of the model files, the ngspice version, the grid of each device, and for each table its device, process corner, temperature, the checksum of its deck and the checksum of its file. `finch tables` sweeps only the asked tables that the manifest does not list as current, keeps the others, and rewrites the manifest after each sweep. Building the 21 after the 45, or the 45 after the 21, therefore sweeps only what is missing, and asking for a set that the folder already holds does nothing and leaves the manifest untouched. ``finch.tables.current`` answers for any set of devices and pairs, whatever else the folder holds. A change of the models or of the ngspice version rebuilds every asked table, and a change of a device's grid, of a deck or of a table file rebuilds the tables it touches. A listed table that is no longer current and not asked for is removed, so that the folder holds only what its manifest lists.
 
 Look-up
 -------
@@ -145,7 +155,7 @@ The leakage points lie on the grid, so they check the terminals and signs of the
 Leakage
 -------
 
-Of the sign-off corners, ff at 85 C leaks most. The tables also hold sf and fs at 85 C, which are not sign-off corners and leak more. At L = 0.35 um a pfet_01v8_lvt finger leaks 1.2 uA at fs and 85 C against 0.53 uA at ff and 85 C, and an nfet_01v8_lvt of 0.18 um or longer leaks most at sf and 85 C. The nfet_03v3_nvt conducts at VGS = 0 (12 uA per finger at L = 0.7 um, ff and 85 C) and must be cut off with a negative VGS.
+Of the sign-off corners, ff at 85 C leaks most. The 45 tables also hold sf and fs at 85 C, which are not sign-off corners and leak more. At L = 0.35 um a pfet_01v8_lvt finger leaks 1.2 uA at fs and 85 C against 0.53 uA at ff and 85 C, and an nfet_01v8_lvt of 0.18 um or longer leaks most at sf and 85 C. The nfet_03v3_nvt conducts at VGS = 0 (12 uA per finger at L = 0.7 um, ff and 85 C) and must be cut off with a negative VGS.
 
 Charts
 ------
@@ -165,8 +175,10 @@ Commands
 .. code-block:: sh
 
    make tables
+   make corner-tables
+   build/venv/bin/finch tables --limits signoff/channel.limits.toml --device nfet_03v3_nvt
    build/venv/bin/finch tables --jobs 4 --device nfet_01v8_lvt --corner tt --temp 27 --folder build/tables_tt
    build/venv/bin/finch lookup nfet_01v8_lvt GM_ID --corner ss --temp -40 --L 0.5 --VGS 0.45 --VDS 0.75 --VSB 0.2
    build/venv/bin/finch lookup pfet_01v8_lvt VGS --corner ff --temp 85 --L 2 --VDS 0.3 --gm-id 20
 
-A command prints its error on one line and exits with status 1 (2 for a malformed command line).
+The first command builds all 45 tables, the second the 21 of the sign-off corners, and the third the seven tables of nfet_03v3_nvt at those corners. `--limits` takes no `--corner` or `--temp`. A command prints its error on one line and exits with status 1 (2 for a malformed command line).

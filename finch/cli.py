@@ -9,8 +9,9 @@ from finch import pdk
 
 def _tables(arguments):
     from finch import tables
+    pairs = tables.limits_pairs(arguments.limits) if arguments.limits else None
     tables.build(arguments.folder, devices=arguments.device, corners=arguments.corner or pdk.CORNERS,
-                 temps=arguments.temp or pdk.TEMPERATURES, jobs=arguments.jobs, kit=arguments.kit,
+                 temps=arguments.temp or pdk.TEMPERATURES, pairs=pairs, jobs=arguments.jobs, kit=arguments.kit,
                  force=arguments.force)
 
 
@@ -36,12 +37,14 @@ def _lookup(arguments):
 
 def _size(arguments):
     from finch import sizing
-    sizing.run(arguments.designs, arguments.tables, arguments.out, arguments.jobs)
+    sizing.run(arguments.designs, arguments.tables, arguments.out)
 
 
 def _plot(arguments):
     from finch import plots
-    plots.draw(arguments.folder, arguments.out, arguments.chart)
+    from finch import tables
+    pairs = tables.limits_pairs(arguments.limits) if arguments.limits else None
+    plots.draw(arguments.folder, arguments.out, arguments.chart, corners=pairs)
 
 
 class _Parser(argparse.ArgumentParser):
@@ -59,6 +62,8 @@ def _parser():
     build.add_argument("--device", action="append", choices=list(pdk.DEVICES))
     build.add_argument("--corner", action="append")
     build.add_argument("--temp", action="append", type=int)
+    build.add_argument("--limits", metavar="FILE",
+                       help="table only the process and temperature of each [[corner]] of this limits file")
     build.add_argument("--jobs", type=int)
     build.add_argument("--kit", default=pdk.KIT)
     build.add_argument("--force", action="store_true", help="rebuild even when the manifest matches")
@@ -84,13 +89,14 @@ def _parser():
     sizing.add_argument("--designs", default="designs/channel.toml")
     sizing.add_argument("--tables", default="build/tables")
     sizing.add_argument("--out", default="build/size")
-    sizing.add_argument("--jobs", type=int)
     sizing.set_defaults(run=_size)
 
     chart = commands.add_parser("plot", help="draw the charts of the tables")
     chart.add_argument("--folder", default="build/tables")
     chart.add_argument("--out", default="build/tables/plots")
     chart.add_argument("--chart", action="append", help="draw only this chart")
+    chart.add_argument("--limits", metavar="FILE",
+                       help="overlay only the process and temperature of each [[corner]] of this limits file")
     chart.set_defaults(run=_plot)
     return parser
 
@@ -98,6 +104,9 @@ def _parser():
 def main(argv=None):
     parser = _parser()
     arguments = parser.parse_args(argv)
+    if arguments.command == "tables" and arguments.limits and (arguments.corner or arguments.temp):
+        parser.error("tables: --limits takes the corners and temperatures from the limits file; "
+                     "give no --corner or --temp with it")
     try:
         arguments.run(arguments)
     except FinchError as error:

@@ -91,67 +91,178 @@ def _grid(devices):
                        "vds_v": list(pdk.VDS), "vsb_v": list(pdk.VSB)} for dev in devices}
 
 
-def _stamp(devices, corners, temps, kit):
+def _stamp(kit):
+    """What every table of a folder shares: format, kit, models and simulator."""
     return {
         "format": FORMAT,
         "kit": kit,
         "models_sha256": _models_checksum(kit),
         "ngspice": sweep.ngspice_version(),
-        "decks_sha256": hashlib.sha256("".join(
-            sweep.deck(dev, corner, temp, kit) + sweep.SPICEINIT
-            for dev in devices for corner in corners for temp in temps).encode()).hexdigest(),
-        "grid": _grid(devices),
-        "corners": list(corners),
-        "temperatures_c": list(temps),
     }
 
 
-def _up_to_date(folder, stamp):
+def _deck_checksum(dev, corner, temp, kit):
+    return hashlib.sha256((sweep.deck(dev, corner, temp, kit) + sweep.SPICEINIT).encode()).hexdigest()
+
+
+def _entry_name(device_name, corner, temp):
+    return f"{device_name}/{pdk.table_name(corner, temp)}.mat"
+
+
+def product(corners=pdk.CORNERS, temps=pdk.TEMPERATURES):
+    """Every (process corner, temperature) pair of two lists."""
+    return [(corner, temp) for corner in corners for temp in temps]
+
+
+def _checked_pairs(pairs):
+    """The pairs once each, in the given order, each with a table in the device list's grid."""
+    found = []
+    for corner, temp in pairs:
+        pdk.check_corner(corner, temp)
+        pair = (str(corner), int(temp))
+        if pair not in found:
+            found.append(pair)
+    if not found:
+        raise FinchError("no corner and temperature to table")
+    return found
+
+
+def limits_pairs(limits_path):
+    """The (process, temperature) pairs of the [[corner]] entries of a limits file, once each, in file order."""
+    from finch.sizing import design
+
+    return _checked_pairs((corner.process, corner.temp) for corner in design.corners(limits_path))
+
+
+def _read_manifest(folder):
     path = pathlib.Path(folder) / MANIFEST
     try:
         manifest = json.loads(path.read_text())
     except (OSError, ValueError):
-        return False
-    if any(manifest.get(key) != value for key, value in stamp.items()):
-        return False
-    files = manifest.get("tables_sha256", {})
-    expected = {f"{dev}/{pdk.table_name(c, t)}.mat" for dev in stamp["grid"]
-                for c in stamp["corners"] for t in stamp["temperatures_c"]}
-    if set(files) != expected:
-        return False
-    for name, digest in files.items():
-        file = pathlib.Path(folder) / name
-        if not file.is_file() or _checksum(file) != digest:
-            return False
-    return True
+        return None
+    if not isinstance(manifest, dict):
+        return None
+    if not isinstance(manifest.get("tables"), dict) or not isinstance(manifest.get("grid"), dict):
+        return None
+    return manifest
 
 
-def current(folder=DEFAULT_FOLDER, devices=None, corners=pdk.CORNERS, temps=pdk.TEMPERATURES, kit=pdk.KIT):
-    """True when the folder holds every asked table and its manifest matches the models, grid and decks."""
+def _listed(folder):
+    """Names of the tables that a folder's manifest lists, whether current or not."""
+    manifest = _read_manifest(folder)
+    every = {_entry_name(name, corner, temp) for name in pdk.DEVICES for corner, temp in product()}
+    return set() if manifest is None else every & set(manifest["tables"])
+
+
+def _held(folder, stamp, kit, verify=None):
+    """Manifest entries of the tables in a folder that are current: same models, simulator, grid and deck,
+    and a file whose checksum matches.
+
+    Only the files named in verify, or every file when it is None, are read for their checksum; the others
+    must exist. An entry kept unread still holds the checksum of its table as built, which later checks read.
+    """
+    manifest = _read_manifest(folder)
+    if manifest is None or any(manifest.get(key) != value for key, value in stamp.items()):
+        return {}
+    held = {}
+    for name, entry in manifest["tables"].items():
+        try:
+            dev = pdk.device(entry["device"])
+            corner, temp = entry["corner"], entry["temp_c"]
+            pdk.check_corner(corner, temp)
+            if name != _entry_name(dev.name, corner, temp):
+                continue
+            if manifest["grid"].get(dev.name) != _grid([dev])[dev.name]:
+                continue
+            if entry["deck_sha256"] != _deck_checksum(dev, corner, temp, kit):
+                continue
+            file = pathlib.Path(folder) / name
+            if not file.is_file() or ((verify is None or name in verify) and _checksum(file) != entry["sha256"]):
+                continue
+        except (FinchError, KeyError, TypeError):
+            continue
+        held[name] = entry
+    return held
+
+
+def _write_manifest(folder, stamp, entries, build=None):
+    """Write the manifest of the tables a folder holds, atomically; no entry leaves no manifest."""
+    path = pathlib.Path(folder) / MANIFEST
+    if not entries:
+        path.unlink(missing_ok=True)
+        return None
+    order = {_entry_name(name, corner, temp): index for index, (name, (corner, temp)) in
+             enumerate((name, pair) for name in pdk.DEVICES for pair in product())}
+    names = sorted(entries, key=lambda name: order.get(name, len(order)))
+    devices = [pdk.device(name) for name in pdk.DEVICES if any(entries[n]["device"] == name for n in names)]
+    manifest = dict(stamp, grid=_grid(devices), tables={name: entries[name] for name in names})
+    if build is not None:
+        manifest["build"] = build
+    partial = path.with_name(MANIFEST + ".part")
+    try:
+        partial.write_text(json.dumps(manifest, indent=1) + "\n")
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+    return manifest
+
+
+def held(folder=DEFAULT_FOLDER, kit=pdk.KIT):
+    """(device, corner, temperature) of every table in the folder that its manifest vouches for and that is current."""
+    return {(entry["device"], entry["corner"], entry["temp_c"]) for entry in _held(folder, _stamp(kit), kit).values()}
+
+
+def current(folder=DEFAULT_FOLDER, devices=None, corners=pdk.CORNERS, temps=pdk.TEMPERATURES, kit=pdk.KIT,
+            pairs=None):
+    """True when the folder holds every asked table, current with the models, grid and decks.
+
+    The tables asked are each device at each pair, or at every corner and temperature of the two lists when
+    no pairs are given. Tables of the folder outside that set do not matter.
+    """
     devices = [pdk.device(name) for name in (devices or pdk.DEVICES)]
-    return _up_to_date(folder, _stamp(devices, corners, temps, kit))
+    try:
+        asked = _checked_pairs(product(corners, temps) if pairs is None else pairs)
+    except FinchError:
+        return False
+    names = {_entry_name(dev.name, corner, temp) for dev in devices for corner, temp in asked}
+    return names <= set(_held(folder, _stamp(kit), kit, verify=names))
 
 
 def build(folder=DEFAULT_FOLDER, devices=None, corners=pdk.CORNERS, temps=pdk.TEMPERATURES,
-          jobs=None, kit=pdk.KIT, force=False, echo=print):
-    """Sweep every device at every corner and temperature, one ngspice per worker."""
+          jobs=None, kit=pdk.KIT, force=False, echo=print, pairs=None):
+    """Sweep each device at each pair, or at every corner and temperature of the two lists, one ngspice per worker.
+
+    Tables that the folder already holds current are kept, and so are its current tables outside the asked
+    set; the manifest lists every table the folder then holds and is rewritten after each sweep.
+    """
     folder = pathlib.Path(folder)
     devices = [pdk.device(name) for name in (devices or pdk.DEVICES)]
-    for corner in corners:
-        for temp in temps:
-            pdk.check_corner(corner, temp)
-    stamp = _stamp(devices, corners, temps, kit)
-    if not force and _up_to_date(folder, stamp):
-        echo(f"tables: {folder} matches its manifest, nothing to do")
+    pairs = _checked_pairs(product(corners, temps) if pairs is None else pairs)
+    stamp = _stamp(kit)
+    asked = {_entry_name(dev.name, corner, temp): (dev, corner, temp) for dev in devices for corner, temp in pairs}
+    held_entries = _held(folder, stamp, kit, verify=set(asked))
+    work = [item for name, item in asked.items() if force or name not in held_entries]
+    if not work:
+        echo(f"tables: {folder} holds the {len(asked)} tables current, nothing to do")
         return None
 
-    (folder / MANIFEST).unlink(missing_ok=True)
-    work = [(dev, corner, temp) for dev in devices for corner in corners for temp in temps]
+    # tables about to be swept leave the manifest first, so that an interrupted build vouches only for
+    # what it kept and what it finished
+    swept = {name for name, item in asked.items() if item in work}
+    entries = {name: entry for name, entry in held_entries.items() if name not in swept}
+    folder.mkdir(parents=True, exist_ok=True)
+    stale = _listed(folder) - set(entries) - swept
+    _write_manifest(folder, stamp, entries)
+    # listed tables that are no longer current and not asked for go, so the folder holds only what it lists
+    for name in sorted(stale):
+        (folder / name).unlink(missing_ok=True)
+    if stale:
+        echo(f"tables: removed {len(stale)} tables that are no longer current")
     jobs = jobs or len(os.sched_getaffinity(0))
-    echo(f"tables: {len(work)} sweeps on {jobs} workers")
+    kept = len(asked) - len(work)
+    echo(f"tables: {len(work)} sweeps on {jobs} workers" + (f", {kept} tables current and kept" if kept else ""))
     start = time.monotonic()
     summed = 0.0
-    checksums = {}
 
     def one(dev, corner, temp):
         run_folder = folder / "run" / dev.name / pdk.table_name(corner, temp)
@@ -167,7 +278,10 @@ def build(folder=DEFAULT_FOLDER, devices=None, corners=pdk.CORNERS, temps=pdk.TE
                 dev, corner, temp = futures[future]
                 path, elapsed = future.result()
                 summed += elapsed
-                checksums[str(path.relative_to(folder))] = _checksum(path)
+                entries[_entry_name(dev.name, corner, temp)] = {
+                    "device": dev.name, "corner": corner, "temp_c": temp, "sha256": _checksum(path),
+                    "deck_sha256": _deck_checksum(dev, corner, temp, kit)}
+                _write_manifest(folder, stamp, entries)
                 echo(f"tables: {dev.name} {pdk.table_name(corner, temp)} in {elapsed:.1f} s, "
                      f"{done} done, {len(work) - done} left")
         except BaseException:
@@ -176,12 +290,11 @@ def build(folder=DEFAULT_FOLDER, devices=None, corners=pdk.CORNERS, temps=pdk.TE
             raise
 
     wall = time.monotonic() - start
-    manifest = dict(stamp, tables_sha256=dict(sorted(checksums.items())),
-                    build={"wall_s": round(wall, 1), "sweeps_s": round(summed, 1), "workers": jobs})
-    partial = folder / (MANIFEST + ".part")
-    partial.write_text(json.dumps(manifest, indent=1) + "\n")
-    os.replace(partial, folder / MANIFEST)
-    echo(f"tables: wall time {wall:.1f} s, sum of sweeps {summed:.1f} s, speed-up {summed / wall:.1f}")
+    manifest = _write_manifest(folder, stamp, entries,
+                               build={"wall_s": round(wall, 1), "sweeps_s": round(summed, 1), "workers": jobs,
+                                      "swept": len(work)})
+    echo(f"tables: wall time {wall:.1f} s, sum of sweeps {summed:.1f} s, speed-up {summed / wall:.1f}; "
+         f"{folder} holds {len(entries)} tables")
     return manifest
 
 

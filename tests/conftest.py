@@ -38,32 +38,54 @@ def run_deck(deck, cell_netlist, folder, corner="tt", temp=27, vdd=1.5):
     return log
 
 
-# tables that the look-up tests read
+# tables that the look-up tests read; both are corners of signoff/channel.limits.toml, whose 21 tables are
+# the ones that CI builds (make corner-tables), and test_tables_subset.py checks that they stay so
 TABLE_CORNERS = (("tt", 27), ("ff", 85))
 
 
 @pytest.fixture(scope="session")
 def tables_folder(tmp_path_factory):
-    """The CI's build/tables when it is complete and current, else tt 27 C and ff 85 C built once for all workers."""
+    """build/tables when it holds all 45 tables current; else a folder with a subfolder per pair of TABLE_CORNERS.
+
+    A subfolder links to the tables of build/tables when it holds that pair current, as after CI's
+    make corner-tables, and otherwise to tables built once for all workers.
+    """
     import fcntl
+    import json
+    from finch import pdk
     from finch import tables
 
     pdk_root()
-    shared = tmp_path_factory.getbasetemp().parent / "tables"
+    build = ROOT / "build/tables"
+    base = tmp_path_factory.getbasetemp()
+    # the session's own folder is shared by its xdist workers; the built tables may outlive it
+    session = (base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base) / "session_tables"
+    shared = base.parent / "tables"
     shared.mkdir(exist_ok=True)
+    session.mkdir(exist_ok=True)
     with open(shared / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        # one checksum pass over build/tables for all workers
-        verdict = shared / "build_tables_current"
+        # one checksum pass over build/tables for all workers of the session
+        verdict = session / "build_tables_held.json"
         if not verdict.is_file():
-            verdict.write_text(str(tables.current(ROOT / "build/tables")))
-        if verdict.read_text() == "True":
-            return ROOT / "build/tables"
+            verdict.write_text(json.dumps(sorted(tables.held(build))))
+        held = {tuple(entry) for entry in json.loads(verdict.read_text())}
+        if all((device, corner, temp) in held for device in pdk.DEVICES
+               for corner, temp in tables.product()):
+            return build
         for corner, temp in TABLE_CORNERS:
-            folder = shared / f"{corner}_{temp}"
-            if not tables.current(folder, corners=(corner,), temps=(temp,)):
-                tables.build(folder, corners=(corner,), temps=(temp,), echo=lambda line: None)
-    return shared
+            name = pdk.table_name(corner, temp)
+            source = build
+            if not all((device, corner, temp) in held for device in pdk.DEVICES):
+                source = shared / "built" / name
+                if not tables.current(source, pairs=[(corner, temp)]):
+                    tables.build(source, pairs=[(corner, temp)], echo=lambda line: None)
+            for device in pdk.DEVICES:
+                link = tables.table_path(session / name, device, corner, temp)
+                if not link.is_symlink():
+                    link.parent.mkdir(parents=True, exist_ok=True)
+                    link.symlink_to(tables.table_path(source, device, corner, temp))
+    return session
 
 
 @pytest.fixture(scope="session")

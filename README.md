@@ -8,16 +8,19 @@ Two blocks of an electrochemical sensor chip prove the tool: one channel of a bi
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the gm/ID tables, sizes the channel, draws every cell into build/ and runs `signoff run signoff/channel.toml` on it |
+| `make` | builds the 21 gm/ID tables that the sizing reads, sizes the channel, draws every cell into build/ and runs `signoff run signoff/channel.toml` on it |
 | `make test` | runs the unit, look-up and bench tests (pytest, in parallel) |
-| `make tables` | builds the gm/ID tables into build/tables/, or does nothing when they are current |
-| `make plots` | draws the charts of the tables into build/tables/plots/ |
-| `make size` | sizes the channel from designs/channel.toml into build/size/ (channel.json, report.md, the output stage bench) |
+| `make tables` | builds all 45 gm/ID tables into build/tables/, or does nothing when they are current |
+| `make corner-tables` | builds only the 21 tables that the sizing reads, or does nothing when they are current |
+| `make plots` | builds all 45 tables and draws their charts into build/tables/plots/ |
+| `make size` | builds the 21 tables and sizes the channel from designs/channel.toml into build/size/ (channel.json, report.md, the output stage and first-stage benches) |
 | `make layout` | draws the layouts only (build/gds/) |
 | `build/venv/bin/finch lookup DEVICE QUANTITY ...` | one value from a table (doc/tables.rst) |
-| `bash .ci/run` | the CI job: installs what it uses, runs `make test` and `make`, prints signoff/pending |
+| `bash .ci/run` | the CI job: installs what it uses, runs `make corner-tables`, `make size`, `make test` and `make`, prints the wall and CPU time of each stage and of the job, and signoff/pending |
 
 `PDK_ROOT` must name the folder that holds sky130A.
+
+The sizing reads the tables only at the process and temperature of the seven corners of signoff/channel.limits.toml, 21 tables of the 45. `make size`, `make` and CI build these 21 only, with `finch tables --limits signoff/channel.limits.toml` (`make corner-tables`), which sweeps less than half as much as the 45. `make tables` builds all 45, which `make plots` needs. build/tables/manifest.json lists whatever set the folder holds, so either build after the other sweeps only the missing tables (doc/tables.rst).
 
 ## Tools
 
