@@ -42,7 +42,7 @@ def size(designs, out):
     if not (TABLES / "manifest.json").is_file():
         pytest.fail(f"no gm/ID tables in {TABLES}")
     return subprocess.run([str(FINCH), "size", "--designs", str(designs), "--tables", str(TABLES),
-                           "--out", str(out), "--jobs", "2"], cwd=ROOT, capture_output=True, text=True)
+                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
 
 
 def written(folder):
@@ -152,7 +152,8 @@ def drive_figure(chosen, tmp_path_factory):
 
     # the VSD of MP enters the drive figure only, so the chosen share and quiescent current still hold
     minimum = (data["control"]["idle_minimum"]["p"], data["control"]["idle_minimum"]["n"])
-    result = sizer.evaluate(sizes, minimum, data["control"]["mcp_share"], data["output"]["quiescent_ua"] * 1e-6)
+    group = channel.Group(sizer.models, [sizes], [minimum])
+    result, = sizer.evaluate(group, [data["control"]["mcp_share"]], [data["output"]["quiescent_ua"] * 1e-6])
     assert result.feasible, result.failures
     return result.drive["mp_current"] * 1e6
 

@@ -29,7 +29,7 @@ def sizing(tmp_path_factory):
     if not (folder / "channel.json").is_file():
         from finch import sizing as core
         folder = tmp_path_factory.mktemp("size")
-        core.run(ROOT / "designs/channel.toml", ROOT / "build/tables", folder, jobs=2, echo=lambda line: None)
+        core.run(ROOT / "designs/channel.toml", ROOT / "build/tables", folder, echo=lambda line: None)
     for name in ("channel.json", "output_stage_tb.spice"):
         assert (folder / name).is_file(), f"finch size wrote no {name}"
     return folder

@@ -8,6 +8,7 @@ import time
 from finch import FinchError
 from finch.sizing import channel
 from finch.sizing import design as design_file
+from finch.sizing import first_stage
 from finch.sizing import report
 from finch.sizing import solver
 from finch.sizing import testbench
@@ -69,14 +70,58 @@ def sizes_json(sizer, chosen, fault, predicted, tables_folder):
     }
 
 
-def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="build/size", jobs=None,
-        echo=print):
+def first_stage_json(design, outcome, part, meters):
+    """Slice and bias sizes, and the predictions that the first-stage bench is compared with."""
+    choice = outcome.chosen.choice
+    s = design.slice
+    b = design.bias
+    corners = list(outcome.currents)
+    predictions = {}
+    for k, corner in enumerate(corners):
+        gm = outcome.chosen.gm[corner]
+        figures = {"gm_low_us": gm[0] * design.slices * 1e6, "gm_middle_us": gm[1] * design.slices * 1e6,
+                   "gm_high_us": gm[2] * design.slices * 1e6,
+                   "slice_supply_ua": outcome.slice_supply[corner] * 1e6,
+                   "first_stage_supply_ua": (design.slices * outcome.slice_supply[corner]
+                                             + float(outcome.bias_supply[k])) * 1e6}
+        for meter, name in meters.items():
+            branch = next(each for each in outcome.branches if each.name == name)
+            figures[f"branch_{meter}_na"] = float(branch.current[k]) * 1e9
+        predictions[corner] = {key: round(value, 4) for key, value in figures.items()}
+    return {
+        "slice": {
+            "native_pair": {"device": design.native.name, "finger_um": design.native.finger_width,
+                            "fingers": choice.native_fingers, "length_um": _snap(choice.native_length)},
+            "upper_pair": {"device": design.nfet.name, "finger_um": design.nfet.finger_width,
+                           "fingers": choice.upper_fingers, "length_um": _snap(choice.upper_length)},
+            "tail_switch": {"fingers": 2 * choice.upper_fingers, "length_um": _snap(choice.upper_length),
+                            "gate_diode_length_um": _snap(choice.switch_length)},
+            "tail": {"fingers": part.tail.fingers, "length_um": _snap(s["tail_length"])},
+            "folding_source": {"fingers": part.fold.fingers, "length_um": _snap(s["fold_length"])},
+            **{name: {"fingers": s[f"{name}_fingers"], "length_um": _snap(s[f"{name}_length"])}
+               for name in ("pcascode", "ncascode", "mirror", "series")},
+        },
+        "bias": {
+            "n_master": {"fingers": outcome.masters[0], "length_um": _snap(b["n_length"])},
+            "p_master": {"fingers": outcome.masters[1], "length_um": _snap(b["p_length"])},
+            "branches": [{"name": branch.name, "side": branch.side, "fingers": branch.fingers,
+                          "target_na": round(branch.target * 1e9, 3)} for branch in outcome.branches],
+        },
+        "first_stage_meters": meters,
+        "first_stage_predictions": predictions,
+        "supply_sized_ua": {f"{corner}_ratio{ratio}": round(value * 1e6, 3)
+                            for (corner, ratio), value in outcome.supply.items()},
+    }
+
+
+def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="build/size", echo=print):
     start = time.monotonic()
+    cpu = time.process_time()
     design = design_file.Design(designs_path)
     corners = design_file.corners(design.limits)
     models = solver.Models(design, corners, tables_folder)
     sizer = channel.Sizer(design, corners, models)
-    points = channel.size(sizer, jobs or len(os.sched_getaffinity(0)), echo)
+    points = channel.size(sizer, echo)
     chosen = channel.choose(points)
     if chosen is None:
         best = channel.best_failure(points)
@@ -90,14 +135,26 @@ def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="
     predicted = channel.predictions(sizer, chosen, fault)
     data = sizes_json(sizer, chosen, fault, predicted, tables_folder)
     text = report.markdown(sizer, points, chosen, fault, factor, predicted)
-    bench = testbench.deck(design, chosen.sizes, chosen.control, sizer.pair)
+    benches = {"output_stage_tb.spice": testbench.deck(design, chosen.sizes, chosen.control, sizer.pair)}
+    if design.slice is not None:
+        outcome = first_stage.size(sizer, chosen)
+        part = outcome.part
+        deck, meters = testbench.first_stage_deck(design, chosen, outcome, part)
+        benches["first_stage_tb.spice"] = deck
+        data.update(first_stage_json(design, outcome, part, meters))
+        text += "\n" + report.first_stage(sizer, outcome)
+        worst = max(outcome.supply, key=outcome.supply.get)
+        echo(f"size: slice {outcome.chosen.choice.label(design)}; worst supply with the first stage and bias "
+             f"sized {outcome.supply[worst] * 1e6:.2f} uA at {worst[0]}, {worst[1]}:1")
 
     out = pathlib.Path(out)
     out.mkdir(parents=True, exist_ok=True)
     _write(out / "channel.json", json.dumps(data, indent=1) + "\n")
     _write(out / "report.md", text)
-    _write(out / "output_stage_tb.spice", bench)
+    for name, bench in benches.items():
+        _write(out / name, bench)
     echo(f"size: {chosen.sizes.label(design)}, quiescent {chosen.quiescent * 1e6:.2f} uA, worst supply "
-         f"{chosen.worst_supply() * 1e6:.2f} uA, in {time.monotonic() - start:.0f} s")
-    echo(f"size: wrote {out / 'channel.json'}, {out / 'report.md'} and {out / 'output_stage_tb.spice'}")
+         f"{chosen.worst_supply() * 1e6:.2f} uA with the plan's budget lines")
+    echo(f"size: wrote " + ", ".join(str(out / name) for name in ("channel.json", "report.md", *benches)))
+    echo(f"size: {time.process_time() - cpu:.1f} s CPU, {time.monotonic() - start:.1f} s wall")
     return data

@@ -55,6 +55,11 @@ class Design:
         self.nfet = self._device("devices.nfet", "devices.nfet_finger_um")
         if self.pfet.polarity != "p" or self.nfet.polarity != "n":
             raise FinchError(f"{self.path}: devices.pfet must be a pfet and devices.nfet an nfet")
+        self.native = None
+        if "native" in self.data.get("devices", {}):
+            self.native = self._device("devices.native", "devices.native_finger_um")
+            if self.native.polarity != "n":
+                raise FinchError(f"{self.path}: devices.native must be an nfet")
 
         self.units = self._integer("output.units", 1, 100)
         self.drive_corner = self._text("output.drive_corner")
@@ -86,11 +91,65 @@ class Design:
         self.idle_minima = self._minima("control.idle_minimum")
         self.fault_factor = self._number("control.fault_width_factor", 1, 100)
 
+        self.slice = self._slice() if "slice" in self.data else None
+        self.bias = self._bias() if "bias" in self.data else None
+        if (self.slice is None) != (self.bias is None):
+            raise FinchError(f"{self.path}: [slice] and [bias] go together")
+
         self.budget = {name: self._pair(f"budget.{name}")
                        for name in ("slices", "regulating_amplifiers", "bias", "logic")}
         self.limit = self._number("budget.limit_ua", 0.1, 1000) * 1e-6
         self.tt_target = self._number("budget.tt_target_ua", 0.1, 1000) * 1e-6
         self.fault_minimum = self._number("budget.fault_minimum_ua", 0.1, 1000) * 1e-6
+
+    def devices(self):
+        return tuple(device for device in (self.pfet, self.nfet, self.native) if device is not None)
+
+    def _slice(self):
+        """The [slice] section: currents in A, lengths in um, finger counts, and the slice requirements."""
+        if self.native is None:
+            raise FinchError(f"{self.path}: [slice] needs devices.native")
+        pfet, nfet, native = self.pfet, self.nfet, self.native
+        found = {"tail": self._number("slice.tail_ua", 0.001, 100) * 1e-6,
+                 "reference": self._number("slice.reference_na", 1, 10000) * 1e-9,
+                 "switch_bias": self._number("slice.switch_bias_na", 1, 10000) * 1e-9,
+                 "pcascode_bias": self._number("slice.pcascode_bias_na", 1, 10000) * 1e-9,
+                 "ncascode_bias": self._number("slice.ncascode_bias_na", 1, 10000) * 1e-9,
+                 "native_lengths": self._lengths("slice.native_lengths_um", native),
+                 "native_fingers": self._integers("slice.native_fingers", 1, 64),
+                 "upper_lengths": self._lengths("slice.upper_lengths_um", nfet),
+                 "upper_fingers": self._integers("slice.upper_fingers", 1, 64),
+                 "switch_lengths": self._lengths("slice.switch_bias_lengths_um", nfet),
+                 "margin": self._number("slice.margin_v", 0.0, 0.5),
+                 "gm_ratio": self._number("slice.gm_ratio", 1.0, 10.0),
+                 "leakage_share": self._number("slice.leakage_share", 0.0, 1.0),
+                 "window_points": self._integer("slice.window_points", 3, 200)}
+        for name, device in (("tail", nfet), ("tail_reference", nfet), ("fold", pfet), ("fold_reference", pfet),
+                             ("pcascode", pfet), ("ncascode", nfet), ("mirror", nfet), ("series", pfet),
+                             ("pcascode_bias", pfet), ("ncascode_bias", nfet)):
+            found[f"{name}_length"] = self._lengths(f"slice.{name}.length_um", device, single=True)
+            found[f"{name}_fingers"] = self._integer(f"slice.{name}.fingers", 1, 64)
+        for name, paired in (("tail", "tail_reference"), ("fold", "fold_reference")):
+            if found[f"{name}_length"] != found[f"{paired}_length"]:
+                raise FinchError(f"{self.path}: slice.{name} and slice.{paired} must have one length")
+        return found
+
+    def _bias(self):
+        """The [bias] section: IBIAS, the unit lengths of the two masters and the shift-device gate branches."""
+        found = {"ibias": self._number("bias.ibias_na", 1, 10000) * 1e-9,
+                 "n_length": self._lengths("bias.n_length_um", self.nfet, single=True),
+                 "p_length": self._lengths("bias.p_length_um", self.pfet, single=True),
+                 "master_fingers_max": self._integer("bias.master_fingers_max", 1, 64),
+                 "stack_error": self._number("bias.stack_error", 0.0, 1.0),
+                 "branch_error": self._number("bias.branch_error", 0.0, 1.0)}
+        shift = self._value("bias.shift_na")
+        lengths = self._value("bias.shift_length_um")
+        if not isinstance(shift, list) or len(shift) != 2 or not isinstance(lengths, list) or len(lengths) != 2:
+            raise FinchError(f"{self.path}: bias.shift_na and bias.shift_length_um must each give (P, N)")
+        found["shift"] = tuple(self._number("bias.shift_na", 1, 10000, value) * 1e-9 for value in shift)
+        found["shift_length"] = (self._lengths("bias.shift_length_um", self.pfet, single=True, value=lengths[0]),
+                                 self._lengths("bias.shift_length_um", self.nfet, single=True, value=lengths[1]))
+        return found
 
     def _value(self, key):
         node = self.data
@@ -142,8 +201,8 @@ class Design:
                              f"{device.finger_width:g} um fingers only")
         return device
 
-    def _lengths(self, key, device, single=False):
-        values = self._value(key)
+    def _lengths(self, key, device, single=False, value=None):
+        values = self._value(key) if value is None else value
         values = [values] if single else values
         if not isinstance(values, list) or not values:
             raise FinchError(f"{self.path}: {key} must be a non-empty list")

@@ -84,7 +84,11 @@ def markdown(sizer, points, chosen, fault, factor, predicted):
 
     out += ["### Every candidate", "",
             "Candidates that cannot reach the drive current from any floor are left out by a screen before the "
-            "search.", ""]
+            "search. The stage is solved by a Newton step on the MP gate voltage, which finds operating points "
+            "where the scan of the control share used up to commit 0b8ca6c found none. Forty rows differ from the "
+            "reports of that solver for that reason, among them the first-cut MP at the minima 0.5 / 0.5 and every "
+            "MP of W/L 28, 37 and 112; the chosen stage and every figure of the sections below are unchanged "
+            "(doc/sizing.rst).", ""]
     rows = []
     for minimum, _, tried in points:
         for each in tried:
@@ -184,10 +188,9 @@ def markdown(sizer, points, chosen, fault, factor, predicted):
             "build/size/output_stage_tb.spice holds the chosen output stage, control pairs and diode stacks, with "
             "bench current sources in place of the first stage. The proof tests compare these figures with it.", "",
             _table(header, rows), ""]
-    # supply, last
-    out += ["## Supply current", "",
+    out += ["## Supply current with the plan's budget lines", "",
             "Output and replica currents follow from the quiescent current at each corner. The other lines are "
-            "the plan's budget for the later steps, which they still have to meet.", ""]
+            "the plan's budget. The slices and the bias block replace theirs in the last section.", ""]
     rows = []
     for corner in sizer.corners:
         quiescent = chosen.states[corner.name]["quiescent"].i_mp
@@ -202,8 +205,142 @@ def markdown(sizer, points, chosen, fault, factor, predicted):
             f"{worst_key[1]}:1 against the limit of {_ua(design.limit)} uA.",
             "",
             (f"The {_ua(design.limit)} uA row can be met, with {_ua(design.limit - chosen.supply[worst_key])} uA to "
-             "spare at the worst corner, if the later steps keep to their budget lines."
+             "spare at the worst corner with these budget lines."
              if chosen.supply[worst_key] <= design.limit else
              f"The {_ua(design.limit)} uA row cannot be met with these budget lines."), ""]
 
+    return "\n".join(out)
+
+
+def _mv(value):
+    return f"{value * 1e3:.0f}"
+
+
+def first_stage(sizer, outcome):
+    """The slices, the bias block and the supply current with both sized, as report sections."""
+    design = sizer.design
+    part_s = design.slice
+    chosen = outcome.chosen
+    choice = chosen.choice
+    out = ["## First-stage slice", "",
+           f"Each slice holds the native pair, the upper pair and its tail switch on a tail of "
+           f"{part_s['tail'] * 1e9:.0f} nA, pfet series switches between the native drains and the folding nodes, "
+           f"folding sources of {(design.pair_current + part_s['tail'] / 2) * 1e9:.0f} nA, PMOS cascodes and an NMOS "
+           "cascode mirror, with the control pair of the class-AB control in the output branch. The tail switch "
+           "has as many fingers as the two upper devices together and takes its gate from two stacked diodes, so "
+           "the handover sits where WE crosses that gate voltage.", ""]
+    rows = []
+    for each in outcome.results:
+        c = each.choice
+        rows.append([f"{c.native_fingers} x {design.native.finger_width:g}/{c.native_length:g}",
+                     f"{c.upper_fingers} x {design.nfet.finger_width:g}/{c.upper_length:g}", f"{c.switch_length:g}",
+                     f"{max(each.ratio.values()):.2f}",
+                     _mv(each.least["native input pair"][0]) if "native input pair" in each.least else "n/a",
+                     _mv(each.least["upper input pair"][0]) if "upper input pair" in each.least else "n/a",
+                     "met" if each.feasible else "; ".join(each.failures)])
+    out += ["### Choices tried", "",
+            f"Saturation margins are the least VDS above VDSAT over the corners, WE at 0.25 V, VDD/2 and VDD - "
+            f"0.25 V, and the output at rest or driving {design.drive * 1e6:g} uA either way; at least "
+            f"{part_s['margin'] * 1e3:g} mV is required. The gm spread is the greatest ratio of the slice's "
+            f"transconductance over the window at one corner, at most {part_s['gm_ratio']:g}.", "",
+            _table(["native pair", "upper pair", "switch diode L", "gm spread", "native margin mV",
+                    "upper margin mV", "verdict"], rows), ""]
+    verdict = ("It meets every requirement of the input side." if outcome.feasible else
+               "No choice meets every requirement of the input side; this one misses the fewest: "
+               + "; ".join(chosen.failures) + ".")
+    out += [f"Chosen: {choice.label(design)}. {verdict}", ""]
+
+    rows = [[name, _mv(value[0]), value[1], f"{value[2]:.3f}", value[3],
+             "met" if value[0] >= part_s["margin"] else "missed"] for name, value in chosen.least.items()]
+    out += ["### Saturation margins", "",
+            _table(["device", "least margin mV", "corner", "WE V", "output", "verdict"], rows), ""]
+    for failure in chosen.folded_failures:
+        out += [f"Missed: {failure}."]
+    squeezed = [name for name in ("folding source, output side", "PMOS cascode, output side")
+                if name in chosen.least and chosen.least[name][0] < part_s["margin"]]
+    if squeezed:
+        deficit = sum(part_s["margin"] - chosen.least[name][0] for name in squeezed)
+        lever = outcome.lever(deficit)
+        out += ["",
+                f"The folding source and the PMOS cascode of the output branch share VSG of MP, which falls to "
+                f"{design.idle_vgs_min:g} V at {design.idle_corner} while the output sinks. Each needs VDSAT plus "
+                f"{part_s['margin'] * 1e3:g} mV, together {deficit * 1e3:.0f} mV more than they get. The lever is "
+                f"a least VSG of MP of {design.idle_vgs_min + deficit:.3f} V (output.idle_vgs_min_v). MP then "
+                f"carries {lever[0]:.2f} times its idle current there, so the quiescent current at "
+                f"{design.idle_corner} rises to about {_ua(lever[1])} uA and the supply current at 1:1 by about "
+                f"{_ua(lever[2])} uA.", ""]
+    elif chosen.folded_failures:
+        out += [""]
+
+    rows = [[corner] + [f"{value * 1e6:.2f}" for value in values] + [f"{chosen.handover[corner]:.3f}",
+                                                                     f"{chosen.ratio[corner]:.2f}"]
+            for corner, values in chosen.gm.items()]
+    out += ["### Transconductance of one slice", "",
+            "At rest, in uS. The handover is the WE potential where the upper pair and the tail switch share the "
+            "tail current equally.", "",
+            _table(["corner", "WE 0.25 V", "VDD/2", "VDD - 0.25 V", "handover", "handover V", "spread"], rows), ""]
+    estimate, bound = chosen.leakage
+    out += ["### Cut native pair", "",
+            f"At {design.idle_corner} with WE at VDD - 0.25 V, the open series switches and the idle tail switch "
+            f"pass {estimate * 1e12:.2f} pA into each folding node, from the subthreshold slope below the tables "
+            f"(at most {bound * 1e12:.2f} pA read at VGS = 0), against {part_s['leakage_share'] * 100:g} % of the "
+            f"branch current, {part_s['leakage_share'] * design.pair_current * 1e9:.1f} nA. The junction leakage "
+            "of the floating nodes is not in the tables.", ""]
+
+    rows = [[corner, f"{values['tail'] * 1e9:.1f}", f"{values['fold'] * 1e9:.1f}", f"{values['branch'] * 1e9:.1f}",
+             _ua(outcome.slice_supply[corner])] for corner, values in outcome.currents.items()]
+    out += ["### Slice currents", "",
+            f"In nA, at rest with WE at VDD/2, mirrored from the bias block. The targets are "
+            f"{part_s['tail'] * 1e9:.0f} nA of tail, {(design.pair_current + part_s['tail'] / 2) * 1e9:.0f} nA per "
+            f"folding source and {design.pair_current * 1e9:.0f} nA per branch. The slice draws twice its folding "
+            "source current.", "",
+            _table(["corner", "tail", "folding source", "branch", "slice supply uA"], rows), ""]
+
+    n_master, p_master = outcome.masters
+    rows = [[branch.name, branch.side.upper(), f"{branch.fingers} / "
+             f"{n_master if branch.side == 'n' else p_master}", f"{branch.target * 1e9:.1f}"]
+            + [f"{value * 1e9:.1f}" for value in branch.current] for branch in outcome.branches]
+    bias = design.bias
+    out += ["## Bias block", "",
+            f"IBIAS ({bias['ibias'] * 1e9:.0f} nA) enters an NMOS master diode of {n_master} fingers of "
+            f"{design.nfet.finger_width:g}/{bias['n_length']:g} um, which feeds a PMOS master diode of {p_master} "
+            f"fingers of {design.pfet.finger_width:g}/{bias['p_length']:g} um. Each branch's finger count brings "
+            "it to its target at tt with the VDS of its output taken in. NMOS outputs pull their loads from VDD, "
+            "PMOS outputs push theirs to VSS. Currents in nA.", "",
+            _table(["branch", "output", "fingers", "target"] + [corner.name for corner in sizer.corners], rows), ""]
+    rows = [[corner.name, _ua(outcome.bias_supply[k])] for k, corner in enumerate(sizer.corners)]
+    out += ["The bias block draws IBIAS and every branch from VDD:", "",
+            _table(["corner", "bias block uA"], rows), ""]
+
+    rows = [[corner, _ua(outcome.quiescent[corner]), f"{values[0]:.3f}", f"{values[1]:.3f}"]
+            for corner, values in outcome.idle.items()]
+    least_p = min(outcome.idle, key=lambda corner: outcome.idle[corner][0])
+    least_n = min(outcome.idle, key=lambda corner: outcome.idle[corner][1])
+    minimum = outcome.minimum
+    out += ["### Output stage with the mirrored bias", "",
+            "The least idle-device currents, as fractions of the quiescent current, with the stack and pair "
+            "currents that the bias block and the slices give at each corner.", "",
+            _table(["corner", "output quiescent", "idle MP while sinking", "idle MN while sourcing"], rows), "",
+            f"The least are {outcome.idle[least_p][0]:.3f} for MP at {least_p} and {outcome.idle[least_n][1]:.3f} "
+            f"for MN at {least_n}, against minima of {minimum[0]:g} and {minimum[1]:g}"
+            + ("." if outcome.idle[least_p][0] >= minimum[0] and outcome.idle[least_n][1] >= minimum[1] else
+               "; the mirror errors of the bias block take the idle current below its minimum there."), ""]
+
+    out += ["## Supply current", "",
+            f"The {design.slices} slices and the bias block are sized. The output quiescent current follows from "
+            "the mirrored stack and branch currents at each corner, so it differs from that of the output stage "
+            "section, where they were ideal. The regulating amplifiers and the logic are still the plan's "
+            "budget lines.", ""]
+    rows = []
+    for k, corner in enumerate(sizer.corners):
+        name = corner.name
+        rows.append([name, _ua(design.slices * outcome.slice_supply[name]), _ua(outcome.bias_supply[k]),
+                     _ua(outcome.quiescent[name]), _ua(outcome.supply[(name, 1)]), _ua(outcome.supply[(name, 10)])])
+    out += [_table(["corner", "slices", "bias block", "output quiescent", "supply at 1:1", "supply at 10:1"], rows),
+            ""]
+    worst = max(outcome.supply, key=outcome.supply.get)
+    value = outcome.supply[worst]
+    out += [f"The worst is {_ua(value)} uA at {worst[0]} and {worst[1]}:1, "
+            + (f"{_ua(design.limit - value)} uA below the limit of {_ua(design.limit)} uA." if value <= design.limit
+               else f"{_ua(value - design.limit)} uA above the limit of {_ua(design.limit)} uA."), ""]
     return "\n".join(out)

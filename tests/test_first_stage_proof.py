@@ -1,0 +1,107 @@
+import json
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT, pdk_root
+
+CORNERS = ("tt", "ss_cold_low", "ff_hot_high")
+TOLERANCE = 0.30
+POINTS = ("low", "middle", "high")
+
+
+@pytest.fixture(scope="session")
+def sizing(tmp_path_factory):
+    """build/size from make size, or a run of finch size on build/tables into a temporary folder."""
+    folder = ROOT / "build/size"
+    if not (folder / "channel.json").is_file():
+        from finch import sizing as core
+        folder = tmp_path_factory.mktemp("size")
+        core.run(ROOT / "designs/channel.toml", ROOT / "build/tables", folder, echo=lambda line: None)
+    for name in ("channel.json", "first_stage_tb.spice"):
+        assert (folder / name).is_file(), f"finch size wrote no {name}"
+    return folder
+
+
+@pytest.fixture(scope="session")
+def corners():
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff/channel.limits.toml").read_text())
+    return {entry["name"]: entry for entry in limits["corner"]}
+
+
+def run_bench(bench, corner, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    title, *body = bench.read_text().splitlines()
+    models = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lines = [title, f".lib {models} {corner['process']}", f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}", *body]
+    (folder / "bench.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    figures = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0] in ("point", "branch"):
+            point = figures.setdefault(words[1], {})
+            for key, value in zip(words[2::2], words[3::2]):
+                point[key] = float(value)
+    assert set(figures) == set(POINTS), result.stdout[-2000:]
+    for name, point in figures.items():
+        assert "gm_total" in point and "i_slice1" in point, f"{name}: {point}"
+    return figures
+
+
+@pytest.fixture(scope="module")
+def benches(sizing, corners, tmp_path_factory):
+    return {name: run_bench(sizing / "first_stage_tb.spice", corners[name], tmp_path_factory.mktemp(name))
+            for name in CORNERS}
+
+
+def simulated(data, bench, key):
+    """A bench figure under the name of its prediction, in the prediction's unit."""
+    middle = bench["middle"]
+    if key.startswith("gm_"):
+        return bench[key.split("_")[1]]["gm_total"] * 1e6
+    if key == "slice_supply_ua":
+        return -middle["i_slice1"] * 1e6
+    if key == "first_stage_supply_ua":
+        return -(middle["i_slice1"] + middle["i_slices"] + middle["i_bias"]) * 1e6
+    meter = key.split("_")[1]
+    assert meter in data["first_stage_meters"], key
+    return middle[meter] * 1e9
+
+
+# the bias block has ten branches, each with its meter
+KEYS = ("gm_low_us", "gm_middle_us", "gm_high_us", "slice_supply_ua", "first_stage_supply_ua",
+        *(f"branch_vm{k}_na" for k in range(10)))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("key", KEYS)
+def test_prediction_against_bench(sizing, benches, corner, key):
+    data = json.loads((sizing / "channel.json").read_text())
+    predicted = data["first_stage_predictions"][corner][key]
+    value = simulated(data, benches[corner], key)
+    assert value > 0, f"{key} at {corner}: the bench gives {value:.4g}"
+    ratio = predicted / value
+    assert 1 - TOLERANCE <= ratio <= 1 + TOLERANCE, f"{key} at {corner}: predicted {predicted:.4g}, bench {value:.4g}"
+
+
+def test_every_prediction_is_compared(sizing):
+    data = json.loads((sizing / "channel.json").read_text())
+    for corner in CORNERS:
+        assert set(data["first_stage_predictions"][corner]) == set(KEYS), corner
+    assert len(data["bias"]["branches"]) == len(data["first_stage_meters"]) == 10
+
+
+def test_bench_output_at_rest(benches):
+    # the servo must leave the output stage with no current into the held WE, so the gates sit at rest
+    for corner, points in benches.items():
+        for name, point in points.items():
+            assert abs(point["i_we"]) < 1e-6, f"{corner} {name}: {point['i_we']:.3g} A into WE"
