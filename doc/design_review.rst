@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan had a design review before any design work. A second reading of the plan followed, then a review of the first cell as built and one of the plan as changed after it. Each finding below came with a failing case, and its fix stands in the plan. The last column names the test or run that covers the finding in this tree, or the later step that adds it. A pending key refers to a row of signoff/pending.
+The channel plan had a design review before any design work. A second reading of the plan followed, then a review of the first cell as built, one of the plan as changed after it, and one of the sizing plan for the steps after the output stage. Each finding below came with a failing case, and its fix stands in the plan. The last column names the test or run that covers the finding in this tree, or the later step that adds it. A pending key refers to a row of signoff/pending.
 
 First review
 ------------
@@ -106,11 +106,11 @@ These cases were found by reading the plan and the specification. Each was check
    * - R2
      - At ff_hot_high with WE at VDD - 0.25 V, the idle native pair's tail held 0.1 V below the folding nodes has VGS near -0.05 V, above its threshold, so the pair conducts between the folding nodes.
      - benches/devices/nfet_03v3_nvt_idle_ff.spice: a 5/0.5 um device with its tail at 1.375 V carries 16.3 uA, against a working current of 50 to 100 nA. At L = 0.9 um it carries 17.5 nA. The 0.5 to 0.6 um model bin is steep.
-     - Holds at L = 0.5 um. The idle pair is cut from the folding nodes by pfet_01v8_lvt series switches that open once the tail current has been handed over, and its tail is not pulled down. Not built yet (channel:spec:headroom).
+     - Holds at L = 0.5 um. The idle pair is cut from the folding nodes by pfet_01v8_lvt series switches that open once the tail current has been handed over, and its tail is not pulled down. The sizing core sizes the slice with these switches and predicts 1.1 pA into each folding node through the open switches at ff_hot_high with WE at VDD - 0.25 V, against a limit of 2 nA (doc/sizing.rst, First stage). The headroom bench comes with the channel (channel:spec:headroom).
    * - R3
      - At ff and 85 C, MP must keep VSG at 0.2 V or more at half its quiescent current, and its leakage at VSG = 0 leaves too little room below 1 uA.
      - benches/devices/pfet_01v8_lvt_leak_ff.spice: the first-cut MP (ten units of 2 x 5.6/2 um) leaks 38 nA at VSG = 0 and needs 1.63 uA for VSG = 0.2 V. The case's own size (W/L = 40, L = 2 um) leaks 21 nA, not 68 nA, and needs 0.98 uA.
-     - Holds for the first cut in a weaker form: the output quiescent current must be about 3.3 uA, or the class-AB control must keep 1.63 uA in the idle device. The sizing core takes the second way, with minima of 0.8 for MP and 0.2 for MN, and predicts 1.70 uA of output quiescent current at tt and a worst supply current of 11.9 uA with the plan's budget lines (doc/sizing.rst). iq comes with the channel (channel:spec:quiescent_current).
+     - Holds for the first cut in a weaker form: the output quiescent current must be about 3.3 uA, or the class-AB control must keep 1.63 uA in the idle device. The sizing core takes the second way, with minima of 0.8 for MP and 0.2 for MN, and predicts 1.70 uA of output quiescent current at tt and a worst supply current of 11.9 uA with the plan's budget lines (doc/sizing.rst). With the slice sized, the folding source and the PMOS cascode above the MP gate keep 42 and 31 mV above VDSAT at ff_hot_high while the output sinks, against 50 mV; the report gives the lever and its cost (about 2.5 uA of supply), and the miss stands under finch:sizing. iq comes with the channel (channel:spec:quiescent_current).
    * - R4
      - loopgain and psrr name no WE potential. First-stage gm varies by 1.5 over the window, so both rows can pass at VDD/2 and fail at an electrode potential inside the window.
      - No run: the channel is not built.
@@ -189,3 +189,34 @@ A reader who had no part in the changes above read the changed plan and the firs
      - moderate (proof tests, iq prediction)
      - At least five source-bulk points from 0 to 1.2 V, and interpolation in log(ID) and in quantities per unit of ID.
      - The tables hold seven source-bulk points (0 to 1.2 V in 0.2 V steps), and tests/test_tables_simulation.py repeats this case at VSB = 0.3 V, halfway between two of them. The look-up must agree with an ngspice operating point within 5 %.
+
+Review of the sizing plan for the first stage, the loop and the replica side
+----------------------------------------------------------------------------
+
+After the output stage was sized, the plan gained the sized budget, hand estimates of the loop, the remaining sizing steps and a CI budget in core-minutes. A reader who had no part in these changes checked the cases below with small-signal models built from the tables at tt and with one transistor-level run of the aggressor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - On the 1 MOhm load at tt with two slices (Gm1 of 7.4 uS) and 2 pF per compensation capacitor, the P-side capacitor returns to a PMOS cascode source that follows VDD and injects 2 pi f Cc times the ripple into the gate lines, so the rejection at 10 kHz reads 35.4 dB. With that node referenced to VSS it reads 57.4 dB.
+     - serious (psrr)
+     - Every compensation capacitor returns to a node referenced to VSS, and the loop model holds each capacitor with its reference rail.
+     - The loop sizing of step 3 and the psrr bench, neither built yet (channel:spec:psrr, finch:sizing). The slice of step 2 offers the NMOS cascode sources of the output branch as that node.
+   * - R15
+     - The aggressor alone of the psrr bench takes 127 s of CPU against 90 core-seconds for a whole psrr run, and tables, tests and sizing were outside the CI budget.
+     - serious (CI time)
+     - The whole CI is budgeted at 110 core-minutes, CI builds only the 21 tables that the sizing reads, the sizing stays within a core-minute, and .ci/run prints the CPU time of each stage.
+     - .ci/run prints the wall and CPU time of each stage and of the job, and builds the 21 tables (`make corner-tables`). `finch size` prints its CPU time on its last line. The psrr bench's first timing comes with the channel (channel:spec:psrr).
+   * - R16
+     - The 1.4 uA bias line already holds the two shift-device diodes at 0.5 uA each, IBIAS and the diode stacks, 1.247 uA in all, before the slices' references are counted.
+     - moderate (budget)
+     - The bias line is built up from its branches in the sizing report, with the shift-device gates at 0.1 to 0.2 uA a side.
+     - The sizing report builds the bias block up from IBIAS and ten branches, with the shift-device gates at 100 nA a side: 1.23 uA at tt and 1.29 uA at ff_hot_high (doc/sizing.rst, Bias block). tests/test_first_stage_proof.py compares each branch and the bias supply with the first-stage bench.
+

@@ -78,7 +78,7 @@ def first_stage_json(design, outcome, part, meters):
     corners = list(outcome.currents)
     predictions = {}
     for k, corner in enumerate(corners):
-        gm = outcome.chosen.gm[corner]
+        gm = outcome.mirrored_gm[corner]
         figures = {"gm_low_us": gm[0] * design.slices * 1e6, "gm_middle_us": gm[1] * design.slices * 1e6,
                    "gm_high_us": gm[2] * design.slices * 1e6,
                    "slice_supply_ua": outcome.slice_supply[corner] * 1e6,

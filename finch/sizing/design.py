@@ -140,8 +140,8 @@ class Design:
                  "n_length": self._lengths("bias.n_length_um", self.nfet, single=True),
                  "p_length": self._lengths("bias.p_length_um", self.pfet, single=True),
                  "master_fingers_max": self._integer("bias.master_fingers_max", 1, 64),
-                 "stack_error": self._number("bias.stack_error", 0.0, 1.0),
-                 "branch_error": self._number("bias.branch_error", 0.0, 1.0)}
+                 "stack_error": self._number("bias.stack_error", 1e-4, 1.0),
+                 "branch_error": self._number("bias.branch_error", 1e-4, 1.0)}
         shift = self._value("bias.shift_na")
         lengths = self._value("bias.shift_length_um")
         if not isinstance(shift, list) or len(shift) != 2 or not isinstance(lengths, list) or len(lengths) != 2:

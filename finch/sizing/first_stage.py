@@ -31,6 +31,7 @@ class Outcome:
     idle: dict
     minimum: tuple
     lever: object
+    mirrored_gm: dict
 
 
 def output_gates(sizer, evaluation):
@@ -92,6 +93,15 @@ def size(sizer, evaluation):
                          vdd - slice_sizer.fold["f_out"][rest])
     tail = part.mirrored(every, by_name["tail reference"].current, part.tail_reference, part.tail, inputs["t"])
     branch = fold - tail / 2
+
+    # transconductance with the mirrored tail current, for the bench
+    points = np.array([(0.25, c.vdd / 2, c.vdd - 0.25) for c in corners]).ravel()
+    three = np.repeat(every, 3)
+    rows3 = slices.Rows(models, [chosen.choice], 3 * len(corners))
+    bias3 = {name: np.repeat(value, 3) for name, value in bias.items()}
+    gm, _ = part.transconductance(three, rows3, bias3, points, np.repeat(slice_sizer.fold["f_out"][rest], 3),
+                                  np.repeat(tail, 3))
+    mirrored_gm = {c.name: tuple(float(value) for value in gm[3 * k:3 * k + 3]) for k, c in enumerate(corners)}
     currents = {c.name: {"fold": float(fold[k]), "tail": float(tail[k]), "branch": float(branch[k])}
                 for k, c in enumerate(corners)}
     slice_supply = {c.name: float(2 * fold[k]) for k, c in enumerate(corners)}
@@ -125,7 +135,7 @@ def size(sizer, evaluation):
             supply[(c.name, ratio)] = total
     outcome = Outcome(results, chosen, feasible, masters, branches,
                    bias_supply, currents, slice_supply, quiescent, supply, gates, part, idle,
-                   evaluation.minimum, None)
+                   evaluation.minimum, None, mirrored_gm)
     outcome.lever = lever(sizer, evaluation, outcome)
     return outcome
 

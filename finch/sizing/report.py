@@ -288,13 +288,17 @@ def first_stage(sizer, outcome):
             "of the floating nodes is not in the tables.", ""]
 
     rows = [[corner, f"{values['tail'] * 1e9:.1f}", f"{values['fold'] * 1e9:.1f}", f"{values['branch'] * 1e9:.1f}",
-             _ua(outcome.slice_supply[corner])] for corner, values in outcome.currents.items()]
+             _ua(outcome.slice_supply[corner])]
+            + [f"{value * 1e6:.2f}" for value in outcome.mirrored_gm[corner]]
+            for corner, values in outcome.currents.items()]
     out += ["### Slice currents", "",
             f"In nA, at rest with WE at VDD/2, mirrored from the bias block. The targets are "
             f"{part_s['tail'] * 1e9:.0f} nA of tail, {(design.pair_current + part_s['tail'] / 2) * 1e9:.0f} nA per "
             f"folding source and {design.pair_current * 1e9:.0f} nA per branch. The slice draws twice its folding "
-            "source current.", "",
-            _table(["corner", "tail", "folding source", "branch", "slice supply uA"], rows), ""]
+            "source current. The transconductance of one slice (uS) is given again with the mirrored tail current, "
+            "at WE of 0.25 V, VDD/2 and VDD - 0.25 V, as the first-stage bench is compared with it.", "",
+            _table(["corner", "tail", "folding source", "branch", "slice supply uA", "gm low", "gm middle",
+                    "gm high"], rows), ""]
 
     n_master, p_master = outcome.masters
     rows = [[branch.name, branch.side.upper(), f"{branch.fingers} / "

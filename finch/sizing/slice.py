@@ -155,7 +155,7 @@ class Slice:
 
     # the input pairs
 
-    def inputs(self, corner, rows, bias, we, fold):
+    def inputs(self, corner, rows, bias, we, fold, tail=None):
         """Tail node T, native source SN, and the currents of the upper pair, the tail switch and the native pair.
 
         The unknown is T. The upper pair carries what its gate voltage gives, the tail switch and the native
@@ -166,7 +166,7 @@ class Slice:
         native = Device(self.nat, None, 2 * rows.native_fingers, rows.native_length)
         upper = Device(self.n, None, 2 * rows.upper_fingers, rows.upper_length)
         switch = Device(self.n, None, 2 * rows.upper_fingers, rows.upper_length)
-        tail = self.tail_current
+        tail = self.tail_current if tail is None else tail
         we = np.asarray(we, dtype=float)
         sn = np.minimum(we + 0.3, fold - 0.2)
         top = np.maximum(bias["vsw"], we)
@@ -240,9 +240,9 @@ class Slice:
                gates["i_mcn"] >= IDLE_SHARE * self.branch)
         return rows
 
-    def transconductance(self, corner, rows, bias, we, fold):
+    def transconductance(self, corner, rows, bias, we, fold, tail=None):
         """Transconductance of one slice, both pairs together, at rest."""
-        inputs = self.inputs(corner, rows, bias, we, fold)
+        inputs = self.inputs(corner, rows, bias, we, fold, tail)
         t, sn = inputs["t"], inputs["sn"]
         # gm/ID at the operating point times the current, so that a pair pressed into triode or cut off adds little
         upper = inputs["i_upper"] * inputs["upper"].quantity("GM", corner, we - t, fold - t, t) / \
