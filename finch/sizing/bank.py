@@ -23,7 +23,7 @@ class Bank:
         self.device = device
         self.names = [table.name for table in tables_in_order]
         self.lengths, self.vgs, self.vds, self.vsb = first.axes
-        self.log = np.stack([np.log(table.data["ID"]) for table in tables_in_order])
+        self.log = np.ascontiguousarray(np.stack([np.log(table.data["ID"]) for table in tables_in_order]))
         # VGS last, so that a column at one (VDS, VSB) is one contiguous row
         self.rows = np.ascontiguousarray(self.log.transpose(0, 1, 3, 4, 2))
         # a diode reads VDS = VGS along the VGS axis, which starts below the VDS axis
@@ -50,18 +50,19 @@ class Bank:
                 values = [table.data[name] for table in self._tables]
             else:
                 raise FinchError(f"no quantity {name!r} in the tables")
-            self._per_id[name] = np.stack(values)
+            self._per_id[name] = np.ascontiguousarray(np.stack(values))
         return self._per_id[name]
 
     @staticmethod
     def _axis(axis, value):
         """Lower grid index, weight and an inside flag, with the value clipped to the axis."""
         value = np.asarray(value, dtype=float)
-        inside = (value >= axis[0] - tables.EDGE) & (value <= axis[-1] + tables.EDGE)
-        clipped = np.minimum(np.maximum(value, axis[0]), axis[-1])
-        index = np.searchsorted(axis, clipped, side="right") - 1
-        index = np.minimum(np.maximum(index, 0), axis.size - 2)
-        weight = (clipped - axis[index]) / (axis[index + 1] - axis[index])
+        first, last = axis[0], axis[-1]
+        inside = (value >= first - tables.EDGE) & (value <= last + tables.EDGE)
+        clipped = np.minimum(np.maximum(value, first), last)
+        index = np.minimum(np.maximum(np.searchsorted(axis, clipped, side="right") - 1, 0), axis.size - 2)
+        low = axis[index]
+        weight = (clipped - low) / (axis[index + 1] - low)
         return index, weight, inside
 
     def _interpolate(self, data, corner, length, vgs, vds, vsb):
@@ -69,12 +70,18 @@ class Bank:
         g, u, inside_g = self._axis(self.vgs, vgs)
         d, v, inside_d = self._axis(self.vds, vds)
         s, w, inside_s = self._axis(self.vsb, vsb)
-        total = 0.0
-        for dg, fg in ((0, 1 - u), (1, u)):
-            for dd, fd in ((0, 1 - v), (1, v)):
-                for ds, fs in ((0, 1 - w), (1, w)):
-                    total = total + fg * fd * fs * data[corner, length, g + dg, d + dd, s + ds]
-        return total, inside_g & inside_d & inside_s
+        # one flat index and the seven neighbours by their strides
+        shape = data.shape
+        strides = np.cumprod((1,) + shape[:0:-1])[::-1]
+        base = (corner * strides[0] + length * strides[1] + g * strides[2] + d * strides[3] + s * strides[4])
+        flat = data.reshape(-1)
+        at_s = flat[base] * (1 - w) + flat[base + strides[4]] * w
+        at_ds = flat[base + strides[3]] * (1 - w) + flat[base + strides[3] + strides[4]] * w
+        at_g = at_s * (1 - v) + at_ds * v
+        base = base + strides[2]
+        at_s = flat[base] * (1 - w) + flat[base + strides[4]] * w
+        at_ds = flat[base + strides[3]] * (1 - w) + flat[base + strides[3] + strides[4]] * w
+        return at_g * (1 - u) + (at_s * (1 - v) + at_ds * v) * u, inside_g & inside_d & inside_s
 
     def log_current(self, corner, length, vgs, vds, vsb):
         """log(ID) of one finger and a flag that the point lies inside the table."""
@@ -134,18 +141,22 @@ class Bank:
 def crossing(axis, column, target, inside, start=None):
     """First crossing of each row of a rising log(ID) column with its target, NaN where none lies inside."""
     column = np.atleast_2d(column)
-    target = np.atleast_1d(np.broadcast_to(target, column.shape[:-1])).astype(float)
-    inside = np.atleast_1d(np.broadcast_to(inside, column.shape[:-1]))
+    shape = column.shape[:-1]
     if start is not None:
         keep = axis >= start - tables.EDGE
         axis = axis[keep]
         column = column[..., keep]
-    above = column >= target[..., None]
-    index = np.argmax(above, axis=-1)
-    found = above.any(axis=-1) & inside & (column[..., 0] <= target)
-    lower = np.clip(index - 1, 0, axis.size - 2)
-    low = np.take_along_axis(column, lower[..., None], -1)[..., 0]
-    high = np.take_along_axis(column, (lower + 1)[..., None], -1)[..., 0]
+    table = column.reshape(-1, column.shape[-1])
+    target = np.broadcast_to(np.asarray(target, dtype=float), shape).reshape(-1)
+    inside = np.broadcast_to(inside, shape).reshape(-1)
+    above = table >= target[:, None]
+    index = above.argmax(axis=1)
+    # argmax gives 0 where no point is above, so a crossing exists where it moved or the first point is above
+    found = ((index > 0) | above[:, 0]) & inside & (table[:, 0] <= target)
+    rows = np.arange(table.shape[0])
+    lower = np.minimum(np.maximum(index - 1, 0), axis.size - 2)
+    low = table[rows, lower]
+    high = table[rows, lower + 1]
     fraction = np.where(index == 0, 0.0, (target - low) / np.where(high > low, high - low, 1.0))
     value = np.where(index == 0, axis[0], axis[lower] + fraction * (axis[lower + 1] - axis[lower]))
-    return np.where(found, value, np.nan)
+    return np.where(found, value, np.nan).reshape(shape or (1,))
