@@ -4,9 +4,9 @@ Sizing
 Sizing core
 -----------
 
-`finch size` (or `make size`) sizes the output stage of the channel, its quiescent point and the class-AB control from the gm/ID tables at every corner of signoff/channel.limits.toml. The design choices are in designs/channel.toml. It writes build/size/channel.json (finger counts and lengths on the 5 nm grid, stack currents and the predictions), build/size/report.md (every candidate and choice with the corner that bound it) and build/size/output_stage_tb.spice.
+`finch size` (or `make size`) sizes the output stage of the channel, its quiescent point, the class-AB control, one first-stage slice and the bias block from the gm/ID tables at every corner of signoff/channel.limits.toml. The design choices are in designs/channel.toml. It writes build/size/channel.json (finger counts and lengths on the 5 nm grid, stack currents, bias ratios and the predictions), build/size/report.md (every candidate and choice with the corner that bound it) and two proof benches, build/size/output_stage_tb.spice and build/size/first_stage_tb.spice. Its last line gives its CPU and wall time.
 
-The output stage is solved as a circuit from the tables: MP and MN, the control pair of every slice in parallel between their gates, and the two diode stacks, each an output-type diode under a control-type diode. The control devices are looked up with their drain-source voltage, body effect included, because the control NMOS falls into triode while MP drives from its gate floor. Where a control device is driven below VGS = 0 and the tables end, it is taken to carry no current, which gives the least idle current of the other output device and never more.
+The output stage is solved as a circuit from the tables: MP and MN, the control pair of every slice in parallel between their gates, and the two diode stacks, each an output-type diode under a control-type diode. The control devices are looked up with their drain-source voltage, body effect included, because the control NMOS falls into triode while MP drives from its gate floor. The unknown is the MP gate voltage. MP then carries the load and the MN current, the MN gate follows from the MN curve, and the control pair must pass the pair current from the MP gate to the MN gate. That residual rises with the MP gate voltage, so a Newton step on it, with a bisection whenever a step leaves the bracket, converges for every case. Where a control device is driven below VGS = 0 and the tables end, it carries no current, which gives the least idle current of the other output device and never more. Where that cut-off makes the residual jump across zero, the root is taken at the edge and the device carries what its partner leaves. Every case of a search (candidates, corners, WE potentials and drive states) is solved in one call on arrays, with the tables of all seven corners held in one array per device.
 
 For each idle-device minimum of the designs file, in its order, the core finds the least control PMOS share that keeps the idle MP at its minimum fraction of the quiescent current at every corner. For each candidate (MP fingers and length, MN fingers) it then finds the least quiescent current on a 50 nA grid that keeps VSG of MP and VGS of MN at 0.2 V or more at ff_hot_high at their least currents, and the two stack currents that put that quiescent current and share at tt. The stack currents are held over the corners. At every corner the stage is solved at rest with WE at VDD/2, sourcing 100 uA with WE at VDD - 0.25 V and sinking 100 uA with WE at 0.25 V. At ss_cold_low the MP gate floor is the MN gate at its least idle current plus the least VDS at which the control NMOS still carries the whole pair current, and MP must carry 100 uA from it with 0.15 V across it. The MN ceiling is found the same way, with 0.1 V across MN. The supply current adds the output and replica currents to the plan's budget lines, with the nine dumped replica units cut at their gates at 10:1, and must stay within 15 uA at both ratios and every corner. Of the candidates that meet every requirement, the one with the least worst-corner supply current is chosen. Supply currents within 10 nA count as equal, and the smaller stage is then chosen (MN 3 fingers per unit at 11.921 uA against 4 fingers at 11.916 uA).
 
@@ -15,7 +15,7 @@ The report also gives the copy error per millivolt of regulation offset at 100 n
 Results
 ~~~~~~~
 
-The figures below come from `make size` in the .ci/run of commit 7b8a36f on a clean clone.
+The figures below come from `make size` in the .ci/run of commit d17aa1b on a clean clone, as do those of the sections that follow.
 
 .. list-table::
    :header-rows: 1
@@ -68,9 +68,9 @@ MP keeps the first-cut size. MN has 1.5 times the first-cut W/L, because with th
      - result
    * - 0.5 / 0.5
      - MP 10 x 4 x 5.6/4, MN 10 x 3 x 2/2
-     - 2.25
-     - 13.05
-     - met. With the first-cut MP, the stage carries 92.3 uA from the floor at ss_cold_low, or finds no operating point while sourcing at fs.
+     - 2.30
+     - 13.16
+     - met. The first-cut MP with MN 10 x 3 x 2/2 also meets it, at 13.65 uA.
    * - 0.8 / 0.8
      - none
      - 
@@ -91,7 +91,205 @@ A longer MP of the same W/L carries about the same current at VSG = 0.2 V at ff_
 
 The seven predicted bench figures (quiescent current and gm of MP and MN, the least idle current while sourcing and while sinking, and the faulted quiescent current) agree with the output stage bench within 0.3 % at tt, ss_cold_low and ff_hot_high, against the 30 % that the proof tests allow. Both sides hold the same stand-ins for the first stage, so this checks the solution of the tables, not the stand-ins.
 
-Still unsized: the mirror length, the slices, the compensation capacitors, the shift devices, the regulating amplifiers and the bias block. Their supply currents stand in the budget lines above.
+Solver
+~~~~~~
+
+The first output stage solver scanned the control PMOS share on a grid and found the gate voltages at each share by a fixed-point loop. It took 549 s of CPU for step 1. The Newton solver above gives the same chosen stage, and every figure of the output stage sections of the report is within 1e-4 of that solver's (report of commit 0b8ca6c), the seven proof figures included. Forty rows of the report's table of every candidate differ, because the scan found no operating point where the Newton step finds one: every MP of W/L 28, 37 and 112, and the first-cut MP at the minima 0.5 / 0.5, which now meets every requirement at 13.65 uA. The best candidate at 0.5 / 0.5 moved from 2.25 to 2.30 uA at tt and from 13.05 to 13.16 uA worst, with its control PMOS share from 0.506 to 0.500, for the same reason.
+
+`finch size` for the output stage, the slice and the bias block takes 16.9 s of CPU on one core from warm tables in that CI run.
+
+First stage
+~~~~~~~~~~~
+
+Each slice holds a native nfet_03v3_nvt input pair for the lower part of the WE window, an nfet_01v8_lvt pair (the upper pair) for the upper part, and one tail current source. The upper pair and the tail switch, an nfet_01v8_lvt with as many fingers as the two upper devices together, share the tail node, and the native pair sits on the tail switch's drain. The tail switch gate (VSW) is two stacked diodes at 100 nA, so the tail current moves from the native pair to the upper pair where WE crosses VSW. The native drains reach the folding nodes through pfet_01v8_lvt series switches, which are closed (gate at VSS) while the native pair carries the tail and open (gate at VDD) above the handover, so that the idle native pair is cut from the folding nodes (review case R2). The folding sources carry the branch current (the control pair's 200 nA) plus half the 300 nA tail. The PMOS cascode of the output branch drains into GP, the control pair links GP and GN, and the NMOS cascode mirror closes both branches. The VSET devices drain into the output branch and the SENSE devices into the mirror side.
+
+The slice is solved from the tables with the output gates where the output stage puts them, at WE of 0.25 V, VDD/2 and VDD - 0.25 V, at rest and driving 100 uA either way, at every corner. The tail node is the unknown: the upper pair carries what its gate voltage gives, the native pair carries the rest and sets its own source, and the tail switch must pass that rest at its gate voltage. Every active device must keep VDS at least 50 mV above VDSAT. The transconductance of one slice (one device of each pair) must stay within a factor of 1.5 over the window at each corner, sampled at 21 WE points and at the handover. The leakage of the cut native pair into a folding node at ff_hot_high with WE at VDD - 0.25 V must stay below 1 % of the branch current. The designs file lists native lengths of 0.5 to 0.7 um with two or four fingers, upper pairs of 0.5 or 1 um with one or two fingers, and VSW diode lengths of 0.5, 1 and 2 um, 72 choices in all, which are solved side by side.
+
+The chosen slice has a native pair of 2 x 5/0.5 um per device, an upper pair and tail switch of 2 x 2/0.5 um per upper device, and VSW from two 2/1 um diodes. Its gm spread is at most 1.19 (ss_cold_low), the handover lies between 0.74 V (ff_hot_high) and 1.06 V (ss_cold_low), and the cut native pair leaks 1.1 pA into each folding node at ff_hot_high (at most 4.9 pA read at VGS = 0), against 2 nA. Longer native pairs keep more margin but spread the gm by up to 1.57.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - least margin above VDSAT (mV)
+     - where
+   * - folding source, output branch
+     - 42, missed
+     - ff_hot_high, WE 0.25 V, sinking
+   * - PMOS cascode, output branch
+     - 31, missed
+     - ff_hot_high, WE 0.25 V, sinking
+   * - folding source and PMOS cascode, mirror side
+     - 50 and 786
+     - ss_cold_low, WE 0.25 V, at rest
+   * - NMOS cascodes, output and mirror side
+     - 57 and 173
+     - ff_hot_high
+   * - NMOS mirror, both sides
+     - 56 and 57
+     - ss_cold_low
+   * - tail source
+     - 290
+     - ff_hot_high, WE 0.25 V
+   * - upper pair and native pair
+     - 532 and 134
+     - ff_hot_high
+   * - control PMOS and NMOS
+     - 117 and 66
+     - ss_cold_low
+
+The folding source and the PMOS cascode of the output branch share VSG of MP, which falls to 0.2 V at ff_hot_high while the output sinks (review case R3). Each needs VDSAT plus 50 mV, and together they lack 27 mV. A least VSG of MP of 0.227 V would restore them, but MP then needs 1.54 times its idle current there, which raises the supply current at ff_hot_high and 1:1 by about 2.5 uA, to about 15.2 uA. This miss stands on signoff/pending under finch:sizing. The NMOS cascode gate diode runs at 300 nA, three times the other references, because at 100 nA its gate clears the mirror's VDSAT by too little at ss_cold_low.
+
+Bias block
+~~~~~~~~~~
+
+IBIAS enters an NMOS master diode (fingers of 2/4 um), which feeds a PMOS master diode (fingers of 5.6/8 um) with 100 nA. NMOS outputs pull their loads from VDD: the PMOS master, the P diode stack, the folding source reference, the PMOS cascode gate diode and the P shift-device gate diode. PMOS outputs push theirs to VSS: the N diode stack, the tail reference, the NMOS cascode gate diode, the tail switch gate diodes and the N shift-device gate diode. The shift-device gates run at 100 nA a side (review case R16). An output sees most of the supply across it, while its master sees only its own VGS, so an output at the master's finger count reads 10 % to 17 % high at tt. Each branch's finger count is therefore chosen with its output VDS at tt taken in, and the masters take the fewest fingers (6 and 9) that bring both stacks within 2 % and every other branch within 5 % at tt. The spread over the corners remains: the P stack reads 86.6 nA at ss_cold_low and 116.4 nA at ff_hot_high against 104.6 nA. The slices' folding and tail sources get their finger counts the same way (8 and 3).
+
+The bias block draws 1.23 uA at tt and 1.29 uA at ff_hot_high, IBIAS included, against the plan's 1.4 uA line. A slice draws 0.71 uA at tt and 0.75 uA at ff_hot_high against the plan's 0.7 uA.
+
+With the mirrored stack and pair currents, the output quiescent current is 1.70 uA at tt, 1.06 uA at ss_cold_low and 2.28 uA at ff_hot_high. The idle MP falls to 0.768 of it at ss_cold_low and the idle MN to 0.199 at fs, against minima of 0.8 and 0.2. These misses come from the bias mirrors' spread over the corners, not from the output stage's solution, and stand on signoff/pending under channel:spec:quiescent_current.
+
+Supply current
+~~~~~~~~~~~~~~
+
+With the slices and the bias block sized, and only the regulating amplifiers (0.5 uA) and the logic (0.3 uA at 1:1, 0.4 uA at 10:1) still as budget lines:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - eight slices (uA)
+     - bias block (uA)
+     - output quiescent (uA)
+     - supply at 1:1 (uA)
+     - supply at 10:1 (uA)
+   * - ---
+     - ---
+     - ---
+     - ---
+     - ---
+     - ---
+   * - tt
+     - 5.67
+     - 1.23
+     - 1.70
+     - 11.09
+     - 9.67
+   * - ss_cold_low
+     - 5.07
+     - 1.14
+     - 1.06
+     - 9.12
+     - 8.27
+   * - ss_hot_low
+     - 5.56
+     - 1.20
+     - 1.67
+     - 10.91
+     - 9.51
+   * - ff_cold_high
+     - 5.67
+     - 1.26
+     - 1.70
+     - 11.13
+     - 9.70
+   * - ff_hot_high
+     - 6.02
+     - 1.29
+     - 2.28
+     - 12.68
+     - 10.76
+   * - sf
+     - 5.48
+     - 1.20
+     - 1.45
+     - 10.39
+     - 9.18
+   * - fs
+     - 5.88
+     - 1.26
+     - 1.99
+     - 11.91
+     - 10.23
+
+The worst is 12.68 uA at ff_hot_high and 1:1, 2.32 uA below the 15 uA limit.
+
+Proof of the first stage
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+build/size/first_stage_tb.spice holds the bias block, eight slices and the output stage at the chosen sizes, with WE held by a bench source and SENSE tied to it. A bench servo moves VSET until no current flows into WE, so that the output gates are at rest, and 1 F capacitors hold GP and GN for AC. The transconductance of the eight slices is the AC current into those capacitors per volt on VSET. tests/test_first_stage_proof.py runs the bench at tt, ss_cold_low and ff_hot_high and compares fifteen figures with the predictions (predicted / bench below, from the bench run on the build/size of that CI run): the transconductance at three WE potentials, the ten bias branch currents, the supply current of one slice and that of the eight slices with the bias block. Each must agree within 30 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold_low
+     - ff_hot_high
+   * - gm of eight slices at WE 0.25 V (uS)
+     - 31.63 / 28.07
+     - 38.52 / 33.32
+     - 27.73 / 24.53
+   * - gm at VDD/2 (uS)
+     - 32.71 / 27.83
+     - 40.07 / 33.95
+     - 28.28 / 25.15
+   * - gm at VDD - 0.25 V (uS)
+     - 31.32 / 30.00
+     - 34.52 / 32.55
+     - 28.73 / 27.68
+   * - supply of one slice (uA)
+     - 0.71 / 0.71
+     - 0.63 / 0.64
+     - 0.75 / 0.76
+   * - eight slices and bias block (uA)
+     - 6.90 / 6.93
+     - 6.21 / 6.32
+     - 7.31 / 7.38
+   * - PMOS master feed (nA)
+     - 95.46 / 97.84
+     - 89.81 / 92.27
+     - 99.28 / 101.56
+   * - P diode stack (nA)
+     - 106.00 / 106.00
+     - 86.57 / 87.68
+     - 116.44 / 116.44
+   * - folding source reference (nA)
+     - 97.21 / 97.21
+     - 91.65 / 91.65
+     - 100.95 / 100.95
+   * - PMOS cascode gate (nA)
+     - 95.46 / 95.46
+     - 89.81 / 89.81
+     - 99.28 / 99.28
+   * - P shift device gate (nA)
+     - 99.70 / 99.71
+     - 94.39 / 94.39
+     - 103.11 / 103.14
+   * - N diode stack (nA)
+     - 43.11 / 44.17
+     - 39.44 / 40.52
+     - 46.00 / 46.99
+   * - tail reference (nA)
+     - 98.92 / 101.35
+     - 91.71 / 94.20
+     - 104.78 / 107.04
+   * - NMOS cascode gate (nA)
+     - 296.01 / 303.28
+     - 274.36 / 281.80
+     - 313.61 / 320.37
+   * - tail switch gate (nA)
+     - 96.70 / 99.08
+     - 88.38 / 90.78
+     - 103.22 / 105.45
+   * - N shift device gate (nA)
+     - 99.00 / 101.43
+     - 91.71 / 94.20
+     - 104.93 / 107.19
+
+Every bias branch and supply current agrees within 3 %. The predicted transconductance reads 4 % to 18 % high, most where the native pair carries the tail (WE of 0.25 V and VDD/2). The predicted gm of the slices uses the mirrored tail current at each corner.
+
+Still unsized: the mirror length, the compensation capacitors and the slice count per load, the shift devices, the regulating amplifiers and the gate cut. The regulating amplifiers and the logic stand in the budget lines above.
 
 Replica core
 ------------

@@ -65,7 +65,7 @@ The sizing reads each device only at the process and temperature of the corners 
 Build time
 ----------
 
-The 45 sweeps must finish within 3 minutes on 8 cores. On a machine with 2 cores, the tables and the tests together may use at most 15 core-minutes, so that CI ends within its hour.
+CI builds the 21 tables of the sign-off corners. The FINCH architecture (CI and run time) gives them 9.5 core-minutes of the 110 that a CI run may use on a machine with 2 cores.
 
 .. list-table::
    :header-rows: 1
@@ -90,6 +90,11 @@ The 45 sweeps must finish within 3 minutes on 8 cores. On a machine with 2 cores
      - 52.0
      - 364
      - not measured
+   * - `bash .ci/run` on a clean clone of d17aa1b, empty HOME, 21 sweeps
+     - 8
+     - 50.3
+     - 344.5
+     - 5.9 (356 s, tables stage of .ci/run)
 
 The tests of the same CI run took 39 s on 8 cores, and `make test` used 3.1 core-minutes in a separate run, so tables and tests together came to about 12 core-minutes when CI built all 45. .ci/run prints the wall time and the CPU time (user and system time of the stage's processes) of each stage and of the whole job.
 
