@@ -102,7 +102,7 @@ These cases were found by reading the plan and the specification. Each was check
    * - R1
      - WE is the channel's only output and the feedback to the inverting inputs is inside the cell, so a Tian probe at the WE pin sits between two one-ports and reads a loop gain of zero at every frequency.
      - No run: the result follows from the probe's equations for two one-ports.
-     - The channel gets a port SENSE that feeds only the inverting input gates. The bench ties it to WE outside the cell and breaks the loop there, and the compensation capacitors stay on WE. Not built yet (channel:spec:phase_margin).
+     - The channel gets a port SENSE that feeds only the inverting input gates. The bench ties it to WE outside the cell and breaks the loop there, and the compensation capacitors stay on WE. The sizing core's loop model and build/size/amplifier_tb.spice break the loop at SENSE in this way (tests/test_loop_proof.py). The channel and its loopgain bench are not built yet (channel:spec:phase_margin).
    * - R2
      - At ff_hot_high with WE at VDD - 0.25 V, the idle native pair's tail held 0.1 V below the folding nodes has VGS near -0.05 V, above its threshold, so the pair conducts between the folding nodes.
      - benches/devices/nfet_03v3_nvt_idle_ff.spice: a 5/0.5 um device with its tail at 1.375 V carries 16.3 uA, against a working current of 50 to 100 nA. At L = 0.9 um it carries 17.5 nA. The 0.5 to 0.6 um model bin is steep.
@@ -114,7 +114,7 @@ These cases were found by reading the plan and the specification. Each was check
    * - R4
      - loopgain and psrr name no WE potential. First-stage gm varies by 1.5 over the window, so both rows can pass at VDD/2 and fail at an electrode potential inside the window.
      - No run: the channel is not built.
-     - loopgain runs at WE of 0.25 V, VDD/2 and VDD - 0.25 V and reports the worst. psrr runs at the potential where an AC sweep finds the least rejection, and the sizing core sizes the slice counts over the same potentials. Not built yet (channel:spec:phase_margin, channel:spec:psrr).
+     - loopgain runs at WE of 0.25 V, VDD/2 and VDD - 0.25 V and reports the worst. psrr runs at the potential where an AC sweep finds the least rejection, and the sizing core sizes the slice counts over the same potentials, which it does (doc/sizing.rst, Loop). The benches are not built yet (channel:spec:phase_margin, channel:spec:psrr).
    * - R5
      - A replica regulation loop that oscillates at 100 uA passes every row, because transfer and headroom are DC sweeps and psrr reads WE with no sensor current.
      - No run: the regulating amplifiers are not built. The replica_core bench holds the replica drains with ideal bench amplifiers and cannot show it.
@@ -183,7 +183,7 @@ A reader who had no part in the changes above read the changed plan and the firs
      - Closing the gate cut while current flows joins about 1.7 pF held at the rail to GP. GP rises 0.19 V at tt and 3 uA (0.33 V at ss_cold_low and 10 uA), which nearly turns MP off for 0.3 to 0.5 us.
      - moderate (range change)
      - The cut gate line is precharged from a copy of the output gate voltage, or the switch is closed slowly. Transfer changes range while current flows, and loopgain runs at both ratios.
-     - Transfer with range changes at 1 and 10 uA in both directions, and loopgain at both ratios, with the channel (channel:spec:replica_error, channel:spec:phase_margin).
+     - Transfer with range changes at 1 and 10 uA in both directions, and loopgain at both ratios, with the channel (channel:spec:replica_error, channel:spec:phase_margin). The loop model and the amplifier bench already run at both ratios, with the nine cut units behind their series switches at 10:1. The precharge is not designed yet.
    * - R13
      - With three source-bulk points and linear interpolation, an nfet_01v8_lvt at tt and VGS = 0.5 V falls from 0.724 uA to 0.076 uA between 0 and 0.6 V, and the look-up at 0.3 V reads 0.40 uA against 0.229 uA.
      - moderate (proof tests, iq prediction)
@@ -208,7 +208,7 @@ After the output stage was sized, the plan gained the sized budget, hand estimat
      - On the 1 MOhm load at tt with two slices (Gm1 of 7.4 uS) and 2 pF per compensation capacitor, the P-side capacitor returns to a PMOS cascode source that follows VDD and injects 2 pi f Cc times the ripple into the gate lines, so the rejection at 10 kHz reads 35.4 dB. With that node referenced to VSS it reads 57.4 dB.
      - serious (psrr)
      - Every compensation capacitor returns to a node referenced to VSS, and the loop model holds each capacitor with its reference rail.
-     - The loop sizing of step 3 and the psrr bench, neither built yet (channel:spec:psrr, finch:sizing). The slice of step 2 offers the NMOS cascode sources of the output branch as that node.
+     - The compensation capacitor returns to the NMOS cascode source of the output branch, and the loop model holds it there. The model predicts at least 53.4 dB at 10 kHz on every load, with 2 slices on 1 MOhm, and the amplifier bench reads 4 to 13 dB more (doc/sizing.rst, Loop; tests/test_loop_proof.py, where the supply gain is a listed miss of the model). The psrr bench with the aggressor is not built yet (channel:spec:psrr).
    * - R15
      - The aggressor alone of the psrr bench takes 127 s of CPU against 90 core-seconds for a whole psrr run, and tables, tests and sizing were outside the CI budget.
      - serious (CI time)

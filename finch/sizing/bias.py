@@ -17,6 +17,8 @@ class Branch:
     target: float
     load: object
     current: np.ndarray = None
+    gds: np.ndarray = None
+    gm: np.ndarray = None
 
 
 class Bias:
@@ -88,8 +90,11 @@ class Bias:
             Branch("N shift device gate", "p", count(p_master, b["shift"][1]), b["shift"][1], diode(shift_n)),
         ]
 
-    def _mirror(self, side, master, branch, reference, corner, fingers=None):
-        """Current of one branch at one master finger count, with its output VDS set by its load."""
+    def _mirror(self, side, master, branch, reference, corner, fingers=None, conductance=False):
+        """Current of one branch at one master finger count, with its output VDS set by its load.
+
+        With conductance set, the output's gds there comes too.
+        """
         b = self.design.bias
         bank = self.n if side == "n" else self.p
         diode = Device(bank, b[f"{side}_length"], master)
@@ -100,7 +105,12 @@ class Bias:
             if np.isnan(vds).any():
                 raise FinchError(f"bias branch {branch.name}: its load leaves the tables")
             current = self.part.mirrored(corner, reference, diode, output, vds)
-        return current
+        if not conductance:
+            return current
+        vgs = diode.gate(corner, reference, None, 0.0)
+        scale = current / output.current(corner, vgs, vds, 0.0)
+        return current, output.quantity("GDS", corner, vgs, vds, 0.0) * scale, \
+            output.quantity("GM", corner, vgs, vds, 0.0) * scale
 
     def _counts(self, side, master, branches, reference, corner):
         """Finger counts that bring each branch to its target at the first corner, VDS error included."""
@@ -163,11 +173,13 @@ class Bias:
         feed = None
         for branch in branches:
             if branch.side == "n":
-                branch.current = self._mirror("n", n_master, branch, np.full(every.size, self.ibias), every)
+                branch.current, branch.gds, branch.gm = self._mirror(
+                    "n", n_master, branch, np.full(every.size, self.ibias), every, conductance=True)
                 if feed is None:
                     feed = branch.current
             else:
-                branch.current = self._mirror("p", p_master, branch, feed, every)
+                branch.current, branch.gds, branch.gm = self._mirror("p", p_master, branch, feed, every,
+                                                                     conductance=True)
         return branches
 
     def supply(self, branches):

@@ -89,7 +89,8 @@ class Sizer:
         self.corners = corners
         self.models = models
         self.by_name = {corner.name: corner for corner in corners}
-        for name in (design.drive_corner, design.idle_corner):
+        named = [design.drive_corner, design.idle_corner, *(design.loop["proof_corners"] if design.loop else ())]
+        for name in named:
             if name not in self.by_name:
                 raise FinchError(f"{design.path}: corner {name!r} is not a corner of {design.limits}")
         self.nominal = self.corners[0]

@@ -95,6 +95,9 @@ class Design:
         self.bias = self._bias() if "bias" in self.data else None
         if (self.slice is None) != (self.bias is None):
             raise FinchError(f"{self.path}: [slice] and [bias] go together")
+        self.loop = self._loop() if "loop" in self.data else None
+        if self.loop is not None and self.slice is None:
+            raise FinchError(f"{self.path}: [loop] needs [slice] and [bias]")
 
         self.budget = {name: self._pair(f"budget.{name}")
                        for name in ("slices", "regulating_amplifiers", "bias", "logic")}
@@ -132,6 +135,57 @@ class Design:
         for name, paired in (("tail", "tail_reference"), ("fold", "fold_reference")):
             if found[f"{name}_length"] != found[f"{paired}_length"]:
                 raise FinchError(f"{self.path}: slice.{name} and slice.{paired} must have one length")
+        return found
+
+    def _loop(self):
+        """The [loop] section: analysis frequencies, requirements, compensation candidates and the loads."""
+        found = {"start_decade": self._number("loop.start_decade", -2, 6),
+                 "stop_decade": self._number("loop.stop_decade", 2, 10),
+                 "points_per_decade": self._integer("loop.points_per_decade", 2, 100),
+                 "window": self._number("loop.window_v", 0.01, 1.5),
+                 "pad": self._number("loop.pad_pf", 0, 1000) * 1e-12,
+                 "rejection_hz": self._number("loop.rejection_hz", 1, 1e7),
+                 "phase_margin": self._number("loop.phase_margin_deg", 0, 180),
+                 "rejection": self._number("loop.rejection_db", 0, 200),
+                 "mim_density": self._number("loop.mim_ff_per_um2", 0.1, 100) * 1e-15}
+        if found["stop_decade"] <= found["start_decade"] + 1:
+            raise FinchError(f"{self.path}: loop.stop_decade must lie a decade or more above loop.start_decade")
+        values = self._value("loop.compensation_pf")
+        if not isinstance(values, list) or not values:
+            raise FinchError(f"{self.path}: loop.compensation_pf must be a non-empty list")
+        found["compensation"] = tuple(self._number("loop.compensation_pf", 0.01, 100, value) * 1e-12
+                                      for value in values)
+        corners = self._value("loop.proof_corners")
+        if not isinstance(corners, list) or not corners or not all(isinstance(each, str) for each in corners):
+            raise FinchError(f"{self.path}: loop.proof_corners must list corner names")
+        found["proof_corners"] = tuple(corners)
+        lengths = self._value("loop.cut_switch_length_um")
+        if not isinstance(lengths, list) or len(lengths) != 2:
+            raise FinchError(f"{self.path}: loop.cut_switch_length_um must give (P, N)")
+        found["cut_switch_length"] = (
+            self._lengths("loop.cut_switch_length_um", self.pfet, single=True, value=lengths[0]),
+            self._lengths("loop.cut_switch_length_um", self.nfet, single=True, value=lengths[1]))
+        loads = self.data["loop"].get("load")
+        if not isinstance(loads, list) or not loads:
+            raise FinchError(f"{self.path}: [loop] lists no [[loop.load]]")
+        found["loads"] = []
+        for entry in loads:
+            if not isinstance(entry, dict):
+                raise FinchError(f"{self.path}: a [[loop.load]] is not a table")
+            name = entry.get("name")
+            if not isinstance(name, str) or not name:
+                raise FinchError(f"{self.path}: a [[loop.load]] lacks its name")
+            series = self._number(f"loop.load {name} series_ohm", 0, 1e9, entry.get("series_ohm"))
+            shunt = self._number(f"loop.load {name} shunt_ohm", 0, 1e9, entry.get("shunt_ohm"))
+            capacitance = self._number(f"loop.load {name} capacitance_nf", 0, 1e6, entry.get("capacitance_nf"))
+            if series + shunt <= 0:
+                raise FinchError(f"{self.path}: loop.load {name} has no resistance")
+            if capacitance > 0 and (series <= 0 or shunt <= 0):
+                raise FinchError(f"{self.path}: loop.load {name} puts its capacitance across shunt_ohm, so both "
+                                 "resistances must be given")
+            found["loads"].append((name, series, shunt, capacitance * 1e-9))
+        if len({load[0] for load in found["loads"]}) != len(found["loads"]):
+            raise FinchError(f"{self.path}: two [[loop.load]] share a name")
         return found
 
     def _bias(self):

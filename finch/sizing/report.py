@@ -348,3 +348,54 @@ def first_stage(sizer, outcome):
             + (f"{_ua(design.limit - value)} uA below the limit of {_ua(design.limit)} uA." if value <= design.limit
                else f"{_ua(value - design.limit)} uA above the limit of {_ua(design.limit)} uA."), ""]
     return "\n".join(out)
+
+
+def loop_section(sizer, capacitor, picked, choices, dimensions):
+    """The loop: compensation capacitor, slice count per load and the figures at every corner."""
+    design = sizer.design
+    requirement = design.loop
+    width, length = dimensions
+    out = ["## Loop", "",
+           "The loop is a linear network built from the tables at each operating point: the slices (lumped, "
+           "every conductance and capacitance times the slice count), the gate lines with the output and "
+           "replica arrays (at 10:1 the nine cut units hang on them through open series switches), the control "
+           "pairs and diode stacks, the bias lines with their diodes and feeds, the output stage and the load "
+           f"with {requirement['pad'] * 1e12:g} pF on WE. The compensation capacitor runs from WE to the NMOS "
+           "cascode source of the output branch, a node referenced to VSS. The return ratio is taken with SENSE "
+           "driven and VSET held; the rejection is VDD over WE with the loop closed, at "
+           f"{requirement['rejection_hz'] / 1e3:g} kHz. Conditions: every corner, WE at 0.25 V, VDD/2 and "
+           f"VDD - 0.25 V, no sensor current and the most that {requirement['window']:g} V across the load "
+           "drives either way, and both ratios. Required: a phase margin of at least "
+           f"{requirement['phase_margin']:g} degrees and a rejection of at least {requirement['rejection']:g} dB "
+           "in every condition. The shift devices and the regulating amplifiers are not in the model yet.", ""]
+    feasible = all(best.feasible for best, _ in picked.values())
+    out += [f"Compensation: {capacitor * 1e12:g} pF of sky130_fd_pr__cap_mim_m3_1, {width:g} x {length:g} um "
+            f"({width * length:.0f} um2). "
+            + ("Every load has a slice count that meets both requirements with it." if feasible else
+               "No capacitor of the designs file serves every load; this one leaves the fewest loads missed."), ""]
+    rows = []
+    for value, loads in choices.items():
+        rows.append([f"{value * 1e12:g}"] + [
+            f"{best.slices} ({best.margin[0]:.1f} deg, {best.rejection[0]:.1f} dB)" if best.feasible else "none"
+            for best, _ in loads.values()])
+    out += ["### Capacitors tried", "", "The chosen slice count of each load, with its worst phase margin and "
+            "rejection, or none where no count meets both.", "",
+            _table(["Cc pF"] + list(picked), rows), ""]
+    for name, (best, tried) in picked.items():
+        out += [f"### Load {name}", ""]
+        rows = [[str(each.slices), f"{each.margin[0]:.1f}", each.margin[1], f"{each.rejection[0]:.1f}",
+                 each.rejection[1], "met" if each.feasible else "; ".join(each.failures)] for each in tried]
+        out += [_table(["slices", "worst PM deg", "where", "worst rejection dB", "where", "verdict"], rows), ""]
+        if best.feasible:
+            out += [f"Chosen: {best.slices} slices, the count with the most loop gain at 10 kHz at its worst "
+                    "condition, as much as the phase margin allows.", ""]
+        else:
+            out += [f"No slice count meets both requirements; the nearest is {best.slices} slices: "
+                    + "; ".join(best.failures) + ". The levers are the slice current, the compensation capacitor "
+                    "and the output quiescent current; none is taken here.", ""]
+        rows = [[corner, f"{figures['margin'][0]:.1f}", figures["margin"][1], f"{figures['ugf'][0] / 1e3:.0f}",
+                 f"{figures['gain'][0]:.1f}", f"{figures['rejection'][0]:.1f}"]
+                for corner, figures in best.table.items()]
+        out += [_table(["corner", "worst PM deg", "where", "least UGF kHz", "least gain at 10 kHz dB",
+                        "least rejection dB"], rows), ""]
+    return "\n".join(out)

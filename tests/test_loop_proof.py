@@ -1,0 +1,127 @@
+import json
+import math
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, pdk_root
+from finch.sizing import network
+
+# the load that the rejection case of the review reads at ss_hot_low
+CORNERS = {"tt": None, "ss_cold_low": None, "ff_hot_high": None, "ss_hot_low": ("1M",)}
+LOADS = ("10k", "1M", "randles")
+RATIOS = (1, 10)
+FIGURES = {"ugf_hz": ("ratio", 0.30), "margin_deg": ("difference", 10.0), "gain_10k_db": ("difference", 3.0),
+           "supply_gain_db": ("difference", 6.0)}
+# misses, each with both figures: the loop model predicts 4 to 13 dB more supply coupling than the bench, and
+# these stay listed until it meets the bench within 6 dB
+MISSES = {
+    ("tt", "10k", 1, "supply_gain_db"): "predicted -55.35 dB, bench -67.09 dB",
+    ("tt", "10k", 10, "supply_gain_db"): "predicted -55.36 dB, bench -67.72 dB",
+    ("tt", "1M", 1, "supply_gain_db"): "predicted -55.21 dB, bench -62.16 dB",
+    ("tt", "1M", 10, "supply_gain_db"): "predicted -55.22 dB, bench -66.44 dB",
+    ("tt", "randles", 1, "supply_gain_db"): "predicted -55.17 dB, bench -66.90 dB",
+    ("tt", "randles", 10, "supply_gain_db"): "predicted -55.27 dB, bench -67.63 dB",
+    ("ff_hot_high", "10k", 1, "supply_gain_db"): "predicted -59.27 dB, bench -68.80 dB",
+    ("ff_hot_high", "10k", 10, "supply_gain_db"): "predicted -59.28 dB, bench -69.04 dB",
+    ("ff_hot_high", "1M", 10, "supply_gain_db"): "predicted -58.73 dB, bench -70.41 dB",
+    ("ff_hot_high", "randles", 1, "supply_gain_db"): "predicted -59.26 dB, bench -68.68 dB",
+    ("ff_hot_high", "randles", 10, "supply_gain_db"): "predicted -59.37 dB, bench -69.01 dB",
+    ("ss_hot_low", "1M", 1, "supply_gain_db"): "predicted -53.67 dB, bench -61.28 dB",
+    ("ss_hot_low", "1M", 10, "supply_gain_db"): "predicted -53.68 dB, bench -66.87 dB",
+}
+
+
+@pytest.fixture(scope="session")
+def sizing(tmp_path_factory):
+    """build/size from make size, or a run of finch size on build/tables into a temporary folder."""
+    folder = ROOT / "build/size"
+    if not (folder / "channel.json").is_file():
+        from finch import sizing as core
+        folder = tmp_path_factory.mktemp("size")
+        core.run(ROOT / "designs/channel.toml", ROOT / "build/tables", folder, echo=lambda line: None)
+    for name in ("channel.json", "amplifier_tb.spice", "settings.spice"):
+        assert (folder / name).is_file(), f"finch size wrote no {name}"
+    return folder
+
+
+@pytest.fixture(scope="session")
+def limits():
+    import tomllib
+    found = tomllib.loads((ROOT / "signoff/channel.limits.toml").read_text())
+    return {entry["name"]: entry for entry in found["corner"]}
+
+
+def run_bench(bench, corner, folder, frequency):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    title, *body = bench.read_text().splitlines()
+    models = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lines = [title, f".lib {models} {corner['process']}", f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}", *body]
+    (folder / "bench.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    supply = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "supply":
+            supply[words[1]] = float(words[2])
+    figures = {}
+    for load in LOADS:
+        for ratio in RATIOS:
+            tag = f"{load}_ratio{ratio}"
+            path = folder / f"loop_{tag}.txt"
+            assert path.is_file() and tag in supply, f"the bench wrote no {tag}: {result.stdout[-1500:]}"
+            data = np.loadtxt(path)
+            frequencies, returned = data[:, 0], data[:, 1] + 1j * data[:, 2]
+            ugf, margin = network.crossover(frequencies, returned)
+            gain = np.abs(network.at(frequencies, returned, frequency))
+            figures[tag] = {"ugf_hz": float(ugf[0]), "margin_deg": float(margin[0]),
+                            "gain_10k_db": float(20 * np.log10(gain[0])),
+                            "supply_gain_db": float(20 * np.log10(supply[tag]))}
+    return figures
+
+
+@pytest.fixture(scope="module")
+def benches(sizing, limits, tmp_path_factory):
+    import tomllib
+    frequency = tomllib.loads((ROOT / "designs/channel.toml").read_text())["loop"]["rejection_hz"]
+    return {name: run_bench(sizing / "amplifier_tb.spice", limits[name], tmp_path_factory.mktemp(name), frequency)
+            for name in CORNERS}
+
+
+def cases():
+    for corner, loads in CORNERS.items():
+        for load in loads or LOADS:
+            for ratio in RATIOS:
+                for figure in FIGURES:
+                    key = (corner, load, ratio, figure)
+                    marks = [pytest.mark.xfail(strict=True, reason=MISSES[key])] if key in MISSES else []
+                    yield pytest.param(*key, marks=marks, id=f"{corner}-{load}-{ratio}-{figure}")
+
+
+@pytest.mark.parametrize("corner, load, ratio, figure", list(cases()))
+def test_loop_prediction_against_bench(sizing, benches, corner, load, ratio, figure):
+    predicted = json.loads((sizing / "channel.json").read_text())["loop_predictions"][load][corner][f"ratio{ratio}"]
+    value = benches[corner][f"{load}_ratio{ratio}"][figure]
+    expected = predicted[figure]
+    assert math.isfinite(value) and math.isfinite(expected), f"{figure}: predicted {expected}, bench {value}"
+    kind, tolerance = FIGURES[figure]
+    if kind == "ratio":
+        assert abs(expected / value - 1) <= tolerance, f"{figure}: predicted {expected:.4g}, bench {value:.4g}"
+    else:
+        assert abs(expected - value) <= tolerance, f"{figure}: predicted {expected:.4g}, bench {value:.4g}"
+
+
+def test_settings_give_the_counts(sizing):
+    data = json.loads((sizing / "channel.json").read_text())
+    text = (sizing / "settings.spice").read_text()
+    for load, figures in data["loop"].items():
+        assert f".param slices_{load.lower()}={figures['slices']}" in text
+    assert f"cc_pf={data['compensation']['pf']:g}" in text
