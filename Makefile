@@ -59,7 +59,7 @@ signoff: layout
 	signoff run signoff/channel.toml
 
 test: size
-	$(PYTHON) -m pytest -q -n auto
+	$(PYTHON) -m pytest -q -n auto --dist loadgroup
 
 clean:
 	rm -rf build

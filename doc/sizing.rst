@@ -15,7 +15,7 @@ The report also gives the copy error per millivolt of regulation offset at 100 n
 Results
 ~~~~~~~
 
-The figures below come from `make size` in the .ci/run of commit d17aa1b on a clean clone, as do those of the sections that follow.
+The figures below come from `make size` in the .ci/run of commit d17aa1b on a clean clone, as do those of the sections that follow up to the loop, whose figures come from the .ci/run of e50830a.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +289,136 @@ build/size/first_stage_tb.spice holds the bias block, eight slices and the outpu
 
 Every bias branch and supply current agrees within 3 %. The predicted transconductance reads 4 % to 18 % high, most where the native pair carries the tail (WE of 0.25 V and VDD/2). The predicted gm of the slices uses the mirrored tail current at each corner.
 
-Still unsized: the mirror length, the compensation capacitors and the slice count per load, the shift devices, the regulating amplifiers and the gate cut. The regulating amplifiers and the logic stand in the budget lines above.
+Loop
+~~~~
+
+The loop is solved as a linear network over frequency (finch/sizing/network.py, nodal analysis with numpy), built from the tables at the operating points that steps 1 and 2 solve. It holds the active slices lumped into one (every conductance and capacitance times the slice count, which is exact for identical slices in parallel), the gate lines GP and GN with the output arrays, the replica arrays (all ten units at 1:1, and at 10:1 the centre unit and the nine cut units behind their open series switches), the control pairs and the diode stacks, the bias lines with their diodes and the mirror outputs that feed them, the PMOS master that those outputs share, the output stage and the load with 5 pF on WE. Each element stands between the nodes it joins, so a device whose source or gate follows VDD carries the supply into the network as it does in the circuit. A closed series switch sits at a few millivolts, so it enters as a conductance with no transconductance. The return ratio is -v(WE) with SENSE driven by 1 V and VSET held. The rejection is VDD over WE at 10 kHz with SENSE joined to WE. The shift devices and the regulating amplifiers are not in the model yet, and the MIM capacitance is taken at its typical 2 fF/um2 at every corner, although the kit's capacitor corners move it by -11 % and +12 %.
+
+The conditions are the seven corners, WE at 0.25 V, VDD/2 and VDD - 0.25 V, no DC sensor current and the current that 0.5 V across the load drives in either direction (50 uA on 10 kOhm, 0.5 uA on 1 MOhm, 45.5 uA on the Randles cell), and both ratios: 126 conditions per load. The compensation capacitor runs from WE to the NMOS cascode source of the output branch, a node referenced to VSS (review case R14). The capacitors of the designs file are tried from the least up, 0.5, 1, 2 and 4 pF, and every slice count from 1 to 8 at each. A load's count must keep a phase margin of 50 degrees and a rejection of 43 dB in every condition, and of the counts that do, the one with the most loop gain at 10 kHz is chosen. The least capacitor for which every load has a count is kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - slices
+     - worst phase margin (deg)
+     - where
+     - least rejection at 10 kHz (dB)
+   * - 10k
+     - 8
+     - 53.8
+     - ff_cold_high, WE 0.250 V, +0 uA, 10:1
+     - 53.4
+   * - 1M
+     - 2
+     - 55.6
+     - ss_cold_low, WE 0.713 V, +0.5 uA, 1:1
+     - 53.6
+   * - randles
+     - 8
+     - 64.0
+     - ff_cold_high, WE 0.787 V, -45.5 uA, 1:1
+     - 53.4
+
+The compensation capacitor is 2 pF of sky130_fd_pr__cap_mim_m3_1, 31.625 x 31.625 um. With 1 pF or 0.5 pF no count of the 1 MOhm load keeps 50 degrees. On that load the output pole sits low, so three slices already leave 35 degrees at ss_cold_low. build/size/settings.spice gives the slice count of each load and the capacitor as parameters for the benches.
+
+Proof of the loop
+~~~~~~~~~~~~~~~~~
+
+build/size/amplifier_tb.spice holds the bias block, the slices (one instance with every device count times the slice count of the load), the class-AB control, the output stage and the replica arrays as devices, with the series switches and pull-ups of the gate cut set by the ratio. SENSE reaches WE through 1 GH and an AC volt enters SENSE through 1 F, so the DC loop is closed and the return ratio is -v(we)/v(sense). For the supply gain the inductor is shorted and the AC volt moves to VDD. tests/test_loop_proof.py runs it at tt, ss_cold_low and ff_hot_high on the three loads, and at ss_hot_low on 1 MOhm, at both ratios with no DC current and WE at VDD/2, and compares the unity-gain frequency (within 30 %), the phase margin (within 10 degrees), the gain at 10 kHz (within 3 dB) and the supply gain at 10 kHz (within 6 dB). Below, each cell gives the prediction and the bench at 1:1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and load
+     - UGF (kHz)
+     - phase margin (deg)
+     - gain at 10 kHz (dB)
+     - supply gain at 10 kHz (dB)
+   * - tt, 10 kOhm
+     - 861 / 839
+     - 61.7 / 60.7
+     - 38.6 / 38.3
+     - -55.4 / -67.1
+   * - tt, 1 MOhm
+     - 625 / 624
+     - 72.8 / 71.1
+     - 34.6 / 34.6
+     - -55.2 / -62.2
+   * - tt, Randles cell
+     - 138 / 130
+     - 81.8 / 81.3
+     - 27.7 / 27.4
+     - -55.2 / -66.9
+   * - ss_cold_low, 10 kOhm
+     - 1035 / 872
+     - 57.4 / 59.5
+     - 40.1 / 38.5
+     - -55.8 / -60.1
+   * - ss_cold_low, 1 MOhm
+     - 840 / 760
+     - 59.4 / 58.1
+     - 36.9 / 36.3
+     - -55.7 / -59.9
+   * - ss_cold_low, Randles cell
+     - 160 / 125
+     - 82.5 / 81.8
+     - 28.9 / 27.0
+     - -55.6 / -59.9
+   * - ff_hot_high, 10 kOhm
+     - 731 / 805
+     - 64.9 / 61.3
+     - 34.5 / 36.1
+     - -59.3 / -68.8
+   * - ff_hot_high, 1 MOhm
+     - 499 / 553
+     - 78.4 / 75.9
+     - 32.9 / 33.7
+     - -58.7 / -62.7
+   * - ff_hot_high, Randles cell
+     - 118 / 129
+     - 86.6 / 84.8
+     - 21.7 / 23.8
+     - -59.3 / -68.7
+   * - ss_hot_low, 1 MOhm
+     - 498 / 494
+     - 76.0 / 74.4
+     - 32.8 / 32.8
+     - -53.7 / -61.3
+
+The unity-gain frequency agrees within 28 %, the phase margin within 5 degrees and the gain within 2.5 dB in every case, both ratios included. The model reads the unity-gain frequency up to 27 % high at ss_cold_low (Randles cell). The supply gain of the model is 4 to 13 dB above the bench's, so the predicted rejection is the lower of the two, and 13 of the 20 cases miss the 6 dB allowance. They stay in tests/test_loop_proof.py as listed misses with both figures. The small-signal figures of the folded cascode, the control pair and the output stage, read at the bench's operating point (tt, 10 kOhm, eight slices) and swapped into the model one by one, moved its open-loop supply gain at 10 kHz by at most 2 dB, so the difference lies elsewhere and is not found yet.
+
+Area
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - um2
+     - state
+   * - compensation capacitor, 2 pF of sky130_fd_pr__cap_mim_m3_1
+     - 1000
+     - sized
+   * - eight slices
+     - 4800
+     - plan
+   * - output and replica arrays with dummies
+     - 3000
+     - plan
+   * - bias, regulating amplifiers, switches
+     - 2000
+     - plan
+   * - guard ring, deep n-well and routing
+     - 5000
+     - plan
+   * - total, against a limit of 30000
+     - 15800
+     -
+
+The plan budgeted two 2 pF capacitors (2500 um2); the loop needs one.
+
+Still unsized: the mirror length, the shift devices, the regulating amplifiers and the gate cut. The regulating amplifiers and the logic stand in the budget lines above.
 
 Replica core
 ------------

@@ -10,6 +10,9 @@ import pytest
 from conftest import ROOT, pdk_root
 from finch.sizing import network
 
+# one worker runs every test of this file, so that the module's benches run once
+pytestmark = pytest.mark.xdist_group("loop bench")
+
 # the load that the rejection case of the review reads at ss_hot_low
 CORNERS = {"tt": None, "ss_cold_low": None, "ff_hot_high": None, "ss_hot_low": ("1M",)}
 LOADS = ("10k", "1M", "randles")

@@ -5,6 +5,9 @@ import pytest
 import replica_core
 from conftest import ROOT, run_deck
 
+# one worker runs every test of this file, so that the module's benches run once
+pytestmark = pytest.mark.xdist_group("replica core bench")
+
 HEADER = "v-sweep ratio setpoint iwe iout we xp_yp xn_yn"
 
 

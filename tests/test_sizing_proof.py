@@ -7,6 +7,9 @@ import pytest
 
 from conftest import ROOT, pdk_root
 
+# one worker runs every test of this file, so that the module's benches run once
+pytestmark = pytest.mark.xdist_group("output stage bench")
+
 CORNERS = ("tt", "ss_cold_low", "ff_hot_high")
 TOLERANCE = 0.30
 

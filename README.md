@@ -13,7 +13,7 @@ Two blocks of an electrochemical sensor chip prove the tool: one channel of a bi
 | `make tables` | builds all 45 gm/ID tables into build/tables/, or does nothing when they are current |
 | `make corner-tables` | builds only the 21 tables that the sizing reads, or does nothing when they are current |
 | `make plots` | builds all 45 tables and draws their charts into build/tables/plots/ |
-| `make size` | builds the 21 tables and sizes the channel from designs/channel.toml into build/size/ (channel.json, report.md, the output stage and first-stage benches) |
+| `make size` | builds the 21 tables and sizes the channel from designs/channel.toml into build/size/ (channel.json, report.md, settings.spice with the slice count per load, and the output stage, first-stage and amplifier benches) |
 | `make layout` | draws the layouts only (build/gds/) |
 | `build/venv/bin/finch lookup DEVICE QUANTITY ...` | one value from a table (doc/tables.rst) |
 | `bash .ci/run` | the CI job: installs what it uses, runs `make corner-tables`, `make size`, `make test` and `make`, prints the wall and CPU time of each stage and of the job, and signoff/pending |
