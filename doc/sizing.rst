@@ -386,7 +386,7 @@ build/size/amplifier_tb.spice holds the bias block, the slices (one instance wit
      - 32.8 / 32.8
      - -53.7 / -61.3
 
-The unity-gain frequency agrees within 28 %, the phase margin within 5 degrees and the gain within 2.5 dB in every case, both ratios included. The model reads the unity-gain frequency up to 27 % high at ss_cold_low (Randles cell). The supply gain of the model is 4 to 13 dB above the bench's, so the predicted rejection is the lower of the two, and 13 of the 20 cases miss the 6 dB allowance. They stay in tests/test_loop_proof.py as listed misses with both figures. The small-signal figures of the folded cascode, the control pair and the output stage, read at the bench's operating point (tt, 10 kOhm, eight slices) and swapped into the model one by one, moved its open-loop supply gain at 10 kHz by at most 2 dB, and so did bias lines held ideal in both. With WE at VDD - 0.25 V, where the native pair is cut, the open-loop supply gain of the model is within 2 dB of the bench's, so the difference comes with the native pair and its series switches carrying the tail. Its cause is not found yet.
+The unity-gain frequency agrees within 28 %, the phase margin within 5 degrees and the gain within 2.5 dB in every case, both ratios included. The model reads the unity-gain frequency up to 27 % high at ss_cold_low (Randles cell). The supply gain of the model is 4 to 13 dB above the bench's, so the predicted rejection is the lower of the two, and 13 of the 20 cases miss the 6 dB allowance. They stay in tests/test_loop_proof.py as listed misses with both figures. The small-signal figures of the folded cascode, the control pair and the output stage, read at the bench's operating point (tt, 10 kOhm, eight slices) and swapped into the model one by one, moved its open-loop supply gain at 10 kHz by at most 2 dB, and so did bias lines held ideal in both. With WE at VDD - 0.25 V, where the native pair is cut, the open-loop supply gain of the model is within 2 dB of the bench's, so the difference comes with the native pair and its series switches carrying the tail. The native drains follow the folding nodes, which follow VDD, while the pair's source does not, so the pair's drain conductance draws a common-mode current from the folding nodes with the supply. In the model, setting that conductance to zero takes the open-loop supply gain at 10 kHz from 0.145 to 0.090, its value with the native pair cut, so the model turns more of that common-mode current into output current than the bench does. Why is not found yet. A longer native pair or a cascode on its drains would shrink the current in both.
 
 Area
 ~~~~
