@@ -300,17 +300,37 @@ def build(folder=DEFAULT_FOLDER, devices=None, corners=pdk.CORNERS, temps=pdk.TE
 
 # look-up
 
-def first_crossing(axis, logs, target):
-    """Axis value where a rising log(current) first reaches a target, between grid points.
+def crossing(axis, column, target, inside, start=None):
+    """First crossing of each row of a rising log(ID) column with its target, NaN where none lies inside.
 
-    The first crossing from below is taken, because the gmin floor leaves the lowest currents flat.
-    The caller keeps the target within the column.
+    The first crossing from below is taken, because the gmin floor leaves the lowest currents flat. With start
+    the axis begins there, as for a diode, whose VDS enters the table above the VGS floor.
     """
-    above = int(np.argmax(logs >= target))
-    if above == 0:
-        return float(axis[0])
-    fraction = (target - logs[above - 1]) / (logs[above] - logs[above - 1])
-    return float(axis[above - 1] + fraction * (axis[above] - axis[above - 1]))
+    column = np.atleast_2d(column)
+    shape = column.shape[:-1]
+    if start is not None:
+        keep = axis >= start - EDGE
+        axis = axis[keep]
+        column = column[..., keep]
+    table = column.reshape(-1, column.shape[-1])
+    target = np.broadcast_to(np.asarray(target, dtype=float), shape).reshape(-1)
+    inside = np.broadcast_to(inside, shape).reshape(-1)
+    above = table >= target[:, None]
+    index = above.argmax(axis=1)
+    # argmax gives 0 where no point is above, so a crossing exists where it moved or the first point is above
+    found = ((index > 0) | above[:, 0]) & inside & (table[:, 0] <= target)
+    rows = np.arange(table.shape[0])
+    lower = np.minimum(np.maximum(index - 1, 0), axis.size - 2)
+    low = table[rows, lower]
+    high = table[rows, lower + 1]
+    fraction = np.where(index == 0, 0.0, (target - low) / np.where(high > low, high - low, 1.0))
+    value = np.where(index == 0, axis[0], axis[lower] + fraction * (axis[lower + 1] - axis[lower]))
+    return np.where(found, value, np.nan).reshape(shape or (1,))
+
+
+def first_crossing(axis, logs, target):
+    """Axis value where a rising log(current) first reaches a target that lies within it."""
+    return float(crossing(axis, logs, target, True)[0])
 
 
 class Table:

@@ -1,5 +1,6 @@
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -36,6 +37,59 @@ def run_deck(deck, cell_netlist, folder, corner="tt", temp=27, vdd=1.5):
     assert result.returncode == 0, log[-2000:]
     assert "aborted" not in log, log[-2000:]
     return log
+
+
+def run_sized_bench(bench, corner, folder, timeout=900):
+    """Run a bench that finch size wrote at one corner of the limits file, the way the sign-off runs ngspice.
+
+    Returns the bench's printed output.
+    """
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    title, *body = pathlib.Path(bench).read_text().splitlines()
+    models = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lines = [title, f".lib {models} {corner['process']}", f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}", *body]
+    folder = pathlib.Path(folder)
+    (folder / "bench.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=timeout, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+def case_variant(case, folder, name, **values):
+    """A copy of a designs case with some keys set to new values, each of which must be a line of the case."""
+    text = pathlib.Path(case).read_text()
+    for key, value in values.items():
+        text, count = re.subn(rf"(?m)^{key} = .*$", f"{key} = {value}", text)
+        assert count == 1, f"{key} is not a line of the case"
+    path = pathlib.Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="session")
+def sizing(tmp_path_factory):
+    """build/size from make size, or a run of finch size on build/tables into a temporary folder."""
+    folder = ROOT / "build/size"
+    if not (folder / "channel.json").is_file():
+        from finch import sizing as core
+        folder = tmp_path_factory.mktemp("size")
+        core.run(ROOT / "designs/channel.toml", ROOT / "build/tables", folder, echo=lambda line: None)
+    for name in ("channel.json", "output_stage_tb.spice", "first_stage_tb.spice", "amplifier_tb.spice",
+                 "settings.spice"):
+        assert (folder / name).is_file(), f"finch size wrote no {name}"
+    return folder
+
+
+@pytest.fixture(scope="session")
+def limit_corners():
+    """The corners of signoff/channel.limits.toml by name."""
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff/channel.limits.toml").read_text())
+    return {entry["name"]: entry for entry in limits["corner"]}
 
 
 # tables that the look-up tests read; both are corners of signoff/channel.limits.toml, whose 21 tables are

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, case_variant
 from finch import FinchError
 from finch import sizing
 from finch.sizing import bias as bias_block
@@ -17,7 +17,7 @@ from finch.sizing import design as design_file
 from finch.sizing import first_stage
 from finch.sizing import slice as slices
 from finch.sizing import solver
-from finch.sizing.bank import crossing
+from finch.tables import crossing
 
 DESIGNS = ROOT / "designs/channel.toml"
 CASE = ROOT / "tests/cases/designs_first_stage.toml"
@@ -241,7 +241,7 @@ def faked(block, monkeypatch, errors, branches=("P diode stack", "folding source
         missed = errors.get(master, {}) if side == "n" else {}
         return [(master, branch.target * (1 + missed.get(branch.name, 0.0))) for branch in own]
 
-    monkeypatch.setattr(block, "_loads", lambda n_master, p_master: [dataclasses.replace(each) for each in loads])
+    monkeypatch.setattr(block, "_loads", lambda p_master: [dataclasses.replace(each) for each in loads])
     monkeypatch.setattr(block, "_counts", counts)
     monkeypatch.setattr(block, "_mirror", lambda *args, **kwargs: np.array([100e-9]))
     monkeypatch.setitem(block.design.bias, "stack_error", 0.02)
@@ -289,6 +289,9 @@ def test_bias_stack_error_at_its_limit(block, monkeypatch, past):
 
     def recording(side, master, own, reference, corner):
         found = counts(side, master, own, reference, corner)
+        if side == "p":
+            # the N diode stack shares the stack allowance, so the PMOS side is held on its targets
+            return [(fingers, branch.target) for branch, (fingers, _) in zip(own, found)]
         for branch, (_, current) in zip(own, found):
             if branch.name == "P diode stack":
                 recorded[master] = abs(current / branch.target - 1)
@@ -314,14 +317,7 @@ def test_bias_stack_error_at_its_limit(block, monkeypatch, past):
 # finch size refuses a bias block that cannot be met
 
 def variant(folder, name, **values):
-    """The first-stage case with some keys set to new values."""
-    text = CASE.read_text()
-    for key, value in values.items():
-        text, count = re.subn(rf"(?m)^{key} = .*$", f"{key} = {value}", text)
-        assert count == 1, f"{key} is not a line of the case"
-    path = pathlib.Path(folder) / name
-    path.write_text(text)
-    return path
+    return case_variant(CASE, folder, name, **values)
 
 
 def without(folder, name, pattern):

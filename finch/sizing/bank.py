@@ -4,6 +4,7 @@ import numpy as np
 
 from finch import FinchError
 from finch import tables
+from finch.tables import crossing
 
 
 class Bank:
@@ -136,27 +137,3 @@ class Bank:
         column, inside = self.column(corner, length, vds, vsb)
         return crossing(self.vgs, column, np.log(np.maximum(current, 1e-300)), inside,
                         start=self.diode_floor() if vds is None else None)
-
-
-def crossing(axis, column, target, inside, start=None):
-    """First crossing of each row of a rising log(ID) column with its target, NaN where none lies inside."""
-    column = np.atleast_2d(column)
-    shape = column.shape[:-1]
-    if start is not None:
-        keep = axis >= start - tables.EDGE
-        axis = axis[keep]
-        column = column[..., keep]
-    table = column.reshape(-1, column.shape[-1])
-    target = np.broadcast_to(np.asarray(target, dtype=float), shape).reshape(-1)
-    inside = np.broadcast_to(inside, shape).reshape(-1)
-    above = table >= target[:, None]
-    index = above.argmax(axis=1)
-    # argmax gives 0 where no point is above, so a crossing exists where it moved or the first point is above
-    found = ((index > 0) | above[:, 0]) & inside & (table[:, 0] <= target)
-    rows = np.arange(table.shape[0])
-    lower = np.minimum(np.maximum(index - 1, 0), axis.size - 2)
-    low = table[rows, lower]
-    high = table[rows, lower + 1]
-    fraction = np.where(index == 0, 0.0, (target - low) / np.where(high > low, high - low, 1.0))
-    value = np.where(index == 0, axis[0], axis[lower] + fraction * (axis[lower + 1] - axis[lower]))
-    return np.where(found, value, np.nan).reshape(shape or (1,))

@@ -9,6 +9,13 @@ from finch.sizing import solver
 from finch.sizing.slice import Device
 
 
+# the gate line that each branch's load sets, as the benches name it
+LINES = {"PMOS master feed": "pm", "P diode stack": "vbp", "folding source reference": "vbfp",
+         "PMOS cascode gate": "vbcp", "P shift device gate": "vsp", "N diode stack": "vbn",
+         "tail reference": "vbt", "NMOS cascode gate": "vbcn", "tail switch gate": "vsw",
+         "N shift device gate": "vsn"}
+
+
 @dataclasses.dataclass
 class Branch:
     name: str
@@ -43,8 +50,11 @@ class Bias:
         self.every = np.arange(len(models.corners))
         self.vdd = np.array([corner.vdd for corner in models.corners])
 
-    def _loads(self, n_master, p_master):
-        """Every branch with its finger count and the voltage across its load, from its rail, at a current."""
+    def _loads(self, p_master):
+        """Every branch with the voltage across its load, from its rail, at a current.
+
+        The finger counts come from the master search; the PMOS master's own count sets the load of its feed.
+        """
         design = self.design
         b = design.bias
         s = design.slice
@@ -68,26 +78,20 @@ class Bias:
         shift_n = Device(self.n, b["shift_length"][1], 1)
         p_master_diode = Device(self.p, b["p_length"], p_master)
 
-        def count(master, target):
-            return max(int(round(master * target / unit)), 1)
+        def stack(device, length):
+            return lambda corner, current: solver.stack_voltage(self.models, device, corner, length, current)
 
         return [
-            Branch("PMOS master feed", "n", n_master, unit, diode(p_master_diode)),
-            Branch("P diode stack", "n", count(n_master, self.control.stack_p), self.control.stack_p,
-                   lambda corner, current: solver.stack_voltage(self.models, design.pfet, corner, p_stack, current)),
-            Branch("folding source reference", "n", count(n_master, s["reference"]), s["reference"],
-                   diode(part.fold_reference)),
-            Branch("PMOS cascode gate", "n", count(n_master, s["pcascode_bias"]), s["pcascode_bias"],
-                   diode(part.pcas_bias)),
-            Branch("P shift device gate", "n", count(n_master, b["shift"][0]), b["shift"][0], diode(shift_p)),
-            Branch("N diode stack", "p", count(p_master, self.control.stack_n), self.control.stack_n,
-                   lambda corner, current: solver.stack_voltage(self.models, design.nfet, corner, n_stack, current)),
-            Branch("tail reference", "p", count(p_master, s["reference"]), s["reference"],
-                   diode(part.tail_reference)),
-            Branch("NMOS cascode gate", "p", count(p_master, s["ncascode_bias"]), s["ncascode_bias"],
-                   diode(part.ncas_bias)),
-            Branch("tail switch gate", "p", count(p_master, s["switch_bias"]), s["switch_bias"], stacked(switch)),
-            Branch("N shift device gate", "p", count(p_master, b["shift"][1]), b["shift"][1], diode(shift_n)),
+            Branch("PMOS master feed", "n", None, unit, diode(p_master_diode)),
+            Branch("P diode stack", "n", None, self.control.stack_p, stack(design.pfet, p_stack)),
+            Branch("folding source reference", "n", None, s["reference"], diode(part.fold_reference)),
+            Branch("PMOS cascode gate", "n", None, s["pcascode_bias"], diode(part.pcas_bias)),
+            Branch("P shift device gate", "n", None, b["shift"][0], diode(shift_p)),
+            Branch("N diode stack", "p", None, self.control.stack_n, stack(design.nfet, n_stack)),
+            Branch("tail reference", "p", None, s["reference"], diode(part.tail_reference)),
+            Branch("NMOS cascode gate", "p", None, s["ncascode_bias"], diode(part.ncas_bias)),
+            Branch("tail switch gate", "p", None, s["switch_bias"], stacked(switch)),
+            Branch("N shift device gate", "p", None, b["shift"][1], diode(shift_n)),
         ]
 
     def _mirror(self, side, master, branch, reference, corner, fingers=None, conductance=False):
@@ -125,46 +129,52 @@ class Bias:
             found.append((fingers, current))
         return found
 
+    def _search(self, side, branches, reference, nominal):
+        """The least master count whose branches all meet their allowances at the first corner, with them."""
+        b = self.design.bias
+        stack = {"n": "P diode stack", "p": "N diode stack"}[side]
+        own = [branch for branch in branches if branch.side == side]
+        best = None
+        for master in range(1, b["master_fingers_max"] + 1):
+            counts = self._counts(side, master, own, reference, nominal)
+            error = {branch.name: abs(current / branch.target - 1) for branch, (_, current) in zip(own, counts)}
+            # the stacks set the quiescent current, so they get the finer allowance
+            share = {name: error[name] / (b["stack_error"] if name == stack else b["branch_error"])
+                     for name in error}
+            excess = max(share.values())
+            if best is None or excess < best[3] - 1e-12:
+                best = (master, [dataclasses.replace(branch, fingers=fingers) for branch, (fingers, _)
+                                 in zip(own, counts)], error, excess, max(share, key=share.get))
+            if excess <= 1:
+                break
+        if best[3] > 1:
+            worst = best[4]
+            raise FinchError(f"bias: no {side.upper()} master of up to {b['master_fingers_max']} fingers brings "
+                             f"every branch within its allowance at {self.corners[0].name}; best {best[0]} "
+                             f"fingers, {worst} {best[2][worst] * 100:.2f} % off")
+        return best[0], best[1]
+
     def masters(self):
-        """The least master finger counts that bring each diode stack within the allowance at the first corner.
+        """The least master finger counts that bring each branch within its allowance at the first corner.
 
         Each branch gets the finger count nearest its target with the output's VDS error at that corner taken
-        in, so the stacks are right at tt and every branch's error elsewhere is its mirror's own.
+        in, so the stacks are right at tt and every branch's error elsewhere is its mirror's own. The PMOS
+        master's count sets the voltage across its feed, so the search runs again until that count holds.
         """
-        b = self.design.bias
         nominal = np.array([self.models.corner_index(self.corners[0])])
-        branches = self._loads(1, 1)
-        chosen = {}
-        for side, stack in (("n", "P diode stack"), ("p", "N diode stack")):
-            own = [branch for branch in branches if branch.side == side]
-            if side == "p":
-                feed = self._mirror("n", chosen["n"][0], chosen["n"][1][0], self.ibias, nominal)
-                reference = float(feed[0])
-            else:
-                reference = self.ibias
-            best = None
-            for master in range(1, b["master_fingers_max"] + 1):
-                counts = self._counts(side, master, own, reference, nominal)
-                if side == "n":
-                    own[0].fingers = counts[0][0]
-                error = {branch.name: abs(current / branch.target - 1) for branch, (_, current) in zip(own, counts)}
-                # the stacks set the quiescent current, so they get the finer allowance
-                share = {name: error[name] / (b["stack_error"] if name == stack else b["branch_error"])
-                         for name in error}
-                excess = max(share.values())
-                if best is None or excess < best[3] - 1e-12:
-                    best = (master, [dataclasses.replace(branch, fingers=fingers) for branch, (fingers, _)
-                                     in zip(own, counts)], error, excess, max(share, key=share.get))
-                if excess <= 1:
-                    break
-            if best[3] > 1:
-                worst = best[4]
-                raise FinchError(f"bias: no {side.upper()} master of up to {b['master_fingers_max']} fingers brings "
-                                 f"every branch within its allowance at {self.corners[0].name}; best {best[0]} "
-                                 f"fingers, {worst} {best[2][worst] * 100:.2f} % off")
-            chosen[side] = best
-        self.branches = chosen["n"][1] + chosen["p"][1]
-        return chosen["n"][0], chosen["p"][0]
+        p_master = None
+        for _ in range(4):
+            branches = self._loads(p_master or 1)
+            n_master, n_branches = self._search("n", branches, self.ibias, nominal)
+            feed = float(self._mirror("n", n_master, n_branches[0], self.ibias, nominal)[0])
+            found, p_branches = self._search("p", branches, feed, nominal)
+            if found == p_master:
+                break
+            p_master = found
+        else:
+            raise FinchError("bias: the PMOS master count does not settle")
+        self.branches = n_branches + p_branches
+        return n_master, p_master
 
     def currents(self, n_master, p_master):
         """Every branch's current at every corner, with its output at VDD less the load voltage across it."""

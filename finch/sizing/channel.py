@@ -123,14 +123,6 @@ class Sizer:
         stack_n = solver.stack_current(self.models, design.nfet, index, group.mn_length, vbn, strict=False)
         return stack_p, stack_n
 
-    def control(self, sizes, quiescent, share):
-        stack_p, stack_n = self.controls(Group(self.models, [sizes], [(0.5, 0.5)]), np.array([quiescent]),
-                                         np.array([share]))
-        if not np.isfinite(stack_p[0]) or not np.isfinite(stack_n[0]):
-            raise FinchError(f"no diode stack bias gives {quiescent * 1e6:.3g} uA with a control PMOS share of "
-                             f"{share:.3f} at {self.nominal.name} ({sizes.label(self.design)})")
-        return Control(float(stack_p[0]), float(stack_n[0]))
-
     def solve_states(self, group, stack_p, stack_n, corners=None, factor=1.0, states=STATES):
         """Operating points of every row at every corner and state; failures[row] holds the first reason."""
         corners = corners or self.corners
@@ -170,18 +162,6 @@ class Sizer:
                                                         "i_mcn")))
                 for s, state in enumerate(states)}
         return result
-
-    def all_states(self, sizes, control, corners=None):
-        """Quiescent at VDD/2, sourcing at the upper window edge and sinking at the lower one, at every corner."""
-        group = Group(self.models, [sizes], [(0.5, 0.5)])
-        arrays, failures = self.solve_states(group, np.array([control.stack_p]), np.array([control.stack_n]),
-                                             corners, control.mcp_factor)
-        if failures[0]:
-            raise FinchError(failures[0])
-        return self.points(arrays, 0, corners)
-
-    def states(self, sizes, control, corner):
-        return self.all_states(sizes, control, [corner])[corner.name]
 
     def least_fractions(self, group, quiescent, share):
         """Least idle MP and MN currents over the corners as fractions of the quiescent current; -inf on failure."""

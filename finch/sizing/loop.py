@@ -6,6 +6,7 @@ import math
 import numpy as np
 
 from finch import FinchError
+from finch.sizing.bias import LINES
 from finch.sizing import network
 from finch.sizing import slice as slices
 from finch.sizing import solver
@@ -29,19 +30,6 @@ def small_signal(device, corner, vgs, vds, vsb, scale=1.0):
             "cgb": np.maximum(cgg - cgs - cgd, 0.0), "cdb": np.maximum(cdd - cgd, 0.0)}
 
 
-def diode_conductance(device, corner, current, vsb=0.0):
-    """Small-signal conductance of a diode-connected device at a current, gm + gds + gmb."""
-    vgs = device.gate(corner, current, None, vsb)
-    figures = small_signal(device, corner, vgs, vgs, vsb)
-    return figures["gm"] + figures["gds"] + figures["gmb"], figures
-
-
-def output_conductance(device, corner, reference, master, vds):
-    """gds of a mirror output at its master's gate voltage and its own VDS."""
-    vgs = master.gate(corner, reference, None, 0.0)
-    return small_signal(device, corner, vgs, vds, 0.0)["gds"]
-
-
 @dataclasses.dataclass
 class Load:
     name: str
@@ -52,23 +40,6 @@ class Load:
     @property
     def resistance(self):
         return self.series + self.shunt
-
-
-@dataclasses.dataclass
-class Verdict:
-    load: Load
-    slices: int
-    capacitance: float
-    margin: np.ndarray
-    ugf: np.ndarray
-    gain: np.ndarray
-    rejection: np.ndarray
-    where: list
-
-    def worst(self, figure, pick):
-        values = getattr(self, figure)
-        index = int(np.nanargmin(values) if pick == "least" else np.nanargmax(values))
-        return float(values[index]), self.where[index]
 
 
 class Loop:
@@ -297,9 +268,10 @@ class Loop:
         """The series switches are closed while the native pair carries a share of the tail."""
         return inputs["i_switch"] >= slices.OPEN_SHARE * self.part.tail_current
 
-    FEEDS = {"VBP": "P diode stack", "VBN": "N diode stack", "VBFP": "folding source reference",
-             "VBCP": "PMOS cascode gate", "VBT": "tail reference", "VBCN": "NMOS cascode gate",
-             "VSW": "tail switch gate"}
+    # the lines that the slices and the control pairs hang on, by the branch that feeds each
+    FEEDS = {LINES[name].upper(): name for name in ("P diode stack", "N diode stack", "folding source reference",
+                                                         "PMOS cascode gate", "tail reference", "NMOS cascode gate",
+                                                         "tail switch gate")}
 
     def feed(self, node, corner, figure="gds"):
         """Output conductance, or gm, of the bias branch that feeds a gate line."""
@@ -318,10 +290,6 @@ class Loop:
         supply = net.solve(np.array([frequency]), {"VDD": 1.0, "SWG": np.where(figures["gate"][index] > 0, 1.0, 0.0)})
         rejection = -20 * np.log10(np.abs(net.voltage(supply, "WE")[:, 0]))
         return ugf, margin, 20 * np.log10(gain), rejection
-
-
-def level_name(node):
-    return {"NA": "FO", "NB": "FD"}[node]
 
 
 @dataclasses.dataclass

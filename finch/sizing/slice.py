@@ -5,9 +5,8 @@ import math
 
 import numpy as np
 
-from finch import FinchError
 from finch.sizing import solver
-from finch.sizing.bank import crossing
+from finch.tables import crossing
 
 STATES = ("rest", "source", "sink")
 # a device that carries less than this share of its full current is idle, and has no saturation margin

@@ -6,7 +6,8 @@ import numpy as np
 
 from finch import FinchError
 from finch import tables
-from finch.sizing.bank import Bank, crossing
+from finch.sizing.bank import Bank
+from finch.tables import crossing
 
 # steps of the safeguarded Newton solve and of the bracketed searches
 STEPS = 60

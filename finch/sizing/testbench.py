@@ -1,5 +1,7 @@
 """The output stage bench that the proof tests run against the predictions."""
 
+from finch.sizing.bias import LINES
+
 STATES = ("quiescent", "source", "sink", "fault")
 
 
@@ -112,16 +114,12 @@ def _bias_block(design, evaluation, outcome):
                              n("w2", "vsw", "vsw", "w1", choice.switch_length, 1)],
         "N shift device gate": [n("snb", "vsn", "vsn", "0", b["shift_length"][1], 1)],
     }
-    nodes = {"PMOS master feed": "pm", "P diode stack": "vbp", "folding source reference": "vbfp",
-             "PMOS cascode gate": "vbcp", "P shift device gate": "vsp", "N diode stack": "vbn",
-             "tail reference": "vbt", "NMOS cascode gate": "vbcn", "tail switch gate": "vsw",
-             "N shift device gate": "vsn"}
     lines = ["* bias block", f"ibias vdd nm {b['ibias']:.6e}", n("nm", "nm", "nm", "0", b["n_length"], n_master)]
     meters = []
     for k, branch in enumerate(outcome.branches):
         meter = f"vm{k}"
         meters.append((branch.name, meter))
-        node = nodes[branch.name]
+        node = LINES[branch.name]
         if branch.side == "n":
             lines += [f"{meter} {node} b{k} 0", n(f"b{k}", f"b{k}", "nm", "0", b["n_length"], branch.fingers)]
         else:
