@@ -1,13 +1,10 @@
 import json
 import math
-import os
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
-from conftest import ROOT, pdk_root
+from conftest import ROOT, run_sized_bench
 from finch.sizing import network
 
 # one worker runs every test of this file, so that the module's benches run once
@@ -38,40 +35,10 @@ MISSES = {
 }
 
 
-@pytest.fixture(scope="session")
-def sizing(tmp_path_factory):
-    """build/size from make size, or a run of finch size on build/tables into a temporary folder."""
-    folder = ROOT / "build/size"
-    if not (folder / "channel.json").is_file():
-        from finch import sizing as core
-        folder = tmp_path_factory.mktemp("size")
-        core.run(ROOT / "designs/channel.toml", ROOT / "build/tables", folder, echo=lambda line: None)
-    for name in ("channel.json", "amplifier_tb.spice", "settings.spice"):
-        assert (folder / name).is_file(), f"finch size wrote no {name}"
-    return folder
-
-
-@pytest.fixture(scope="session")
-def limits():
-    import tomllib
-    found = tomllib.loads((ROOT / "signoff/channel.limits.toml").read_text())
-    return {entry["name"]: entry for entry in found["corner"]}
-
-
 def run_bench(bench, corner, folder, frequency):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, *body = bench.read_text().splitlines()
-    models = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-    lines = [title, f".lib {models} {corner['process']}", f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}", *body]
-    (folder / "bench.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    output = run_sized_bench(bench, corner, folder)
     supply = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         words = line.split()
         if len(words) == 3 and words[0] == "supply":
             supply[words[1]] = float(words[2])
@@ -80,7 +47,7 @@ def run_bench(bench, corner, folder, frequency):
         for ratio in RATIOS:
             tag = f"{load}_ratio{ratio}"
             path = folder / f"loop_{tag}.txt"
-            assert path.is_file() and tag in supply, f"the bench wrote no {tag}: {result.stdout[-1500:]}"
+            assert path.is_file() and tag in supply, f"the bench wrote no {tag}: {output[-1500:]}"
             data = np.loadtxt(path)
             frequencies, returned = data[:, 0], data[:, 1] + 1j * data[:, 2]
             ugf, margin = network.crossover(frequencies, returned)
@@ -92,10 +59,11 @@ def run_bench(bench, corner, folder, frequency):
 
 
 @pytest.fixture(scope="module")
-def benches(sizing, limits, tmp_path_factory):
+def benches(sizing, limit_corners, tmp_path_factory):
     import tomllib
     frequency = tomllib.loads((ROOT / "designs/channel.toml").read_text())["loop"]["rejection_hz"]
-    return {name: run_bench(sizing / "amplifier_tb.spice", limits[name], tmp_path_factory.mktemp(name), frequency)
+    return {name: run_bench(sizing / "amplifier_tb.spice", limit_corners[name], tmp_path_factory.mktemp(name),
+                            frequency)
             for name in CORNERS}
 
 

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, case_variant
 from finch import FinchError
 from finch.sizing import channel
 from finch.sizing import design as design_file
@@ -26,14 +26,7 @@ HOT_CORNER = 'name = "ff_hot_high"\nprocess = "ff"\nvdd = 1.575\ntemp = 85\n'
 
 
 def variant(folder, name, **values):
-    """The one-candidate case with some keys set to new values."""
-    text = CASE.read_text()
-    for key, value in values.items():
-        text, count = re.subn(rf"(?m)^{key} = .*$", f"{key} = {value}", text)
-        assert count == 1, f"{key} is not a line of the case"
-    path = pathlib.Path(folder) / name
-    path.write_text(text)
-    return path
+    return case_variant(CASE, folder, name, **values)
 
 
 def size(designs, out):

@@ -1,11 +1,8 @@
 import json
-import os
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT, pdk_root
+from conftest import run_sized_bench
 
 # one worker runs every test of this file, so that the module's benches run once
 pytestmark = pytest.mark.xdist_group("output stage bench")
@@ -25,54 +22,25 @@ FIGURES = [
 ]
 
 
-@pytest.fixture(scope="session")
-def sizing(tmp_path_factory):
-    """build/size from make size, or a run of finch size on build/tables into a temporary folder."""
-    folder = ROOT / "build/size"
-    if not (folder / "channel.json").is_file():
-        from finch import sizing as core
-        folder = tmp_path_factory.mktemp("size")
-        core.run(ROOT / "designs/channel.toml", ROOT / "build/tables", folder, echo=lambda line: None)
-    for name in ("channel.json", "output_stage_tb.spice"):
-        assert (folder / name).is_file(), f"finch size wrote no {name}"
-    return folder
-
-
-@pytest.fixture(scope="session")
-def corners():
-    import tomllib
-    limits = tomllib.loads((ROOT / "signoff/channel.limits.toml").read_text())
-    return {entry["name"]: entry for entry in limits["corner"]}
-
-
 def run_bench(bench, corner, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, *body = bench.read_text().splitlines()
-    models = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-    lines = [title, f".lib {models} {corner['process']}", f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}", *body]
-    (folder / "bench.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    output = run_sized_bench(bench, corner, folder)
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         words = line.split()
         if len(words) >= 4 and words[0] == "state":
             state = figures.setdefault(words[1], {})
             for key, value in zip(words[2::2], words[3::2]):
                 state[key] = float(value)
-    assert set(figures) == {"quiescent", "source", "sink", "fault"}, result.stdout[-2000:]
+    assert set(figures) == {"quiescent", "source", "sink", "fault"}, output[-2000:]
     return figures
 
 
 @pytest.fixture(scope="module")
-def benches(sizing, corners, tmp_path_factory):
+def benches(sizing, limit_corners, tmp_path_factory):
     found = {}
     for name in CORNERS:
-        found[name] = run_bench(sizing / "output_stage_tb.spice", corners[name], tmp_path_factory.mktemp(name))
+        found[name] = run_bench(sizing / "output_stage_tb.spice", limit_corners[name],
+                                tmp_path_factory.mktemp(name))
     return found
 
 
