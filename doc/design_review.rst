@@ -218,5 +218,5 @@ After the output stage was sized, the plan gained the sized budget, hand estimat
      - The 1.4 uA bias line already holds the two shift-device diodes at 0.5 uA each, IBIAS and the diode stacks, 1.247 uA in all, before the slices' references are counted.
      - moderate (budget)
      - The bias line is built up from its branches in the sizing report, with the shift-device gates at 0.1 to 0.2 uA a side.
-     - The sizing report builds the bias block up from IBIAS and ten branches, with the shift-device gates at 100 nA a side: 1.23 uA at tt and 1.29 uA at ff_hot_high (doc/sizing.rst, Bias block). tests/test_first_stage_proof.py compares each branch and the bias supply with the first-stage bench.
+     - The sizing report builds the bias block up from IBIAS and ten branches, with the shift-device gates at 100 nA a side: 1.24 uA at tt and 1.30 uA at ff_hot_high (doc/sizing.rst, Bias block). tests/test_first_stage_proof.py compares each branch and the bias supply with the first-stage bench.
 

@@ -15,7 +15,7 @@ The report also gives the copy error per millivolt of regulation offset at 100 n
 Results
 ~~~~~~~
 
-The figures below come from `make size` in the .ci/run of commit d17aa1b on a clean clone, as do those of the sections that follow up to the loop, whose figures come from the .ci/run of e50830a.
+The figures below and those of the output stage come from `make size` in the .ci/run of commit d17aa1b on a clean clone. Those of the first stage, the bias block, the supply current and the loop come from the .ci/run of 5c5be32, whose output stage figures are the same.
 
 .. list-table::
    :header-rows: 1
@@ -143,11 +143,11 @@ The folding source and the PMOS cascode of the output branch share VSG of MP, wh
 Bias block
 ~~~~~~~~~~
 
-IBIAS enters an NMOS master diode (fingers of 2/4 um), which feeds a PMOS master diode (fingers of 5.6/8 um) with 100 nA. NMOS outputs pull their loads from VDD: the PMOS master, the P diode stack, the folding source reference, the PMOS cascode gate diode and the P shift-device gate diode. PMOS outputs push theirs to VSS: the N diode stack, the tail reference, the NMOS cascode gate diode, the tail switch gate diodes and the N shift-device gate diode. The shift-device gates run at 100 nA a side (review case R16). An output sees most of the supply across it, while its master sees only its own VGS, so an output at the master's finger count reads 10 % to 17 % high at tt. Each branch's finger count is therefore chosen with its output VDS at tt taken in, and the masters take the fewest fingers (6 and 9) that bring both stacks within 2 % and every other branch within 5 % at tt. The spread over the corners remains: the P stack reads 86.6 nA at ss_cold_low and 116.4 nA at ff_hot_high against 104.6 nA. The slices' folding and tail sources get their finger counts the same way (8 and 3).
+IBIAS enters an NMOS master diode (fingers of 2/4 um), which feeds a PMOS master diode (fingers of 5.6/8 um) with 100 nA. NMOS outputs pull their loads from VDD: the PMOS master, the P diode stack, the folding source reference, the PMOS cascode gate diode and the P shift-device gate diode. PMOS outputs push theirs to VSS: the N diode stack, the tail reference, the NMOS cascode gate diode, the tail switch gate diodes and the N shift-device gate diode. The shift-device gates run at 100 nA a side (review case R16). An output sees most of the supply across it, while its master sees only its own VGS, so an output at the master's finger count reads 10 % to 17 % high at tt. Each branch's finger count is therefore chosen with its output VDS at tt taken in, and the masters take the fewest fingers (6 and 7) that bring both stacks within 2 % and every other branch within 5 % at tt. The PMOS master's count sets the voltage across its feed, so the search runs again until that count holds. The spread over the corners remains: the P stack reads 86.6 nA at ss_cold_low and 116.4 nA at ff_hot_high against 104.6 nA. The slices' folding and tail sources get their finger counts the same way (8 and 3).
 
-The bias block draws 1.23 uA at tt and 1.29 uA at ff_hot_high, IBIAS included, against the plan's 1.4 uA line. A slice draws 0.71 uA at tt and 0.75 uA at ff_hot_high against the plan's 0.7 uA.
+The bias block draws 1.24 uA at tt and 1.30 uA at ff_hot_high, IBIAS included, against the plan's 1.4 uA line. A slice draws 0.71 uA at tt and 0.75 uA at ff_hot_high against the plan's 0.7 uA.
 
-With the mirrored stack and pair currents, the output quiescent current is 1.70 uA at tt, 1.06 uA at ss_cold_low and 2.28 uA at ff_hot_high. The idle MP falls to 0.768 of it at ss_cold_low and the idle MN to 0.199 at fs, against minima of 0.8 and 0.2. These misses come from the bias mirrors' spread over the corners, not from the output stage's solution, and stand on signoff/pending under channel:spec:quiescent_current.
+With the mirrored stack and pair currents, the output quiescent current is 1.71 uA at tt, 1.07 uA at ss_cold_low and 2.29 uA at ff_hot_high. The idle MP falls to 0.772 of it at ss_cold_low and the idle MN to 0.194 at fs, against minima of 0.8 and 0.2. These misses come from the bias mirrors' spread over the corners, not from the output stage's solution, and stand on signoff/pending under channel:spec:quiescent_current.
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -171,48 +171,48 @@ With the slices and the bias block sized, and only the regulating amplifiers (0.
      - ---
    * - tt
      - 5.67
-     - 1.23
-     - 1.70
-     - 11.09
-     - 9.67
+     - 1.24
+     - 1.71
+     - 11.13
+     - 9.69
    * - ss_cold_low
      - 5.07
-     - 1.14
-     - 1.06
-     - 9.12
-     - 8.27
+     - 1.15
+     - 1.07
+     - 9.15
+     - 8.29
    * - ss_hot_low
      - 5.56
-     - 1.20
-     - 1.67
-     - 10.91
-     - 9.51
+     - 1.21
+     - 1.68
+     - 10.94
+     - 9.53
    * - ff_cold_high
      - 5.67
-     - 1.26
-     - 1.70
-     - 11.13
-     - 9.70
+     - 1.27
+     - 1.71
+     - 11.17
+     - 9.73
    * - ff_hot_high
      - 6.02
-     - 1.29
-     - 2.28
-     - 12.68
-     - 10.76
+     - 1.30
+     - 2.29
+     - 12.70
+     - 10.77
    * - sf
      - 5.48
-     - 1.20
-     - 1.45
-     - 10.39
-     - 9.18
+     - 1.21
+     - 1.46
+     - 10.42
+     - 9.20
    * - fs
      - 5.88
-     - 1.26
-     - 1.99
-     - 11.91
-     - 10.23
+     - 1.27
+     - 2.00
+     - 11.95
+     - 10.26
 
-The worst is 12.68 uA at ff_hot_high and 1:1, 2.32 uA below the 15 uA limit.
+The worst is 12.70 uA at ff_hot_high and 1:1, 2.30 uA below the 15 uA limit.
 
 Proof of the first stage
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -227,29 +227,29 @@ build/size/first_stage_tb.spice holds the bias block, eight slices and the outpu
      - ss_cold_low
      - ff_hot_high
    * - gm of eight slices at WE 0.25 V (uS)
-     - 31.63 / 28.07
-     - 38.52 / 33.32
-     - 27.73 / 24.53
+     - 32.23 / 27.94
+     - 39.36 / 33.18
+     - 28.14 / 24.39
    * - gm at VDD/2 (uS)
-     - 32.71 / 27.83
-     - 40.07 / 33.95
-     - 28.28 / 25.15
+     - 33.33 / 27.71
+     - 40.95 / 33.81
+     - 28.70 / 25.00
    * - gm at VDD - 0.25 V (uS)
-     - 31.32 / 30.00
-     - 34.52 / 32.55
-     - 28.73 / 27.68
+     - 31.90 / 29.86
+     - 35.23 / 32.41
+     - 29.14 / 27.51
    * - supply of one slice (uA)
      - 0.71 / 0.71
      - 0.63 / 0.64
      - 0.75 / 0.76
    * - eight slices and bias block (uA)
-     - 6.90 / 6.93
-     - 6.21 / 6.32
-     - 7.31 / 7.38
+     - 6.91 / 6.92
+     - 6.22 / 6.31
+     - 7.32 / 7.37
    * - PMOS master feed (nA)
-     - 95.46 / 97.84
-     - 89.81 / 92.27
-     - 99.28 / 101.56
+     - 97.59 / 97.59
+     - 92.00 / 92.00
+     - 101.33 / 101.33
    * - P diode stack (nA)
      - 106.00 / 106.00
      - 86.57 / 87.68
@@ -267,27 +267,27 @@ build/size/first_stage_tb.spice holds the bias block, eight slices and the outpu
      - 94.39 / 94.39
      - 103.11 / 103.14
    * - N diode stack (nA)
-     - 43.11 / 44.17
-     - 39.44 / 40.52
-     - 46.00 / 46.99
+     - 42.43 / 42.43
+     - 38.95 / 38.96
+     - 45.06 / 45.05
    * - tail reference (nA)
-     - 98.92 / 101.35
-     - 91.71 / 94.20
-     - 104.78 / 107.04
+     - 100.85 / 100.85
+     - 93.77 / 93.77
+     - 106.37 / 106.35
    * - NMOS cascode gate (nA)
-     - 296.01 / 303.28
-     - 274.36 / 281.80
-     - 313.61 / 320.37
+     - 301.83 / 301.84
+     - 280.55 / 280.55
+     - 318.41 / 318.34
    * - tail switch gate (nA)
-     - 96.70 / 99.08
-     - 88.38 / 90.78
-     - 103.22 / 105.45
+     - 98.70 / 98.70
+     - 90.51 / 90.52
+     - 104.87 / 104.84
    * - N shift device gate (nA)
-     - 99.00 / 101.43
-     - 91.71 / 94.20
-     - 104.93 / 107.19
+     - 100.93 / 100.93
+     - 93.77 / 93.77
+     - 106.51 / 106.49
 
-Every bias branch and supply current agrees within 3 %. The predicted transconductance reads 4 % to 18 % high, most where the native pair carries the tail (WE of 0.25 V and VDD/2). The predicted gm of the slices uses the mirrored tail current at each corner.
+Every bias branch and supply current agrees within 2 %. The predicted transconductance reads 6 % to 21 % high, most where the native pair carries the tail (WE of 0.25 V and VDD/2). The predicted gm of the slices uses the mirrored tail current at each corner.
 
 Loop
 ~~~~
@@ -336,57 +336,57 @@ build/size/amplifier_tb.spice holds the bias block, the slices (one instance wit
      - gain at 10 kHz (dB)
      - supply gain at 10 kHz (dB)
    * - tt, 10 kOhm
-     - 861 / 839
-     - 61.7 / 60.7
-     - 38.6 / 38.3
+     - 861 / 829
+     - 61.7 / 60.9
+     - 38.6 / 38.2
      - -55.4 / -67.1
    * - tt, 1 MOhm
-     - 625 / 624
-     - 72.8 / 71.1
+     - 625 / 621
+     - 72.8 / 71.0
      - 34.6 / 34.6
      - -55.2 / -62.2
    * - tt, Randles cell
-     - 138 / 130
-     - 81.8 / 81.3
-     - 27.7 / 27.4
+     - 138 / 128
+     - 81.8 / 81.2
+     - 27.7 / 27.2
      - -55.2 / -66.9
    * - ss_cold_low, 10 kOhm
-     - 1035 / 872
-     - 57.4 / 59.5
-     - 40.1 / 38.5
-     - -55.8 / -60.1
+     - 1035 / 858
+     - 57.4 / 59.7
+     - 40.1 / 38.4
+     - -55.8 / -60.0
    * - ss_cold_low, 1 MOhm
-     - 840 / 760
-     - 59.4 / 58.1
+     - 840 / 755
+     - 59.4 / 57.8
      - 36.9 / 36.3
      - -55.7 / -59.9
    * - ss_cold_low, Randles cell
-     - 160 / 125
-     - 82.5 / 81.8
-     - 28.9 / 27.0
+     - 160 / 123
+     - 82.5 / 81.7
+     - 28.9 / 26.9
      - -55.6 / -59.9
    * - ff_hot_high, 10 kOhm
-     - 731 / 805
-     - 64.9 / 61.3
+     - 731 / 795
+     - 64.9 / 61.5
      - 34.5 / 36.1
-     - -59.3 / -68.8
+     - -59.2 / -68.8
    * - ff_hot_high, 1 MOhm
-     - 499 / 553
+     - 499 / 549
      - 78.4 / 75.9
      - 32.9 / 33.7
      - -58.7 / -62.7
    * - ff_hot_high, Randles cell
-     - 118 / 129
-     - 86.6 / 84.8
-     - 21.7 / 23.8
-     - -59.3 / -68.7
+     - 118 / 127
+     - 86.6 / 84.6
+     - 21.7 / 23.9
+     - -59.2 / -68.7
    * - ss_hot_low, 1 MOhm
-     - 498 / 494
-     - 76.0 / 74.4
-     - 32.8 / 32.8
+     - 498 / 492
+     - 76.0 / 74.3
+     - 32.8 / 32.7
      - -53.7 / -61.3
 
-The unity-gain frequency agrees within 28 %, the phase margin within 5 degrees and the gain within 2.5 dB in every case, both ratios included. The model reads the unity-gain frequency up to 27 % high at ss_cold_low (Randles cell). The supply gain of the model is 4 to 13 dB above the bench's, so the predicted rejection is the lower of the two, and 13 of the 20 cases miss the 6 dB allowance. They stay in tests/test_loop_proof.py as listed misses with both figures. The small-signal figures of the folded cascode, the control pair and the output stage, read at the bench's operating point (tt, 10 kOhm, eight slices) and swapped into the model one by one, moved its open-loop supply gain at 10 kHz by at most 2 dB, and so did bias lines held ideal in both. With WE at VDD - 0.25 V, where the native pair is cut, the open-loop supply gain of the model is within 2 dB of the bench's, so the difference comes with the native pair and its series switches carrying the tail. The native drains follow the folding nodes, which follow VDD, while the pair's source does not, so the pair's drain conductance draws a common-mode current from the folding nodes with the supply. In the model, setting that conductance to zero takes the open-loop supply gain at 10 kHz from 0.145 to 0.090, its value with the native pair cut, so the model turns more of that common-mode current into output current than the bench does. Why is not found yet. A longer native pair or a cascode on its drains would shrink the current in both.
+The unity-gain frequency agrees within 30 %, the phase margin within 5 degrees and the gain within 2.6 dB in every case, both ratios included. The model reads the unity-gain frequency up to 29.8 % high at ss_cold_low on the Randles cell, close to the allowance. The supply gain of the model is 4 to 13 dB above the bench's, so the predicted rejection is the lower of the two, and 13 of the 20 cases miss the 6 dB allowance. They stay in tests/test_loop_proof.py as listed misses with both figures. The small-signal figures of the folded cascode, the control pair and the output stage, read at the bench's operating point (tt, 10 kOhm, eight slices) and swapped into the model one by one, moved its open-loop supply gain at 10 kHz by at most 2 dB, and so did bias lines held ideal in both. With WE at VDD - 0.25 V, where the native pair is cut, the open-loop supply gain of the model is within 2 dB of the bench's, so the difference comes with the native pair and its series switches carrying the tail. The native drains follow the folding nodes, which follow VDD, while the pair's source does not, so the pair's drain conductance draws a common-mode current from the folding nodes with the supply. In the model, setting that conductance to zero takes the open-loop supply gain at 10 kHz from 0.145 to 0.090, its value with the native pair cut, so the model turns more of that common-mode current into output current than the bench does. Why is not found yet. A longer native pair or a cascode on its drains would shrink the current in both.
 
 Area
 ~~~~

@@ -19,19 +19,19 @@ FIGURES = {"ugf_hz": ("ratio", 0.30), "margin_deg": ("difference", 10.0), "gain_
 # misses, each with both figures: the loop model predicts 4 to 13 dB more supply coupling than the bench, and
 # these stay listed until it meets the bench within 6 dB
 MISSES = {
-    ("tt", "10k", 1, "supply_gain_db"): "predicted -55.35 dB, bench -67.09 dB",
-    ("tt", "10k", 10, "supply_gain_db"): "predicted -55.36 dB, bench -67.72 dB",
-    ("tt", "1M", 1, "supply_gain_db"): "predicted -55.21 dB, bench -62.16 dB",
-    ("tt", "1M", 10, "supply_gain_db"): "predicted -55.22 dB, bench -66.44 dB",
-    ("tt", "randles", 1, "supply_gain_db"): "predicted -55.17 dB, bench -66.90 dB",
-    ("tt", "randles", 10, "supply_gain_db"): "predicted -55.27 dB, bench -67.63 dB",
-    ("ff_hot_high", "10k", 1, "supply_gain_db"): "predicted -59.27 dB, bench -68.80 dB",
-    ("ff_hot_high", "10k", 10, "supply_gain_db"): "predicted -59.28 dB, bench -69.04 dB",
-    ("ff_hot_high", "1M", 10, "supply_gain_db"): "predicted -58.73 dB, bench -70.41 dB",
-    ("ff_hot_high", "randles", 1, "supply_gain_db"): "predicted -59.26 dB, bench -68.68 dB",
-    ("ff_hot_high", "randles", 10, "supply_gain_db"): "predicted -59.37 dB, bench -69.01 dB",
-    ("ss_hot_low", "1M", 1, "supply_gain_db"): "predicted -53.67 dB, bench -61.28 dB",
-    ("ss_hot_low", "1M", 10, "supply_gain_db"): "predicted -53.68 dB, bench -66.87 dB",
+    ("tt", "10k", 1, "supply_gain_db"): "predicted -55.35 dB, bench -67.08 dB",
+    ("tt", "10k", 10, "supply_gain_db"): "predicted -55.36 dB, bench -67.69 dB",
+    ("tt", "1M", 1, "supply_gain_db"): "predicted -55.22 dB, bench -62.19 dB",
+    ("tt", "1M", 10, "supply_gain_db"): "predicted -55.23 dB, bench -66.50 dB",
+    ("tt", "randles", 1, "supply_gain_db"): "predicted -55.17 dB, bench -66.89 dB",
+    ("tt", "randles", 10, "supply_gain_db"): "predicted -55.27 dB, bench -67.60 dB",
+    ("ff_hot_high", "10k", 1, "supply_gain_db"): "predicted -59.22 dB, bench -68.79 dB",
+    ("ff_hot_high", "10k", 10, "supply_gain_db"): "predicted -59.23 dB, bench -68.92 dB",
+    ("ff_hot_high", "1M", 10, "supply_gain_db"): "predicted -58.70 dB, bench -70.37 dB",
+    ("ff_hot_high", "randles", 1, "supply_gain_db"): "predicted -59.22 dB, bench -68.67 dB",
+    ("ff_hot_high", "randles", 10, "supply_gain_db"): "predicted -59.32 dB, bench -68.88 dB",
+    ("ss_hot_low", "1M", 1, "supply_gain_db"): "predicted -53.68 dB, bench -61.31 dB",
+    ("ss_hot_low", "1M", 10, "supply_gain_db"): "predicted -53.69 dB, bench -66.99 dB",
 }
 
 
