@@ -19,7 +19,7 @@ Every check that cannot be made raises FinchError with a one-line message:
 - an undefined parameter, an unknown function or any other text that the evaluator cannot read, named in the message together with the parameter and file it came from
 - a delvto with no mismatch draw or more than one, a draw that enters delvto other than linearly (a third evaluation at -1 checks this), or a sigma of zero
 
-In the installed kit, 43 global parameters cannot be read because their files put text after the braced value (`{0.0+corner_factor*0.0} + process_mc_factor*...` in parameters_fet_tt.spice, parameters_res_nom.spice and parameters_cap_nom.spice). None of them reaches the delvto of the three FINCH devices. Of the other fet subcircuits in the section, nfet_20v0_nvt and nfet_20v0_zvt are refused for this reason.
+In the installed kit, 43 global parameters cannot be read because their files put text after the braced value (`{0.0+corner_factor*0.0} + process_mc_factor*...` in parameters_fet_tt.spice, parameters_res_nom.spice and parameters_cap_nom.spice). None of them reaches the delvto of the three FINCH devices. Of the other fet subcircuits in the section, nfet_20v0_zvt is refused for this reason, and nfet_20v0_nvt because its swx_vth0_mm is an expression with spaces and without braces.
 
 Results
 -------
