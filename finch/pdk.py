@@ -27,6 +27,8 @@ class Device:
     lengths: tuple
     vgs_min: float
     width_reason: str
+    logic_width: float | None = None
+    logic_lengths: tuple = ()
 
     @property
     def subcircuit(self):
@@ -50,14 +52,18 @@ DEVICES = {
         finger_width=2.0,
         lengths=(0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 4.0),
         vgs_min=0.0,
-        width_reason="the MN, N replica, cascode and switch finger of the replica core"),
+        width_reason="the MN, N replica, cascode and switch finger of the replica core",
+        logic_width=0.42,
+        logic_lengths=(1.0, 2.0, 4.0)),
     "pfet_01v8_lvt": Device(
         name="pfet_01v8_lvt",
         polarity="p",
         finger_width=5.6,
         lengths=(0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0),
         vgs_min=0.0,
-        width_reason="the MP, P replica, cascode and switch finger of the replica core"),
+        width_reason="the MP, P replica, cascode and switch finger of the replica core",
+        logic_width=0.42,
+        logic_lengths=(1.0, 2.0, 4.0)),
     "nfet_03v3_nvt": Device(
         name="nfet_03v3_nvt",
         polarity="n",
@@ -66,7 +72,9 @@ DEVICES = {
         vgs_min=-0.5,
         width_reason=("inside the model's widest bin (4 um to 101 um) and 1 um clear of its lower edge, "
                       "so a drawn width that shrinks in process never changes bin; the lower input pair "
-                      "needs tens of micrometres per side, which five to twenty fingers give")),
+                      "needs tens of micrometres per side, which five to twenty fingers give"),
+        logic_width=None,
+        logic_lengths=()),
 }
 
 

@@ -22,6 +22,10 @@ def instance(length_index, vsb_index):
     return f"x{length_index}_{vsb_index}"
 
 
+def logic_meter(length_index):
+    return f"vml{length_index}"
+
+
 def deck(dev, corner, temp, kit=pdk.KIT):
     pdk.check_corner(corner, temp)
     sign = 1 if dev.polarity == "n" else -1
@@ -44,6 +48,12 @@ def deck(dev, corner, temp, kit=pdk.KIT):
             lines.append(f"{name} d{i}_{j} g 0 b{j} {dev.subcircuit} w={dev.finger_width} l={length}")
             saves.append(f"i(vm{i}_{j})")
             saves.extend(f"@m.{name}.m{dev.subcircuit}[{p}]" for p in PARAMETERS)
+
+    # logic-width devices at VSB = 0, with only their meter current saved to keep the sweep cheap
+    for k, length in enumerate(dev.logic_lengths):
+        lines.append(f"{logic_meter(k)} d dl{k} 0")
+        lines.append(f"xl{k} dl{k} g 0 0 {dev.subcircuit} w={dev.logic_width} l={length}")
+        saves.append(f"i({logic_meter(k)})")
 
     vgs_step = sign * pdk.VGS_STEP
     vds_step = sign * (pdk.VDS[1] - pdk.VDS[0])
@@ -106,7 +116,8 @@ def read_raw(path):
 
 
 def quantities(dev, vectors):
-    """Table quantities on the (L, VGS, VDS, VSB) grid from the raw vectors."""
+    """Table quantities on the (L, VGS, VDS, VSB) grid from the raw vectors, and for a device with logic
+    lengths LOGIC_ID on the (logic L, VGS, VDS) grid."""
     vgs = pdk.vgs_grid(dev)
     shape = (len(dev.lengths), len(vgs), len(pdk.VDS), len(pdk.VSB))
     points = len(vgs) * len(pdk.VDS)
@@ -139,12 +150,16 @@ def quantities(dev, vectors):
             table["CGD"][i, :, :, j] = -p["cgd"] + p["cgdo"]
             table["CDD"][i, :, :, j] = p["cdd"] + p["cgdo"] + p["capbd"]
 
+    if dev.logic_lengths:
+        table["LOGIC_ID"] = np.stack([sign * vector(f"i({logic_meter(k)})") for k, _ in enumerate(dev.logic_lengths)])
+
     for name, values in table.items():
         if not np.all(np.isfinite(values)):
             raise FinchError(f"sweep of {dev.name} gave non-finite {name}")
-    if np.any(table["ID"] <= 0):
-        low = table["ID"].min()
-        raise FinchError(f"sweep of {dev.name} gave a drain current of {low:.3g} A, not positive")
+    for name, kind in (("ID", "a drain current"), ("LOGIC_ID", "a logic-width drain current")):
+        if name in table and np.any(table[name] <= 0):
+            low = table[name].min()
+            raise FinchError(f"sweep of {dev.name} gave {kind} of {low:.3g} A, not positive")
     return table
 
 

@@ -32,6 +32,9 @@ UNITS = {"ID": "A", "GM": "S", "GDS": "S", "GMB": "S", "VT": "V", "VDSAT": "V",
 # slack on the grid edges, far below a grid step
 EDGE = 1e-9
 
+# least VGS of the logic-width current, reached along the subthreshold slope below the grid
+LOGIC_VGS_FLOOR = -1.6
+
 
 def table_path(folder, device_name, corner, temp):
     return pathlib.Path(folder) / device_name / f"{pdk.table_name(corner, temp)}.mat"
@@ -56,6 +59,14 @@ def save(path, device, corner, temp, table):
         "VSB": np.array(pdk.VSB).reshape(-1, 1),
     }
     structure.update({name: table[name] for name in sweep.QUANTITIES})
+    if device.logic_lengths:
+        if "LOGIC_ID" not in table:
+            raise FinchError(f"{device.name} {corner} {temp} C: the sweep gave no LOGIC_ID")
+        structure["INFO"] += (f"; LOGIC_ID is the drain current of one {device.logic_width} um device at VSB = 0 "
+                              "on the (LOGIC_L, VGS, VDS) grid")
+        structure["LOGIC_W"] = device.logic_width
+        structure["LOGIC_L"] = np.array(device.logic_lengths, dtype=float).reshape(-1, 1)
+        structure["LOGIC_ID"] = np.asarray(table["LOGIC_ID"], dtype=float)
     partial = path.with_name(path.name + ".part")
     try:
         with open(partial, "wb") as stream:
@@ -354,10 +365,10 @@ class Table:
         if record.dtype.names is None:
             raise FinchError(f"table {self.path} holds no structure")
 
-        def field(name):
+        def field(name, squeeze=True):
             if name not in record.dtype.names:
                 raise FinchError(f"table {self.path} lacks {name}")
-            return np.squeeze(record[name][0, 0])
+            return np.squeeze(record[name][0, 0]) if squeeze else record[name][0, 0]
 
         def number(name, value):
             try:
@@ -386,6 +397,31 @@ class Table:
             self.data[name] = values
         if np.any(self.data["ID"] <= 0):
             raise FinchError(f"table {self.path}: ID is not positive everywhere")
+
+        # logic-width current
+        self.logic_width = None
+        self.logic_lengths = np.empty(0)
+        self.logic_log = None
+        if self.device.logic_lengths:
+            width = np.atleast_1d(number("LOGIC_W", field("LOGIC_W")))
+            if width.size != 1 or not abs(width[0] - self.device.logic_width) <= EDGE:
+                raise FinchError(f"table {self.path}: LOGIC_W is not the {self.device.logic_width:g} um "
+                                 "of the device list")
+            lengths = np.atleast_1d(number("LOGIC_L", field("LOGIC_L")))
+            if lengths.ndim != 1 or not np.all(np.isfinite(lengths)) or not np.all(np.diff(lengths) > 0):
+                raise FinchError(f"table {self.path}: LOGIC_L is not a rising list of lengths")
+            # read unsqueezed, so that a single logic length keeps its axis
+            values = number("LOGIC_ID", field("LOGIC_ID", squeeze=False))
+            shape = (lengths.size, self.axes[1].size, self.axes[2].size)
+            if values.shape != shape:
+                raise FinchError(f"table {self.path}: LOGIC_ID has shape {values.shape}, expected {shape}")
+            if not np.all(np.isfinite(values)):
+                raise FinchError(f"table {self.path}: LOGIC_ID holds non-finite values")
+            if np.any(values <= 0):
+                raise FinchError(f"table {self.path}: LOGIC_ID is not positive everywhere")
+            self.logic_width = float(width[0])
+            self.logic_lengths = lengths
+            self.logic_log = np.log(values)
         self._interpolators = {}
 
     @property
@@ -480,6 +516,66 @@ class Table:
         high, low = branch[below - 1], branch[below]
         fraction = (high - target) / (high - low)
         return float(grid[peak + below - 1] + fraction * (grid[peak + below] - grid[peak + below - 1]))
+
+    def logic_current(self, length, vgs, vds):
+        """Drain current of one logic-width device at VSB = 0, at a tabled logic length."""
+        if self.logic_log is None:
+            raise FinchError(f"{self.device.name} has no logic-width data")
+        row = logic_index(self.device.name, self.logic_lengths, length)
+        result = logic_interpolate(self.device.name, self.logic_log, row, self.axes[1], self.axes[2], vgs, vds)
+        return float(result.reshape(-1)[0]) if result.size == 1 else result
+
+
+def logic_index(device_name, lengths, length):
+    """Index of each length among the tabled logic lengths."""
+    length = np.asarray(length, dtype=float)
+    if not np.all(np.isfinite(length)):
+        raise FinchError("L is not a number")
+    match = np.abs(length[..., None] - lengths) < EDGE
+    found = match.any(axis=-1)
+    if not np.all(found):
+        tabled = ", ".join(f"{value:g}" for value in lengths)
+        raise FinchError(f"L = {length[~found].flat[0]:g} um is not a logic length of {device_name} "
+                         f"(tabled: {tabled} um)")
+    return match.argmax(axis=-1)
+
+
+def _cell(axis, value):
+    """Lower grid index and weight, with the value clipped to the axis."""
+    clipped = np.minimum(np.maximum(value, axis[0]), axis[-1])
+    index = np.minimum(np.maximum(np.searchsorted(axis, clipped, side="right") - 1, 0), axis.size - 2)
+    return index, (clipped - axis[index]) / (axis[index + 1] - axis[index])
+
+
+def logic_interpolate(device_name, logs, row, vgs_axis, vds_axis, vgs, vds):
+    """Logic-width drain current from rows of log(ID) over (VGS, VDS), one row index per point.
+
+    Linear in log(ID) on the grid. Below the VGS axis the current follows the subthreshold slope of the
+    first two grid steps down to LOGIC_VGS_FLOOR, and below the VDS axis it falls linearly to zero at VDS = 0.
+    """
+    row, vgs, vds = np.broadcast_arrays(row, np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
+    for name, values, least, greatest in (("VGS", vgs, LOGIC_VGS_FLOOR, vgs_axis[-1]),
+                                          ("VDS", vds, 0.0, vds_axis[-1])):
+        if not np.all(np.isfinite(values)):
+            raise FinchError(f"{name} is not a number")
+        if values.size and (values.min() < least - EDGE or values.max() > greatest + EDGE):
+            outside = values.min() if values.min() < least - EDGE else values.max()
+            raise FinchError(f"{name} = {outside:g} V is outside the {device_name} logic-width range "
+                             f"({least:g} to {greatest:g} V)")
+
+    d, v = _cell(vds_axis, vds)
+
+    def column(g):
+        return logs[row, g, d] * (1 - v) + logs[row, g, d + 1] * v
+
+    g, u = _cell(vgs_axis, vgs)
+    log = column(g) * (1 - u) + column(g + 1) * u
+    below = vgs < vgs_axis[0]
+    if np.any(below):
+        floor = column(np.zeros_like(g))
+        slope = (column(np.full_like(g, 2)) - floor) / (vgs_axis[2] - vgs_axis[0])
+        log = np.where(below, floor + slope * (vgs - vgs_axis[0]), log)
+    return np.exp(log) * np.minimum(np.maximum(vds, 0.0) / vds_axis[0], 1.0)
 
 
 def load(device_name, corner, temp, folder=DEFAULT_FOLDER, width=None):

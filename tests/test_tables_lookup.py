@@ -338,6 +338,7 @@ def synthetic(tmp_path_factory):
         quantities = {name: np.ones(shape) for name in sweep.QUANTITIES}
         quantities["ID"] = np.broadcast_to((scale * current)[:, :, None, None], shape)
         quantities["VT"] = np.full(shape, threshold)
+        quantities["LOGIC_ID"] = np.full((len(dev.logic_lengths), vgs.size, len(pdk.VDS)), scale * 1e-12)
         tables.save(tables.table_path(folder, dev.name, corner, temp), dev, corner, temp, quantities)
         opened[key] = tables.load(dev.name, corner, temp, folder)
     return opened
@@ -464,7 +465,8 @@ def test_failed_save_leaves_no_half_table(tmp_path, monkeypatch, failure, previo
 
     monkeypatch.setattr(scipy.io, "savemat", broken)
     with pytest.raises(failure):
-        tables.save(path, dev, "tt", 27, {name: np.ones((1, 1, 1, 1)) for name in sweep.QUANTITIES})
+        tables.save(path, dev, "tt", 27, {**{name: np.ones((1, 1, 1, 1)) for name in sweep.QUANTITIES},
+                                          "LOGIC_ID": np.ones((3, 1, 1))})
     assert written and written[0] > 0
     assert not partial.exists()
     if previous:

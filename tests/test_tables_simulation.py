@@ -24,9 +24,21 @@ LEAKAGE = [
 
 TOLERANCE = {"ID": 0.02, "GM": 0.02, "GDS": 0.10, "CGG": 0.10}
 
+# one logic-width device at ff and 85 C: device, length, VGS, VDS and the limit on the look-up error;
+# the third point lies between grid points on both voltage axes, and the last below the VGS grid
+LOGIC = [
+    ("pfet_01v8_lvt", 2.0, 0.0, 0.3, 0.02),
+    ("nfet_01v8_lvt", 1.0, 0.0, 0.75, 0.02),
+    ("pfet_01v8_lvt", 2.0, 0.055, 0.325, 0.02),
+    ("pfet_01v8_lvt", 2.0, -0.1, 0.75, 0.25),
+]
 
-def operating_point(folder, device, corner, temp, length, vgs, vds, vsb):
-    """ID, gm and gds from an ngspice operating point, and CGG from the gate current of a 1 MHz AC run."""
+
+def operating_point(folder, device, corner, temp, length, vgs, vds, vsb, width=None):
+    """ID, gm and gds from an ngspice operating point, and CGG from the gate current of a 1 MHz AC run.
+
+    The device is one finger of the tabled width unless another width is given.
+    """
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     from finch import pdk
@@ -41,7 +53,7 @@ vg g 0 dc {sign * vgs} ac 1
 vd d 0 {sign * vds}
 vb b 0 {-sign * vsb}
 vsense d drain 0
-xdut drain g 0 b {dev.subcircuit} w={dev.finger_width} l={length}
+xdut drain g 0 b {dev.subcircuit} w={width or dev.finger_width} l={length}
 .control
 op
 print i(vsense) {model}[gm] {model}[gds]
@@ -91,3 +103,14 @@ def test_source_bulk_between_grid_points(table_of, tmp_path):
     looked_up = table.lookup("ID", 0.5, 0.5, 0.5, 0.3)
     assert abs(looked_up / reference["ID"] - 1) < 0.05, f"table {looked_up:.4g} A, ngspice {reference['ID']:.4g} A"
     assert math.isclose(reference["ID"], 0.229e-6, rel_tol=0.02)
+
+
+@pytest.mark.parametrize("device, length, vgs, vds, tolerance", LOGIC)
+def test_logic_width_ff_hot(device, length, vgs, vds, tolerance, table_of, tmp_path):
+    from finch import pdk
+
+    table = table_of(device, "ff", 85)
+    width = pdk.device(device).logic_width
+    reference = operating_point(tmp_path, device, "ff", 85, length, vgs, vds, 0.0, width=width)
+    looked_up = table.logic_current(length, vgs, vds)
+    assert abs(looked_up / reference["ID"] - 1) < tolerance, f"table {looked_up:.4g} A, ngspice {reference['ID']:.4g} A"

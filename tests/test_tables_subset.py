@@ -33,7 +33,10 @@ def swept(monkeypatch):
 
     def run(dev, corner, temp, folder, kit=pdk.KIT):
         calls.append((dev.name, corner, temp))
-        return {name: np.full((1, 1, 1, 1), float(len(calls))) for name in sweep.QUANTITIES}, 0.01
+        table = {name: np.full((1, 1, 1, 1), float(len(calls))) for name in sweep.QUANTITIES}
+        if dev.logic_lengths:
+            table["LOGIC_ID"] = np.full((len(dev.logic_lengths), 1, 1), float(len(calls)))
+        return table, 0.01
 
     monkeypatch.setattr(sweep, "run", run)
     return calls

@@ -35,6 +35,17 @@ class Bank:
         self._tables = tables_in_order
         self._per_id = {}
 
+        # logic-width current, one row per (corner, logic length)
+        self.logic_lengths = first.logic_lengths
+        self.logic = None
+        if device.logic_lengths:
+            for table in tables_in_order:
+                lengths = table.logic_lengths
+                if lengths.shape != self.logic_lengths.shape or not np.allclose(lengths, self.logic_lengths):
+                    raise FinchError(f"{device.name}: table {table.name} has other logic lengths than {first.name}")
+            logs = np.stack([table.logic_log for table in tables_in_order])
+            self.logic = np.ascontiguousarray(logs.reshape(-1, *logs.shape[2:]))
+
     def length_index(self, length):
         index = np.flatnonzero(np.abs(self.lengths - length) < tables.EDGE)
         if index.size != 1:
@@ -119,6 +130,22 @@ class Bank:
         total = ((rows[corner, length, d, s] * (1 - w) + rows[corner, length, d, s + 1] * w) * (1 - v)
                  + (rows[corner, length, d + 1, s] * (1 - w) + rows[corner, length, d + 1, s + 1] * w) * v)
         return total, inside & inside_d
+
+    def logic_current(self, corner, length, vgs, vds):
+        """Drain current of one logic-width device at VSB = 0, at a tabled logic length in um.
+
+        Below the VGS axis it follows the subthreshold slope of the first two grid steps, and below the VDS
+        axis it falls linearly to zero at VDS = 0, as Table.logic_current reads it.
+        """
+        if self.logic is None:
+            raise FinchError(f"{self.device.name}: no logic-width data")
+        corner = np.asarray(corner)
+        last = len(self.names) - 1
+        if not np.issubdtype(corner.dtype, np.integer) or (corner.size and (corner.min() < 0 or corner.max() > last)):
+            raise FinchError(f"{self.device.name}: corner indices must be integers from 0 to {last}")
+        index = tables.logic_index(self.device.name, self.logic_lengths, length)
+        row = corner * self.logic_lengths.size + index
+        return tables.logic_interpolate(self.device.name, self.logic, row, self.vgs, self.vds, vgs, vds)
 
     def diode_floor(self):
         """The least VGS of a diode column, where VDS = VGS enters the VDS axis."""
