@@ -35,7 +35,7 @@ VGS runs in 10 mV steps up to 1.58 V, just above the highest supply of 1.575 V. 
 Sweeps
 ------
 
-One ngspice deck builds one table. It places one instance per length and source-bulk voltage on a common gate and drain, each with its own bulk source and a zero-volt source in its drain, and runs a nested DC sweep of VGS and VDS. ngspice starts with the sign-off's settings for sky130 (HSPICE compatibility mode, one thread), so the kit's scale and model bins apply exactly as in the sign-off runs. A sweep is read from ngspice's binary output, and a missing vector, a short vector, a non-finite value or a drain current that is not positive stops the build.
+One ngspice deck builds one table. It places one instance per length and source-bulk voltage on a common gate and drain, each with its own bulk source and a zero-volt source in its drain, and runs a nested DC sweep of VGS and VDS. The deck of a low-threshold device also holds one logic-width device per logic length (see Logic-width current below). ngspice starts with the sign-off's settings for sky130 (HSPICE compatibility mode, one thread), so the kit's scale and model bins apply exactly as in the sign-off runs. A sweep is read from ngspice's binary output, and a missing vector, a short vector, a non-finite value or a drain current that is not positive stops the build.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ The tests of the same CI run took 39 s on 8 cores, and `make test` used 3.1 core
 Storage
 -------
 
-Each table is written through SciPy as a MATLAB structure in the layout of the gm/ID starter kit, in build/tables/DEVICE/CORNER_TEMP.mat (for example build/tables/pfet_01v8_lvt/ff_85.mat). The structure is named after the device. It holds INFO, CORNER, TEMP (C), W and L (um), NFING, the axes VGS, VDS and VSB, and every quantity on the (L, VGS, VDS, VSB) grid, so pygmid's Lookup and the starter kit's look_up read it unchanged. A table is written to a temporary name and renamed when complete, so a failed build leaves no half-written file.
+Each table is written through SciPy as a MATLAB structure in the layout of the gm/ID starter kit, in build/tables/DEVICE/CORNER_TEMP.mat (for example build/tables/pfet_01v8_lvt/ff_85.mat). The structure is named after the device. It holds INFO, CORNER, TEMP (C), W and L (um), NFING, the axes VGS, VDS and VSB, and every quantity on the (L, VGS, VDS, VSB) grid, and for the two low-threshold devices the logic-width fields LOGIC_W, LOGIC_L and LOGIC_ID, so pygmid's Lookup and the starter kit's look_up read it unchanged. A table is written to a temporary name and renamed when complete, so a failed build leaves no half-written file.
 
 build/tables/manifest.json describes the set of tables that the folder holds, whatever it is: the checksum of the model files, the ngspice version, the grid of each device, and for each table its device, process corner, temperature, the checksum of its deck and the checksum of its file. `finch tables` sweeps only the asked tables that the manifest does not list as current, keeps the others, and rewrites the manifest after each sweep. Building the 21 after the 45, or the 45 after the 21, therefore sweeps only what is missing, and asking for a set that the folder already holds does nothing and leaves the manifest untouched. ``finch.tables.current`` answers for any set of devices and pairs, whatever else the folder holds. A change of the models or of the ngspice version rebuilds every asked table, and a change of a device's grid, of a deck or of a table file rebuilds the tables it touches. A listed table that is no longer current and not asked for is removed, so that the folder holds only what its manifest lists.
 
@@ -110,7 +110,7 @@ Look-up
 
 finch/tables.py interpolates linearly on the grid, in log(ID), in GM, GDS and GMB per unit of ID, and in the voltages and capacitances as they are. In weak inversion, log(ID) is nearly linear in VGS and in VSB, while ID itself is not. At tt, L = 0.5 um and VGS = 0.5 V, an nfet_01v8_lvt carries 0.334 uA at VSB = 0.2 V and 0.158 uA at 0.4 V. Linear interpolation of ID would read 0.246 uA at 0.3 V, where ngspice gives 0.229 uA (finding R13), and the look-up reads 0.2297 uA.
 
-A look-up gives a quantity or a ratio (GM_ID, GM_GDS, ID_W in A/um, FT) at a point, and VGS at a given gm/ID or current density. VGS at a given gm/ID is taken on the branch above the gm/ID peak. The look-up refuses, with a one-line error, a finger width other than the tabled one, a length or voltage outside the grid, a gm/ID or current density that the table does not reach at that bias, a corner or temperature without a table, a device or kit that is not in the device list, and a file that is missing, truncated or lacks a quantity. It never extrapolates and never returns NaN.
+A look-up gives a quantity or a ratio (GM_ID, GM_GDS, ID_W in A/um, FT) at a point, and VGS at a given gm/ID or current density. VGS at a given gm/ID is taken on the branch above the gm/ID peak. The look-up refuses, with a one-line error, a finger width other than the tabled one, a length or voltage outside the grid, a gm/ID or current density that the table does not reach at that bias, a corner or temperature without a table, a device or kit that is not in the device list, and a file that is missing, truncated or lacks a quantity. It never extrapolates and never returns NaN. The logic-width current is the one exception, described below.
 
 ``finch.tables.worst_corner`` returns the table whose value of a quantity at a point is the least or the greatest, with that value. The sizing core uses it at every step.
 
@@ -161,6 +161,59 @@ Leakage
 -------
 
 Of the sign-off corners, ff at 85 C leaks most. The 45 tables also hold sf and fs at 85 C, which are not sign-off corners and leak more. At L = 0.35 um a pfet_01v8_lvt finger leaks 1.2 uA at fs and 85 C against 0.53 uA at ff and 85 C, and an nfet_01v8_lvt of 0.18 um or longer leaks most at sf and 85 C. The nfet_03v3_nvt conducts at VGS = 0 (12 uA per finger at L = 0.7 um, ff and 85 C) and must be cut off with a negative VGS.
+
+Logic-width current
+-------------------
+
+Logic-size pfet_01v8_lvt devices that can be off with their source at VDD (the gate-cut pull-up of the replica mirrors, the switches of disabled slices and the logic) are at most 0.42 um wide and at least 1 um long. Their width lies in another model bin than the tabled fingers, so their off current cannot be scaled from the tables. A 0.42/2 um pfet_01v8_lvt at ff, 85 C, VSG = 0 and VSD = 0.3 V carries 0.484 nA in ngspice, while the 5.6 um table scaled by width gives 0.130 nA.
+
+The deck of each low-threshold device therefore also holds one 0.42 um device per logic length (1, 2 and 4 um) on the swept gate and drain, with source and bulk at 0 V. Only the current of its drain meter is saved, which keeps the sweep cheap. The new instances changed the decks of the two low-threshold devices, so their tables built before them are no longer current and are swept again. The table stores three more fields.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - contents
+   * - LOGIC_W
+     - logic width (um), 0.42
+   * - LOGIC_L
+     - logic lengths (um), a column
+   * - LOGIC_ID
+     - drain current magnitude (A) at VSB = 0 on the (LOGIC_L, VGS, VDS) grid
+
+The native device has no logic-width data. A table of a low-threshold device whose LOGIC_ID is missing, of the wrong shape, not finite or not positive, or whose LOGIC_W differs from the device list, is refused with a one-line error.
+
+``Table.logic_current(length, vgs, vds)`` and ``Bank.logic_current(corner, length, vgs, vds)`` give the current of one logic-width device at a tabled logic length only. They interpolate linearly in log(ID) over VGS and VDS. Below the first VGS grid point the current follows the subthreshold slope of the first two grid steps (0 to 20 mV) down to VGS = -1.6 V. Below the first VDS grid point it falls linearly to zero at VDS = 0. Any other length, a VGS or VDS above the grid, a VGS below -1.6 V, a negative VDS and a value that is not a number are refused. The bank takes arrays of corner indices and voltages and returns an array.
+
+tests/test_tables_simulation.py (test_logic_width_ff_hot) compares the look-up with an ngspice operating point of one logic-width device at ff and 85 C. The limit is 2 % on the grid and between grid points, and 25 % at the extrapolated point. The figures below were read from the same operating points and look-ups, on tables built by the test session.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device, L (um)
+     - bias (V)
+     - ngspice
+     - look-up error
+   * - pfet_01v8_lvt, 2
+     - VSG 0, VSD 0.3
+     - ID 0.484 nA
+     - below 0.001 %
+   * - nfet_01v8_lvt, 1
+     - VGS 0, VDS 0.75
+     - ID 9.88 pA
+     - below 0.001 %
+   * - pfet_01v8_lvt, 2
+     - VSG 0.055, VSD 0.325
+     - ID 1.38 nA
+     - -0.04 %
+   * - pfet_01v8_lvt, 2
+     - VSG -0.1, VSD 0.75
+     - ID 70.0 pA
+     - +12.5 %
+
+The first two points lie on the grid (VSD = 0.3 V is a grid point), so they check the terminals and signs of the logic-width devices. The third lies between grid points on both axes.
+
+The extrapolation leaves out the floor that gmin and the junctions set. Below about VGS = -0.3 V the ngspice current of both devices settles at 0.76 pA at VDS = 0.75 V, while the extrapolated current keeps falling (0.037 pA for the pfet at VSG = -0.5 V). The error is therefore below 1 pA per device there, which is small against the 0.484 nA at VSG = 0. The nfet_01v8_lvt leaks only 13 times the floor at VGS = 0, so the missing floor already shows at VGS = -0.1 V, where its extrapolated current is 40 % below ngspice (0.86 pA against 1.43 pA).
 
 Charts
 ------
