@@ -39,17 +39,17 @@ def run_deck(deck, cell_netlist, folder, corner="tt", temp=27, vdd=1.5):
     return log
 
 
-def run_sized_bench(bench, corner, folder, timeout=900):
+def run_sized_bench(bench, corner, folder, timeout=900, header=()):
     """Run a bench that finch size wrote at one corner of the limits file, the way the sign-off runs ngspice.
 
-    Returns the bench's printed output.
+    header holds more lines for after the corner lines. Returns the bench's printed output.
     """
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     title, *body = pathlib.Path(bench).read_text().splitlines()
     models = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
     lines = [title, f".lib {models} {corner['process']}", f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}", *body]
+             f".param vdd={corner['vdd']}", *header, *body]
     folder = pathlib.Path(folder)
     (folder / "bench.sp").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")

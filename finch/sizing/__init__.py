@@ -3,6 +3,8 @@
 import json
 import math
 import os
+
+import numpy as np
 import pathlib
 import time
 
@@ -11,6 +13,7 @@ from finch.sizing import channel
 from finch.sizing import design as design_file
 from finch.sizing import first_stage
 from finch.sizing import loop as loop_sizing
+from finch.sizing import replica as replica_sizing
 from finch.sizing import report
 from finch.sizing import solver
 from finch.sizing import testbench
@@ -136,6 +139,72 @@ def loop_json(capacitor, dimensions, picked):
             "loop": predictions}
 
 
+# copies of the replica side in the mismatch bench, one sample each
+MISMATCH_COPIES = 30
+
+
+def replica_cases(result):
+    """The replica bench's cases as (key, ratio, sensor current, WE place), in the order of the predictions."""
+    corner = next(iter(name for name in result.proof if name != "mismatch"))
+    for key in result.proof[corner]:
+        ratio, current, place = key.split("_")
+        value = float(current[:-2]) * {"nA": 1e-9, "uA": 1e-6}[current[-2:]]
+        yield key, (int(ratio[5:]), value, place)
+
+
+def replica_json(design, result, capacitor_side):
+    """Replica side sizes, the proof bench's predictions and the supply current with every part sized."""
+    r = design.replica
+    pfet, nfet, native = design.pfet, design.nfet, design.native
+
+    def device(kind, fingers, length):
+        return {"device": kind.name, "finger_um": kind.finger_width, "fingers": int(fingers),
+                "length_um": _snap(length)}
+
+    amplifiers = {}
+    for polarity, amplifier in result.amplifier.items():
+        s = design.slice
+        parts = amplifier.parts
+        amplifiers[polarity] = {
+            "input": device(nfet if polarity == "p" else native, amplifier.input_fingers, amplifier.input_length),
+            "tail": device(nfet, parts["tail"], s["tail_length"]),
+            "folding_source": device(pfet, parts["fold"], s["fold_length"]),
+            "pcascode": device(pfet, parts["pcascode"], s["pcascode_length"]),
+            "ncascode": device(nfet, parts["ncascode"], s["ncascode_length"]),
+            "mirror": device(nfet, parts["mirror"], s["mirror_length"]),
+            "second": device(nfet, parts["second"], s["mirror_length"]),
+            "second_source": device(pfet, parts["second_load"], s["fold_length"]),
+            "compensation": {"device": "sky130_fd_pr__cap_mim_m3_1", "pf": round(amplifier.capacitor * 1e12, 4),
+                             "w_um": capacitor_side[0], "l_um": capacitor_side[1]},
+            "worst_offset_uv": round(amplifier.offset[0] * 1e6, 3),
+            "worst_phase_margin_deg": round(amplifier.phase_margin[0], 2),
+            "supply_na": round(amplifier.supply * 1e9, 2)}
+    jump = result.jump
+    supply = result.supply["total"]
+    return {
+        "replica": {
+            "shift_p": device(pfet, result.shift["p"].fingers, result.shift["p"].length),
+            "shift_n": device(nfet, result.shift["n"].fingers, result.shift["n"].length),
+            "cascode_p": device(pfet, r["cascode_p"][1], r["cascode_p"][0]),
+            "cascode_n": device(nfet, r["cascode_n"][1], r["cascode_n"][0]),
+            "steering_p": device(pfet, r["steering_p"][1], r["steering_p"][0]),
+            "steering_n": device(nfet, r["steering_n"][1], r["steering_n"][0]),
+            "regulator_p": amplifiers["p"],
+            "regulator_n": amplifiers["n"],
+            "cut": {"switch_p": device(pfet, 1, design.loop["cut_switch_length"][0]),
+                    "switch_n": device(nfet, 1, design.loop["cut_switch_length"][1]),
+                    "pull_p": {"device": pfet.name, "width_um": pfet.logic_width, "length_um": _snap(r["pull_length"]),
+                               "stacked": result.cut["stack"]},
+                    "pull_n": {"device": nfet.name, "width_um": nfet.logic_width, "length_um": _snap(r["pull_length"]),
+                               "stacked": result.cut["stack"]},
+                    "close_slope_v_per_us": round(float(jump["slope"]) * 1e-6, 5) if jump else None},
+        },
+        "replica_predictions": result.proof,
+        "supply_all_sized_ua": {f"{corner}_ratio{ratio}": round(value * 1e6, 3)
+                                for (corner, ratio), value in supply.items()},
+    }
+
+
 def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="build/size", echo=print):
     start = time.monotonic()
     cpu = time.process_time()
@@ -182,6 +251,22 @@ def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="
             text += "\n" + report.loop_section(sizer, capacitor, picked, choices, (side, side))
             echo("size: compensation {:g} pF; slices {}".format(
                 capacitor * 1e12, ", ".join(f"{name} {count}" for name, count in counts.items())))
+            if design.replica is not None:
+                result = replica_sizing.size(sizer, chosen, outcome, points, loop, counts, capacitor)
+                regulator_side = _snap(math.sqrt(result.compensation / design.loop["mim_density"]))
+                data.update(replica_json(design, result, (regulator_side, regulator_side)))
+                cases = [(key, *case) for key, case in replica_cases(result)]
+                benches["replica_tb.spice"] = testbench.replica_deck(design, chosen, outcome, result,
+                                                                     (regulator_side, regulator_side), cases)
+                benches["replica_mismatch_tb.spice"] = testbench.replica_mismatch_deck(
+                    design, chosen, outcome, result, (regulator_side, regulator_side), MISMATCH_COPIES,
+                    replica_sizing.PROOF_CURRENTS[1][0])
+                text += "\n" + report.replica_section(sizer, outcome, result, (regulator_side, regulator_side))
+                worst = max(result.supply["total"], key=result.supply["total"].get)
+                echo(f"size: replica side: shift devices {result.shift['p'].fingers} and {result.shift['n'].fingers} "
+                     f"fingers; worst systematic copy error {result.worst[1][0]:.3f} % at 1:1, "
+                     f"{result.worst[10][0]:.3f} % at 10:1; worst supply with every part sized "
+                     f"{result.supply['total'][worst] * 1e6:.2f} uA at {worst[0]}, {worst[1]}:1")
 
     out = pathlib.Path(out)
     out.mkdir(parents=True, exist_ok=True)

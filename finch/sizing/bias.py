@@ -16,6 +16,26 @@ LINES = {"PMOS master feed": "pm", "P diode stack": "vbp", "folding source refer
          "N shift device gate": "vsn"}
 
 
+def p_chain(bank_n, bank_p, lengths, vdd, corner, current):
+    """Voltage from VDD down to SP: a pfet diode with its well at VDD, then an nfet diode with its bulk at VSS.
+
+    The nfet's source is SP itself, which sets its body effect, so SP is found by a few passes. NaN where a
+    diode leaves its table.
+    """
+    upper = Device(bank_p, lengths[0], 1).gate(corner, current, None, 0.0)
+    lower = Device(bank_n, lengths[1], 1)
+    drop = upper + lower.gate(corner, current, None, 0.0)
+    for _ in range(4):
+        drop = upper + lower.gate(corner, current, None, np.maximum(vdd - np.nan_to_num(drop, nan=vdd), 0.0))
+    return drop
+
+
+def n_chain(bank_n, lengths, corner, current):
+    """SN: two stacked nfet diodes from VSS. NaN where a diode leaves its table."""
+    lower = Device(bank_n, lengths[0], 1).gate(corner, current, None, 0.0)
+    return lower + Device(bank_n, lengths[1], 1).gate(corner, current, None, np.nan_to_num(lower))
+
+
 @dataclasses.dataclass
 class Branch:
     name: str
@@ -74,8 +94,7 @@ class Bias:
         p_stack = self.p.length_index(sizes.mp_length)
         n_stack = self.n.length_index(sizes.mn_length)
         switch = Device(self.n, part.switch_length, 1)
-        shift_p = Device(self.p, b["shift_length"][0], 1)
-        shift_n = Device(self.n, b["shift_length"][1], 1)
+        chain_p, chain_n = b["shift_chain"]
         p_master_diode = Device(self.p, b["p_length"], p_master)
 
         def stack(device, length):
@@ -86,12 +105,14 @@ class Bias:
             Branch("P diode stack", "n", None, self.control.stack_p, stack(design.pfet, p_stack)),
             Branch("folding source reference", "n", None, s["reference"], diode(part.fold_reference)),
             Branch("PMOS cascode gate", "n", None, s["pcascode_bias"], diode(part.pcas_bias)),
-            Branch("P shift device gate", "n", None, b["shift"][0], diode(shift_p)),
+            Branch("P shift device gate", "n", None, b["shift"][0],
+                   lambda corner, current: p_chain(self.n, self.p, chain_p, self.vdd[corner], corner, current)),
             Branch("N diode stack", "p", None, self.control.stack_n, stack(design.nfet, n_stack)),
             Branch("tail reference", "p", None, s["reference"], diode(part.tail_reference)),
             Branch("NMOS cascode gate", "p", None, s["ncascode_bias"], diode(part.ncas_bias)),
             Branch("tail switch gate", "p", None, s["switch_bias"], stacked(switch)),
-            Branch("N shift device gate", "p", None, b["shift"][1], diode(shift_n)),
+            Branch("N shift device gate", "p", None, b["shift"][1],
+                   lambda corner, current: n_chain(self.n, chain_n, corner, current)),
         ]
 
     def _mirror(self, side, master, branch, reference, corner, fingers=None, conductance=False):
@@ -138,9 +159,11 @@ class Bias:
         for master in range(1, b["master_fingers_max"] + 1):
             counts = self._counts(side, master, own, reference, nominal)
             error = {branch.name: abs(current / branch.target - 1) for branch, (_, current) in zip(own, counts)}
-            # the stacks set the quiescent current, so they get the finer allowance
-            share = {name: error[name] / (b["stack_error"] if name == stack else b["branch_error"])
-                     for name in error}
+            # the stacks set the quiescent current, so they get the finer allowance; the shift-device gate lines
+            # only place XP and XN, whose margins the replica step checks with the currents that the block gives
+            allowance = {stack: b["stack_error"], "P shift device gate": b["shift_error"],
+                         "N shift device gate": b["shift_error"]}
+            share = {name: error[name] / allowance.get(name, b["branch_error"]) for name in error}
             excess = max(share.values())
             if best is None or excess < best[3] - 1e-12:
                 best = (master, [dataclasses.replace(branch, fingers=fingers) for branch, (fingers, _)

@@ -9,6 +9,10 @@ from finch import FinchError
 from finch import pdk
 
 
+# finger counts of a regulating amplifier, each at the length of its slice counterpart
+REGULATOR_PARTS = ("tail", "fold", "pcascode", "ncascode", "mirror", "second", "second_load")
+
+
 @dataclasses.dataclass(frozen=True)
 class Corner:
     name: str
@@ -42,6 +46,18 @@ def corners(limits_path):
         pdk.check_corner(corner.process, corner.temp)
         found.append(corner)
     return found
+
+
+def spec_max(limits_path, name):
+    """The greatest value that a [[spec]] row of a limits file allows."""
+    limits = _read_toml(limits_path, "limits file")
+    for entry in limits.get("spec", []):
+        if isinstance(entry, dict) and entry.get("name") == name:
+            value = entry.get("max")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise FinchError(f"limits file {limits_path}: spec {name} has no numeric max")
+            return float(value)
+    raise FinchError(f"limits file {limits_path} has no spec row {name}")
 
 
 class Design:
@@ -98,6 +114,10 @@ class Design:
         self.loop = self._loop() if "loop" in self.data else None
         if self.loop is not None and self.slice is None:
             raise FinchError(f"{self.path}: [loop] needs [slice] and [bias]")
+
+        self.replica = self._replica() if "replica" in self.data else None
+        if self.replica is not None and self.loop is None:
+            raise FinchError(f"{self.path}: [replica] needs [loop]")
 
         self.budget = {name: self._pair(f"budget.{name}")
                        for name in ("slices", "regulating_amplifiers", "bias", "logic")}
@@ -188,6 +208,53 @@ class Design:
             raise FinchError(f"{self.path}: two [[loop.load]] share a name")
         return found
 
+    def _replica(self):
+        """The [replica] section: currents in A, voltages in V, device choices and the requirements."""
+        pfet, nfet, native = self.pfet, self.nfet, self.native
+        found = {"iout": self._number("replica.iout_v", 0.1, 1.5),
+                 "edge": self._number("replica.edge_v", 0.05, 0.75),
+                 "cascode_margin": self._number("replica.cascode_margin_v", 0.0, 0.5),
+                 "unit_margin": self._number("replica.unit_margin_v", 0.0, 0.5),
+                 "offset": self._number("replica.offset_uv", 1, 1e5) * 1e-6,
+                 "phase_margin": self._number("replica.phase_margin_deg", 0, 180),
+                 "input_p_lengths": self._lengths("replica.input_p_lengths_um", nfet),
+                 "input_n_lengths": self._lengths("replica.input_n_lengths_um", native),
+                 "input_fingers": self._integers("replica.input_fingers", 1, 64),
+                 "pull_length": self._number("replica.cut_pull_length_um", 0.15, 100),
+                 "pull_stack": self._integers("replica.cut_pull_stack", 1, 4),
+                 "cut_error": self._number("replica.cut_error_pct", 0.0, 100),
+                 "charge": self._number("replica.charge_na", 0.1, 1e5) * 1e-9,
+                 "compensation": tuple(sorted(value * 1e-12 for value in self._numbers("replica.compensation_pf",
+                                                                                       0.01, 100))),
+                 "mismatch": tuple(value * 1e-9 for value in self._numbers("replica.mismatch_na", 0.1, 1e6))}
+        for ratio in (1, 10):
+            found[f"ratio_{ratio}"] = tuple(value * 1e-9 for value in self._numbers(f"replica.ratio_{ratio}_na", 0.1,
+                                                                                    1e6))
+        for name, device in (("shift_p", pfet), ("shift_n", nfet)):
+            found[name] = (self._lengths(f"replica.{name}.lengths_um", device),
+                           self._integers(f"replica.{name}.fingers", 1, 256))
+        for name, device in (("cascode_p", pfet), ("cascode_n", nfet), ("steering_p", pfet),
+                             ("steering_n", nfet)):
+            found[name] = (self._lengths(f"replica.{name}.length_um", device, single=True),
+                           self._integer(f"replica.{name}.fingers", 1, 64))
+        variants = self._value("replica.regulator")
+        if not isinstance(variants, list) or not variants:
+            raise FinchError(f"{self.path}: replica.regulator must list the finger counts of at least one amplifier")
+        found["regulator"] = []
+        for variant in variants:
+            if not isinstance(variant, dict) or set(variant) != set(REGULATOR_PARTS):
+                raise FinchError(f"{self.path}: each replica.regulator entry must give exactly "
+                                 + ", ".join(REGULATOR_PARTS))
+            found["regulator"].append({part: self._integer(f"replica.regulator {part}", 1, 64, variant[part])
+                                       for part in REGULATOR_PARTS})
+        for key in ("proof_corners", "mismatch_corner"):
+            value = self._value(f"replica.{key}")
+            names = value if isinstance(value, list) else [value]
+            if not names or not all(isinstance(each, str) and each for each in names):
+                raise FinchError(f"{self.path}: replica.{key} must name corners")
+            found[key] = tuple(names) if isinstance(value, list) else value
+        return found
+
     def _bias(self):
         """The [bias] section: IBIAS, the unit lengths of the two masters and the shift-device gate branches."""
         found = {"ibias": self._number("bias.ibias_na", 1, 10000) * 1e-9,
@@ -195,14 +262,21 @@ class Design:
                  "p_length": self._lengths("bias.p_length_um", self.pfet, single=True),
                  "master_fingers_max": self._integer("bias.master_fingers_max", 1, 64),
                  "stack_error": self._number("bias.stack_error", 1e-4, 1.0),
-                 "branch_error": self._number("bias.branch_error", 1e-4, 1.0)}
+                 "branch_error": self._number("bias.branch_error", 1e-4, 1.0),
+                 "shift_error": self._number("bias.shift_error", 1e-4, 1.0)}
         shift = self._value("bias.shift_na")
-        lengths = self._value("bias.shift_length_um")
-        if not isinstance(shift, list) or len(shift) != 2 or not isinstance(lengths, list) or len(lengths) != 2:
-            raise FinchError(f"{self.path}: bias.shift_na and bias.shift_length_um must each give (P, N)")
+        if not isinstance(shift, list) or len(shift) != 2:
+            raise FinchError(f"{self.path}: bias.shift_na must give (P, N)")
         found["shift"] = tuple(self._number("bias.shift_na", 1, 10000, value) * 1e-9 for value in shift)
-        found["shift_length"] = (self._lengths("bias.shift_length_um", self.pfet, single=True, value=lengths[0]),
-                                 self._lengths("bias.shift_length_um", self.nfet, single=True, value=lengths[1]))
+        chains = []
+        for key, devices in (("bias.shift_p_chain_um", (self.pfet, self.nfet)),
+                             ("bias.shift_n_chain_um", (self.nfet, self.nfet))):
+            lengths = self._value(key)
+            if not isinstance(lengths, list) or len(lengths) != 2:
+                raise FinchError(f"{self.path}: {key} must give the lengths of its two diodes")
+            chains.append(tuple(self._lengths(key, device, single=True, value=value)
+                                for device, value in zip(devices, lengths)))
+        found["shift_chain"] = tuple(chains)
         return found
 
     def _value(self, key):
@@ -240,6 +314,12 @@ class Design:
         if not isinstance(values, list) or not values:
             raise FinchError(f"{self.path}: {key} must be a non-empty list")
         return tuple(self._integer(key, least, greatest, value) for value in values)
+
+    def _numbers(self, key, least, greatest):
+        values = self._value(key)
+        if not isinstance(values, list) or not values:
+            raise FinchError(f"{self.path}: {key} must be a non-empty list")
+        return tuple(self._number(key, least, greatest, value) for value in values)
 
     def _pair(self, key):
         values = self._value(key)

@@ -59,10 +59,11 @@ class Network:
         self.capacitance(gate, bulk, small["cgb"])
         self.capacitance(drain, bulk, small["cdb"])
 
-    def solve(self, frequencies, known):
+    def solve(self, frequencies, known, injected=None):
         """Node voltages of the unknown nodes at every frequency, shape (count, frequencies, unknown).
 
-        known maps each known node to its AC voltage, a number or an array over the batch.
+        known maps each known node to its AC voltage, a number or an array over the batch, and injected maps
+        unknown nodes to AC currents driven into them.
         """
         n = len(self.unknown)
         values = np.zeros((self.count, len(self.known)), dtype=complex)
@@ -75,6 +76,8 @@ class Network:
             omega = 2j * np.pi * frequency
             matrix = g_uu + omega * c_uu
             right = -np.einsum("cij,cj->ci", g_uk + omega * c_uk, values)
+            for name, current in (injected or {}).items():
+                right[:, self.index[name]] += np.broadcast_to(np.asarray(current), (self.count,))
             try:
                 result[:, k, :] = np.linalg.solve(matrix, right[..., None])[..., 0]
             except np.linalg.LinAlgError:

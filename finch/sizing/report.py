@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 from finch.sizing import channel
 
 
@@ -398,4 +400,184 @@ def loop_section(sizer, capacitor, picked, choices, dimensions):
                 for corner, figures in best.table.items()]
         out += [_table(["corner", "worst PM deg", "where", "least UGF kHz", "least gain at 10 kHz dB",
                         "least rejection dB"], rows), ""]
+    return "\n".join(out)
+
+
+def replica_section(sizer, outcome, result, capacitor_side):
+    """The replica side: shift devices, regulating amplifiers, gate cut, copy error, mismatch and supply."""
+    from finch.sizing import replica
+
+    design = sizer.design
+    r = design.replica
+    corners = sizer.corners
+    out = ["## Replica side", "",
+           "Each output device drives WE through a shift device whose gate sits on a bias line: SP is VDD less a "
+           "pfet diode and an nfet diode, SN two stacked nfet diodes, each at the bias block's current. Each "
+           "replica unit has its own cascode and a pair of steering switches. A two-stage regulating amplifier per "
+           "polarity holds the centre replica unit's drain at the output drain (XP or XN) by driving the cascode "
+           "gate line: a folded cascode on the slices' bias lines, then an nfet common source whose pfet source "
+           "sits on the folding-source line, compensated from the cascode gate line to the first stage's NMOS "
+           "cascode source. At 10:1 the nine dumped units of each polarity are cut at their gates by a series "
+           "switch from the output gate line and a pull to the rail. Every figure is a prediction from the "
+           f"tables at every corner, WE at 0.25 V, VDD/2 and VDD - 0.25 V, and the sensor currents that each ratio "
+           "serves, both directions, with the bias block's currents at each corner.", ""]
+
+    # shift devices
+    out += ["### Shift devices", "",
+            f"A replica cascode must keep {r['cascode_margin'] * 1e3:g} mV above VDSAT at every condition, and a "
+            f"unit {r['unit_margin'] * 1e3:g} mV at the least current of each ratio. At the window edge "
+            f"({r['edge']:g} V from the rail) the shift device must carry {design.drive * 1e6:g} uA with the output "
+            f"device at its drive voltage ({design.mp_vsd_drive:g} V for MP, {design.mn_vds_drive:g} V for MN), at "
+            "every corner. Of the devices that meet all three, the one with the most voltage margin is kept.", ""]
+    rows = []
+    for polarity in "pn":
+        device = design.pfet if polarity == "p" else design.nfet
+        for each in result.shifts[polarity]:
+            rows.append([polarity.upper(), f"{each.fingers} x {device.finger_width:g}/{each.length:g}",
+                         f"{each.margins['cascode'][0] * 1e3:+.0f} ({each.margins['cascode'][1]})",
+                         f"{each.margins['unit'][0] * 1e3:+.0f} ({each.margins['unit'][1]})",
+                         f"{each.margins['edge'][0] * 100:+.0f} % ({each.margins['edge'][1]})",
+                         "met" if each.feasible else "; ".join(each.failures)])
+    out += [_table(["side", "shift device", "cascode margin mV", "unit margin mV", "edge drive", "verdict"], rows),
+            ""]
+    chosen = result.shift
+    out += [f"Chosen: P {chosen['p'].fingers} x {design.pfet.finger_width:g}/{chosen['p'].length:g}, N "
+            f"{chosen['n'].fingers} x {design.nfet.finger_width:g}/{chosen['n'].length:g}.", ""]
+
+    # regulating amplifiers
+    out += ["### Regulating amplifiers", "",
+            f"The systematic offset (replica drain less output drain) must stay within {r['offset'] * 1e6:g} uV and "
+            f"the regulation loop's phase margin at least {r['phase_margin']:g} degrees, with the cascode, the "
+            "replica drain node and the other nine units on the gate line, at both ratios at the largest current "
+            "of each ratio in both directions, where the replica current is least and greatest. Every device must "
+            "keep VDS above VDSAT. The compensation capacitors are tried from the least up, and of the amplifiers "
+            "that meet everything the one with the least supply current is kept.", ""]
+    rows = []
+    for polarity in "pn":
+        for each in result.amplifiers[polarity]:
+            rows.append([polarity.upper(), each.label(design), f"{each.offset[0] * 1e6:+.1f} ({each.offset[1]})",
+                         f"{20 * math.log10(each.gain[0]):.0f}", f"{each.margin[0] * 1e3:.0f} ({each.margin[1]})",
+                         f"{each.phase_margin[0]:.1f} at {each.capacitor * 1e12:g} pF ({each.phase_margin[1]})",
+                         f"{each.supply * 1e9:.0f}", "met" if each.feasible else "; ".join(each.failures)])
+    out += [_table(["side", "amplifier", "worst offset uV", "least gain dB", "least margin mV",
+                    "least phase margin deg", "supply nA", "verdict"], rows), ""]
+    for polarity, each in result.amplifier.items():
+        out += [f"Chosen {polarity.upper()}: {each.label(design)}, compensation {each.capacitor * 1e12:g} pF of "
+                f"sky130_fd_pr__cap_mim_m3_1 ({capacitor_side[0]:g} x {capacitor_side[1]:g} um)."]
+    out += [""]
+
+    # the copy
+    conditions = result.conditions
+    copies = result.copies
+    rows = []
+    for k, corner in enumerate(corners):
+        own = conditions.corner == k
+        row = [corner.name]
+        for ratio in replica.RATIOS:
+            for value in r[f"ratio_{ratio}"]:
+                keep = own & np.isclose(np.abs(conditions.current), value)
+                row.append(f"{np.max(np.abs(copies[ratio].error[keep])):.3f}")
+        rows.append(row)
+    header = ["corner"] + [f"{ratio}:1, {replica._current(value)[1:]}" for ratio in replica.RATIOS
+                           for value in r[f"ratio_{ratio}"]]
+    out += ["### Systematic copy error", "",
+            "The worst |I_OUT x ratio / I_WE - 1| in percent over WE potentials and directions. It comes from the "
+            "regulation offsets through the units' output conductance, from the cut's pull leaking into the nine "
+            "gates through the closed series switch at 1:1, and from the off steering and dump switches, and "
+            "both polarities carry their share of the quiescent current, so each one's error counts in full.", "",
+            _table(header, rows), ""]
+    for ratio, worst in result.worst.items():
+        parts = {name: copies[ratio].parts["p"][name][worst[2]] - copies[ratio].parts["n"][name][worst[2]]
+                 for name in ("regulation", "cut", "switches")}
+        ideal = abs(copies[ratio].ideal[worst[2]])
+        share = ", ".join(f"{name} {value / ideal * 100:+.4f} %" for name, value in parts.items())
+        out += [f"The worst at {ratio}:1 is {worst[0]:.3f} % at {worst[1]} ({share})."]
+    out += [""]
+    length = result.length
+    out += ["### Unit length", "",
+            f"With the units at {length['length']:g} um the systematic copy error at the least current of 1:1 is at "
+            f"most {length['error'][0]:.3f} % ({length['error'][1]}) against the {length['limit']:g} % of the "
+            "replica_error row, and each millivolt of regulation "
+            f"offset would move it by up to {length['slope'][0]:.2f} % ({length['slope'][1]}). The length is "
+            "kept. Longer units, as step 1 finds them at the chosen idle minimum:", ""]
+    rows = []
+    for value, sizes, supply, slope in length["table"]:
+        rows.append([f"{value:g}", sizes.label(design) if sizes else "none meets every requirement",
+                     _ua(supply) if sizes else "", f"{slope:.2f}" if sizes else ""])
+    out += [_table(["MP length um", "best candidate", "worst supply uA", "copy error %/mV at 100 nA"], rows), ""]
+
+    # gate cut
+    cut = result.cut
+    jump = result.jump
+    out += ["### Gate cut", "",
+            f"The series switches are one finger each, {design.pfet.finger_width:g}/"
+            f"{design.loop['cut_switch_length'][0]:g} um (P) and {design.nfet.finger_width:g}/"
+            f"{design.loop['cut_switch_length'][1]:g} um (N). The pulls are logic-width devices, "
+            f"{design.pfet.logic_width:g}/{r['pull_length']:g} um, "
+            + ("single" if cut["stack"] == 1 else f"{cut['stack']} stacked")
+            + f", the least stack whose leakage at 1:1 moves the copy at the least current by at most "
+            f"{r['cut_error']:g} %. Its worst is {cut['error'][0]:.3f} % at {cut['error'][1]}. The leakage of "
+            "the logic-width devices comes from their own tables (doc/tables.rst).", ""]
+    if jump:
+        conditions = jump["conditions"]
+        out += [f"The P switch closes with its gate falling at {jump['slope'] * 1e-6:.4f} V/us, so that the nine cut "
+                f"gates ({np.max(jump['cut_gates']) * 1e12:.2f} pF at most) charge from GP at up to "
+                f"{r['charge'] * 1e9:g} nA while the switch follows its gate. The N switch rises in the same way. "
+                "The loop holds GP against that current. The table gives the greatest move of GP and of WE over "
+                "the corners with 1 uA and 10 uA flowing either way (WE at VDD/2, 1:1 after the change), and the "
+                "move of GP that joining the lines at once would cause by charge sharing.", ""]
+        rows = []
+        for name, *_ in design.loop["loads"]:
+            k = int(np.argmax(jump[name]["we"]))
+            rows.append([name, f"{np.max(jump[name]['gp']) * 1e3:.1f}", f"{np.max(jump[name]['we']) * 1e3:.2f}",
+                         f"{corners[conditions.corner[k]].name}, {conditions.current[k] * 1e6:+g} uA"])
+        out += [_table(["load", "GP move mV", "WE move mV", "worst WE at"], rows), "",
+                f"The slow close takes {np.max(jump['duration']) * 1e6:.1f} us at most. Joining at once would move GP "
+                f"by {np.min(jump['shared']) * 1e3:.0f} to {np.max(jump['shared']) * 1e3:.0f} mV.", ""]
+
+    # mismatch
+    rows = []
+    for (ratio, current), sigma in sorted(result.mismatch.items(), key=lambda item: (item[0][0], abs(item[0][1]),
+                                                                                      -item[0][1])):
+        rows.append([f"{ratio}:1", replica._current(current), f"{sigma:.2f}", f"{3 * sigma:.1f}"])
+    out += ["### Copy error under mismatch", "",
+            f"At {r['mismatch_corner']} with WE at VDD/2, from the kit's threshold mismatch of every finger "
+            "(finch/mismatch.py): the mean threshold of the replica fingers against that of the output fingers, "
+            "the regulating amplifier's input offset (input pair, folding sources and mirror) through the units' "
+            "output conductance, and at 1:1 the nine unregulated cascodes. Each polarity's error counts with its "
+            "whole current, so the quiescent current multiplies it at the least sensor currents.", "",
+            _table(["ratio", "sensor current", "sigma %", "3 sigma %"], rows), ""]
+
+    # supply
+    total = result.supply["total"]
+    lines = result.supply["lines"]
+    names = list(next(iter(lines.values())))
+    rows = [[corner.name, f"{ratio}:1"] + [_ua(lines[(corner.name, ratio)][name]) for name in names]
+            + [_ua(total[(corner.name, ratio)])] for corner in corners for ratio in replica.RATIOS]
+    worst = max(total, key=total.get)
+    out += ["### Supply current with every part sized", "",
+            "Only the logic line is still the plan's budget. The regulating amplifiers count at their largest "
+            "current over the conditions; the gate cut is the pulls' leakage at 1:1, and the off series switches "
+            "and the nine cut units of each polarity at 10:1.", "",
+            _table(["corner", "ratio"] + names + ["total"], rows), "",
+            f"The worst is {_ua(total[worst])} uA at {worst[0]} and {worst[1]}:1, "
+            + (f"{_ua(design.limit - total[worst])} uA below the limit of {_ua(design.limit)} uA."
+               if total[worst] <= design.limit else f"{_ua(total[worst] - design.limit)} uA above the limit."), ""]
+
+    # proof
+    out += ["### Predictions for the replica bench", "",
+            "build/size/replica_tb.spice holds the bias block fed from IBIAS, the output stage with ideal stack and "
+            "pair currents holding WE at VSET, the shift devices, both replica arrays with cascodes, steering "
+            "switches and gate cut, and both regulating amplifiers. build/size/replica_mismatch_tb.spice draws the "
+            "same replica side thirty times on one bias block. Offsets in uV, errors in percent.", ""]
+    rows = []
+    for corner, figures in result.proof.items():
+        if corner == "mismatch":
+            continue
+        for key, values in figures.items():
+            rows.append([corner, key, f"{values['error_pct']:+.4f}", f"{values['offset_p_uv']:+.2f}",
+                         f"{values['offset_n_uv']:+.2f}"])
+    out += [_table(["corner", "case", "error %", "offset P uV", "offset N uV"], rows), ""]
+    if result.failures:
+        out += ["Missed: " + "; ".join(result.failures) + ".", ""]
     return "\n".join(out)

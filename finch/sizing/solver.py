@@ -293,6 +293,9 @@ class Case:
     stack_n: np.ndarray
     mcp_factor: np.ndarray
     pair: np.ndarray = None
+    # drain potentials of MP and MN where shift devices stand between them and WE; WE when not given
+    drain_p: np.ndarray = None
+    drain_n: np.ndarray = None
 
     def __post_init__(self):
         fields = [field for field in dataclasses.fields(self) if getattr(self, field.name) is not None]
@@ -355,8 +358,10 @@ class Stage:
         vbp, vbn = self.bias(case)
         v_we, load = case.v_we, case.load
         vgs = self.p.vgs
-        column_p, inside_p = self.p.column(case.corner, case.mp_length, vdd - v_we, 0.0)
-        column_n, inside_n = self.n.column(case.corner, case.mn_length, v_we, 0.0)
+        drain_p = v_we if case.drain_p is None else case.drain_p
+        drain_n = v_we if case.drain_n is None else case.drain_n
+        column_p, inside_p = self.p.column(case.corner, case.mp_length, vdd - drain_p, 0.0)
+        column_n, inside_n = self.n.column(case.corner, case.mn_length, drain_n, 0.0)
         mp_total, mn_total = case.mp_total, case.mn_total
 
         def mn_gate(i_mn):

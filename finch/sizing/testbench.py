@@ -105,14 +105,16 @@ def _bias_block(design, evaluation, outcome):
                           p("d2p", "vbp", "vbp", "p1", lc, design.stack_fingers)],
         "folding source reference": [p("fr", "vbfp", "vbfp", "vdd", s["fold_length"], s["fold_reference_fingers"])],
         "PMOS cascode gate": [p("cb", "vbcp", "vbcp", "vdd", s["pcascode_bias_length"], s["pcascode_bias_fingers"])],
-        "P shift device gate": [p("spb", "vsp", "vsp", "vdd", b["shift_length"][0], 1)],
+        "P shift device gate": [p("spa", "spm", "spm", "vdd", b["shift_chain"][0][0], 1),
+                                n("spb", "spm", "spm", "vsp", b["shift_chain"][0][1], 1)],
         "N diode stack": [n("d1n", "n1", "n1", "0", sizes.mn_length, design.stack_fingers),
                           n("d2n", "vbn", "vbn", "n1", lc, design.stack_fingers)],
         "tail reference": [n("tr", "vbt", "vbt", "0", s["tail_length"], s["tail_reference_fingers"])],
         "NMOS cascode gate": [n("nb", "vbcn", "vbcn", "0", s["ncascode_bias_length"], s["ncascode_bias_fingers"])],
         "tail switch gate": [n("w1", "w1", "w1", "0", choice.switch_length, 1),
                              n("w2", "vsw", "vsw", "w1", choice.switch_length, 1)],
-        "N shift device gate": [n("snb", "vsn", "vsn", "0", b["shift_length"][1], 1)],
+        "N shift device gate": [n("sna", "sn1", "sn1", "0", b["shift_chain"][1][0], 1),
+                                n("snb", "vsn", "vsn", "sn1", b["shift_chain"][1][1], 1)],
     }
     lines = ["* bias block", f"ibias vdd nm {b['ibias']:.6e}", n("nm", "nm", "nm", "0", b["n_length"], n_master)]
     meters = []
@@ -329,5 +331,183 @@ def amplifier_deck(design, evaluation, outcome, part, counts, capacitor):
                 f"echo supply {tag} $&supply_gain",
                 "destroy all",
             ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _replica_side(design, evaluation, result, capacitor_side):
+    """The replica side as a subcircuit: class-AB stand-in, output stage with shift devices, both replica
+    arrays with their cascodes, steering switches and gate cut, and both regulating amplifiers.
+
+    Output units, replica units and the regulators' input devices are drawn one instance per finger, so that
+    a mismatch run draws each finger on its own.
+    """
+    write = _Writer(design)
+    p, n = write.p, write.n
+    sizes = evaluation.sizes
+    control = evaluation.control
+    r = design.replica
+    s = design.slice
+    lc = design.control_length
+    units = sizes.units
+    shift = result.shift
+    loop = design.loop
+    logic = design.replica["pull_length"]
+    stack = result.cut["stack"]
+    lines = [
+        ".subckt replica_side vdd iout range rangeb vset wec vbfp vbt vbcp vbcn vsp vsn",
+        "* class-AB control with ideal stack and pair currents, and WE held at VSET through GP",
+        p("d1p", "p1", "p1", "vdd", sizes.mp_length, design.stack_fingers),
+        p("d2p", "cbp", "cbp", "p1", lc, design.stack_fingers),
+        f"istackp cbp 0 {control.stack_p:.6e}",
+        n("d1n", "n1", "n1", "0", sizes.mn_length, design.stack_fingers),
+        n("d2n", "cbn", "cbn", "n1", lc, design.stack_fingers),
+        f"istackn vdd cbn {control.stack_n:.6e}",
+        p("mcp", "gn", "cbp", "gp", lc, design.mcp_fingers * design.slices),
+        n("mcn", "gp", "cbn", "gn", lc, design.mcn_fingers * design.slices),
+        f"itop vdd gp {design.pair_current * design.slices:.6e}",
+        f"ibottom gn 0 {design.pair_current * design.slices:.6e}",
+        "gfirst 0 gp we vset 1e-4",
+        "* sensor current out of WE, 1 uA per volt on WEC",
+        "bwe we 0 i = 1e-6 * v(wec)",
+        "* output stage and shift devices",
+    ]
+    for unit in range(units):
+        for finger in range(sizes.mp_fingers):
+            lines.append(p(f"mp{unit}_{finger}", "xp", "gp", "vdd", sizes.mp_length, 1))
+        for finger in range(sizes.mn_fingers):
+            lines.append(n(f"mn{unit}_{finger}", "xn", "gn", "0", sizes.mn_length, 1))
+    lines += [p("sp", "we", "vsp", "xp", shift["p"].length, shift["p"].fingers),
+              n("sn", "we", "vsn", "xn", shift["n"].length, shift["n"].fingers),
+              "* replica arrays, unit 0 at the centre on the output gate line, units 1 to 9 on the cut line"]
+    cp_length, cp_fingers = r["cascode_p"]
+    cn_length, cn_fingers = r["cascode_n"]
+    tp_length, tp_fingers = r["steering_p"]
+    tn_length, tn_fingers = r["steering_n"]
+    for unit in range(units):
+        drain_p, drain_n = ("yp", "yn") if unit == 0 else (f"dp{unit}", f"dn{unit}")
+        gate_p, gate_n = ("gp", "gn") if unit == 0 else ("gpc", "gnc")
+        for finger in range(sizes.mp_fingers):
+            lines.append(p(f"rp{unit}_{finger}", drain_p, gate_p, "vdd", sizes.mp_length, 1))
+        for finger in range(sizes.mn_fingers):
+            lines.append(n(f"rn{unit}_{finger}", drain_n, gate_n, "0", sizes.mn_length, 1))
+        to_iout_p, to_dump_p = ("0", "vdd") if unit == 0 else ("range", "rangeb")
+        to_iout_n, to_dump_n = ("vdd", "0") if unit == 0 else ("rangeb", "range")
+        lines += [p(f"cp{unit}", f"kp{unit}", "cp", drain_p, cp_length, cp_fingers),
+                  p(f"tp{unit}", "iout", to_iout_p, f"kp{unit}", tp_length, tp_fingers),
+                  p(f"ep{unit}", "0", to_dump_p, f"kp{unit}", tp_length, tp_fingers),
+                  n(f"cn{unit}", f"kn{unit}", "cn", drain_n, cn_length, cn_fingers),
+                  n(f"tn{unit}", "iout", to_iout_n, f"kn{unit}", tn_length, tn_fingers),
+                  n(f"en{unit}", "vdd", to_dump_n, f"kn{unit}", tn_length, tn_fingers)]
+    pfet, nfet = write.pfet, write.nfet
+    lines += ["* gate cut of units 1 to 9: series switch from the output gate line, pull to the rail",
+              p("cutp", "gpc", "range", "gp", loop["cut_switch_length"][0], 1),
+              n("cutn", "gnc", "rangeb", "gn", loop["cut_switch_length"][1], 1)]
+    above_p, above_n = "vdd", "0"
+    for level in range(stack):
+        below_p = "gpc" if level == stack - 1 else f"pullp{level}"
+        below_n = "gnc" if level == stack - 1 else f"pulln{level}"
+        lines += [f"xpullp{level} {below_p} rangeb {above_p} vdd {pfet} w={design.pfet.logic_width} l={logic:g} m=1",
+                  f"xpulln{level} {below_n} range {above_n} 0 {nfet} w={design.nfet.logic_width} l={logic:g} m=1"]
+        above_p, above_n = below_p, below_n
+    width, length = capacitor_side
+    for polarity, amplifier in result.amplifier.items():
+        prefix = f"r{polarity}"
+        parts = amplifier.parts
+        own, other = ("yp", "xp") if polarity == "p" else ("yn", "xn")
+        output = "cp" if polarity == "p" else "cn"
+        native = polarity == "n"
+        lines.append(f"* {polarity.upper()} regulating amplifier: first stage folded on the slice bias lines, "
+                     "second stage onto the cascode gate line")
+        lines.append(n(f"{prefix}t", f"{prefix}tail", "vbt", "0", s["tail_length"], parts["tail"]))
+        for finger in range(amplifier.input_fingers):
+            lines += [n(f"{prefix}a{finger}", f"{prefix}fd", own, f"{prefix}tail", amplifier.input_length, 1,
+                        native=native),
+                      n(f"{prefix}b{finger}", f"{prefix}fo", other, f"{prefix}tail", amplifier.input_length, 1,
+                        native=native)]
+        lines += [p(f"{prefix}f1", f"{prefix}fo", "vbfp", "vdd", s["fold_length"], parts["fold"]),
+                  p(f"{prefix}f2", f"{prefix}fd", "vbfp", "vdd", s["fold_length"], parts["fold"]),
+                  p(f"{prefix}c1", f"{prefix}v", "vbcp", f"{prefix}fo", s["pcascode_length"], parts["pcascode"]),
+                  p(f"{prefix}c2", f"{prefix}d", "vbcp", f"{prefix}fd", s["pcascode_length"], parts["pcascode"]),
+                  n(f"{prefix}k1", f"{prefix}v", "vbcn", f"{prefix}so", s["ncascode_length"], parts["ncascode"]),
+                  n(f"{prefix}k2", f"{prefix}d", "vbcn", f"{prefix}sd", s["ncascode_length"], parts["ncascode"]),
+                  n(f"{prefix}m1", f"{prefix}so", f"{prefix}d", "0", s["mirror_length"], parts["mirror"]),
+                  n(f"{prefix}m2", f"{prefix}sd", f"{prefix}d", "0", s["mirror_length"], parts["mirror"]),
+                  n(f"{prefix}s", output, f"{prefix}v", "0", s["mirror_length"], parts["second"]),
+                  p(f"{prefix}l", output, "vbfp", "vdd", s["fold_length"], parts["second_load"]),
+                  f"x{prefix}cc {output} {prefix}so sky130_fd_pr__cap_mim_m3_1 w={width:g} l={length:g}"]
+    lines.append(".ends replica_side")
+    return lines
+
+
+def replica_deck(design, evaluation, outcome, result, capacitor_side, cases):
+    """An ngspice deck of the replica side at the chosen sizes, with the bias block fed from IBIAS.
+
+    The runner puts the corner lines after the title line. Each case sets VSET, the sensor current and the
+    range and prints IOUT, the two regulation offsets and WE.
+    """
+    bias, _ = _bias_block(design, evaluation, outcome)
+    lines = [
+        "replica side bench, generated by finch size",
+        "vsupply vdd 0 {vdd}",
+        "",
+        *bias,
+        "",
+        *_replica_side(design, evaluation, result, capacitor_side),
+        "",
+        f"viout iout 0 {design.replica['iout']:g}",
+        "vset vset 0 {vdd/2}",
+        "vwec wec 0 0",
+        "vrange range 0 0",
+        "vrangeb rangeb 0 {vdd}",
+        "x1 vdd iout range rangeb vset wec vbfp vbt vbcp vbcn vsp vsn replica_side",
+        "",
+        ".control",
+        "let vdd_value = @vsupply[dc]",
+    ]
+    for name, ratio, current, place in cases:
+        we = {"low": "0.25", "middle": "vdd_value/2", "high": "vdd_value-0.25"}[place]
+        lines += [
+            f"alter vset dc = {we}",
+            f"alter vwec dc = {current * 1e6:.6g}",
+            f"alter vrange dc = {'vdd_value' if ratio == 10 else '0'}",
+            f"alter vrangeb dc = {'0' if ratio == 10 else 'vdd_value'}",
+            "op",
+            "let offset_p = v(x1.yp) - v(x1.xp)",
+            "let offset_n = v(x1.yn) - v(x1.xn)",
+            f"echo case {name} iout $&i(viout) offset_p $&offset_p offset_n $&offset_n we $&v(x1.we) "
+            "xp $&v(x1.xp) xn $&v(x1.xn)",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def replica_mismatch_deck(design, evaluation, outcome, result, capacitor_side, copies, current):
+    """The replica side drawn copies times on one bias block, for a mismatch run in one ngspice process.
+
+    Every copy draws its own device thresholds when the kit's mismatch switch is on, and the run prints each
+    copy's IOUT with the sensor current out of WE and into it.
+    """
+    bias, _ = _bias_block(design, evaluation, outcome)
+    lines = [
+        "replica side mismatch bench, generated by finch size",
+        "vsupply vdd 0 {vdd}",
+        "",
+        *bias,
+        "",
+        *_replica_side(design, evaluation, result, capacitor_side),
+        "",
+        "vset vset 0 {vdd/2}",
+        "vwec wec 0 0",
+        "vrange range 0 0",
+        "vrangeb rangeb 0 {vdd}",
+    ]
+    for copy in range(copies):
+        lines += [f"viout{copy} iout{copy} 0 {design.replica['iout']:g}",
+                  f"x{copy} vdd iout{copy} range rangeb vset wec vbfp vbt vbcp vbcn vsp vsn replica_side"]
+    lines += ["", ".control"]
+    for sign in (1, -1):
+        lines += [f"alter vwec dc = {sign * current * 1e6:.6g}", "op"]
+        lines += [f"echo copy {sign * current:.6e} {copy} $&i(viout{copy})" for copy in range(copies)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

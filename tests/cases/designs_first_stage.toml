@@ -83,13 +83,17 @@ ncascode_bias = { length_um = 4.0, fingers = 1 }
 ibias_na = 100
 n_length_um = 4.0
 p_length_um = 8.0
-# greatest master finger count, and the greatest error at tt of a diode stack current and of any other branch
+# greatest master finger count, and the greatest error at tt of a diode stack current, of any other branch and
+# of a shift-device gate line
 master_fingers_max = 24
 stack_error = 0.02
 branch_error = 0.05
-# gate branches of the P and N shift devices
+shift_error = 0.2
+# gate lines of the shift devices, one finger per diode: SP is VDD less a pfet diode and an nfet diode, so that
+# it falls with the pfet threshold from a level that moves little over the corners; SN is two stacked nfet diodes
 shift_na = [100, 100]
-shift_length_um = [0.5, 0.5]
+shift_p_chain_um = [1.0, 4.0]
+shift_n_chain_um = [4.0, 4.0]
 
 # supply current lines of the plan that later steps must meet, uA at ratio 1 and ratio 10
 [budget]

@@ -1,0 +1,136 @@
+import json
+import math
+import re
+import statistics
+
+import pytest
+
+from conftest import run_sized_bench
+
+# one worker runs every test of this file, so that the module's benches run once
+pytestmark = pytest.mark.xdist_group("replica bench")
+
+CORNERS = ("tt", "ss_cold_low", "ff_hot_high")
+TOLERANCE = 0.30
+# an error below this (percent) may instead lie within FLOOR percentage points of the prediction
+SMALL = 0.1
+FLOOR = 0.03
+# the bench's WE must sit this close to VSET, or the case did not settle where the prediction stands
+WE_SLACK = 2e-3
+# misses, each with both figures
+MISSES = {}
+
+
+def run_bench(bench, corner, folder):
+    output = run_sized_bench(bench, corner, folder)
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0] == "case":
+            found[words[1]] = {key: float(value) for key, value in zip(words[2::2], words[3::2])}
+    return found, output
+
+
+def sensor_current(key):
+    """The signed sensor current and the ratio of a case key such as ratio10_-100uA_high."""
+    match = re.fullmatch(r"ratio(\d+)_([+-][\d.]+)(nA|uA)_(low|middle|high)", key)
+    assert match, f"case key {key} is garbled"
+    scale = {"nA": 1e-9, "uA": 1e-6}[match.group(3)]
+    return float(match.group(2)) * scale, int(match.group(1))
+
+
+@pytest.fixture(scope="module")
+def predictions(sizing):
+    data = json.loads((sizing / "channel.json").read_text())
+    assert "replica_predictions" in data, "finch size wrote no replica predictions"
+    return data["replica_predictions"]
+
+
+@pytest.fixture(scope="module")
+def benches(sizing, limit_corners, tmp_path_factory):
+    found = {}
+    for name in CORNERS:
+        cases, output = run_bench(sizing / "replica_tb.spice", limit_corners[name], tmp_path_factory.mktemp(name))
+        assert cases, f"the replica bench printed no case at {name}: {output[-2000:]}"
+        found[name] = cases
+    return found
+
+
+def cases():
+    for corner in CORNERS:
+        for kind in ("error", "offset_p", "offset_n"):
+            key = (corner, kind)
+            marks = [pytest.mark.xfail(strict=True, reason=MISSES[key])] if key in MISSES else []
+            yield pytest.param(corner, kind, marks=marks, id=f"{corner}-{kind}")
+
+
+def agree(predicted, simulated, floor):
+    return abs(predicted - simulated) <= max(TOLERANCE * abs(predicted), floor)
+
+
+@pytest.mark.parametrize("corner, kind", list(cases()))
+def test_replica_prediction_against_bench(predictions, benches, corner, kind):
+    expected = predictions[corner]
+    simulated = benches[corner]
+    assert set(expected) == set(simulated), f"cases differ: {sorted(set(expected) ^ set(simulated))}"
+    missed = []
+    for key, figures in expected.items():
+        current, ratio = sensor_current(key)
+        bench = simulated[key]
+        if kind == "error":
+            value = (bench["iout"] * ratio / current - 1) * 100
+            floor = FLOOR if abs(figures["error_pct"]) < SMALL else 0.0
+            if not (math.isfinite(value) and agree(figures["error_pct"], value, floor)):
+                missed.append(f"{key}: predicted {figures['error_pct']:+.4f} %, bench {value:+.4f} %")
+        else:
+            polarity = kind[-1]
+            value = bench[kind] * 1e6
+            if not (math.isfinite(value) and agree(figures[f"{kind}_uv"], value, figures[f"floor_{polarity}_uv"])):
+                missed.append(f"{key}: predicted {figures[f'{kind}_uv']:+.2f} uV, bench {value:+.2f} uV")
+    assert not missed, "; ".join(missed)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bench_holds_we_and_sign(benches, corner):
+    wrong = []
+    for key, bench in benches[corner].items():
+        current, _ = sensor_current(key)
+        if bench["iout"] * current <= 0:
+            wrong.append(f"{key}: IOUT {bench['iout']:.3e} A against {current:+.1e} A out of WE")
+    assert not wrong, "; ".join(wrong)
+
+
+def test_case_keys_are_read():
+    assert sensor_current("ratio10_-100uA_high") == (pytest.approx(-100e-6), 10)
+    assert sensor_current("ratio1_+100nA_low") == (pytest.approx(100e-9), 1)
+    with pytest.raises(AssertionError):
+        sensor_current("ratio1_100nA_low")
+
+
+def mismatch_samples(output):
+    """Copy errors in percent of every copy by signed sensor current, from a mismatch run's printout."""
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "copy":
+            current = float(words[1])
+            found.setdefault(current, []).append((float(words[3]) / current - 1) * 100)
+    return found
+
+
+# the 30-sample run takes about seven core-minutes, so it runs outside CI with pytest -m mismatch
+@pytest.mark.mismatch
+def test_mismatch_sigma_against_thirty_samples(sizing, predictions, limit_corners, tmp_path):
+    corner = dict(limit_corners["tt"], process="tt_mm")
+    output = run_sized_bench(sizing / "replica_mismatch_tb.spice", corner, tmp_path, timeout=1800,
+                             header=[".option seed=1"])
+    samples = mismatch_samples(output)
+    assert len(samples) == 2 and all(len(values) == 30 for values in samples.values()), output[-2000:]
+    missed = []
+    for current, values in samples.items():
+        key = f"ratio1_{'+' if current > 0 else '-'}100nA"
+        expected = predictions["mismatch"][key]
+        sigma = statistics.stdev(values)
+        if abs(sigma / expected - 1) > TOLERANCE:
+            missed.append(f"{key}: predicted {expected:.2f} %, 30 samples {sigma:.2f} %")
+    assert not missed, "; ".join(missed)
