@@ -13,7 +13,7 @@ MANIFEST := build/tables/manifest.json
 
 export PDK_ROOT PDK
 
-.PHONY: all venv tables corner-tables size plots layout signoff test clean FORCE
+.PHONY: all venv tables corner-tables size plots layout signoff test proof-mismatch clean FORCE
 
 all: size layout signoff
 
@@ -58,8 +58,13 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 signoff: layout
 	signoff run signoff/channel.toml
 
+# the thirty-sample mismatch run of the replica bench takes about seven core-minutes, so CI leaves it to
+# make proof-mismatch
 test: size
-	$(PYTHON) -m pytest -q -n auto --dist loadgroup
+	$(PYTHON) -m pytest -q -n auto --dist loadgroup -m "not mismatch"
+
+proof-mismatch: size
+	$(PYTHON) -m pytest -q -m mismatch
 
 clean:
 	rm -rf build

@@ -29,12 +29,12 @@ First review
      - At tt, ratio 10 and +100 uA, the regulated replica unit dumps to VSS while the IOUT unit drains to 0.75 V, so the IOUT unit's drain sits 9 to 32 mV off XP and the copy is 2 % to 19 % low.
      - serious (replica_error)
      - Regulate the centre unit, which feeds IOUT at both ratios.
-     - The replica core's centre unit drain is YP (YN), which the replica_core bench holds at XP (XN). Row replica_core_error covers ratio 10 up to 100 uA at the upper edge at all seven corners after extraction.
+     - The replica core's centre unit drain is YP (YN), which the replica_core bench holds at XP (XN). Row replica_core_error covers ratio 10 up to 100 uA at the upper edge at all seven corners after extraction. The sized regulating amplifiers hold the centre unit, and the replica bench (build/size/replica_tb.spice) reads the copy at 10:1 and 100 uA at both window edges at tt, ss_cold_low and ff_hot_high within 0.003 % (tests/test_replica_proof.py).
    * - D4
      - At ff_hot_high, ratio 1 and +-100 nA, ten off pfet_01v8_lvt N dump switches with their source at VDD leak 5.4 nA into IOUT (5.4 %).
      - serious (replica_error)
      - N dump switches are nfet_01v8_lvt, and no pfet_01v8_lvt that can be off with its source at VDD may reach WE, IOUT or a folding node.
-     - Row replica_core_error at ratio 1, +-100 nA, ff_hot_high, after extraction.
+     - Row replica_core_error at ratio 1, +-100 nA, ff_hot_high, after extraction. The sizing core counts the off N dump switches (nfet_01v8_lvt) in the copy error at every corner, and the replica bench at ff_hot_high reads 1:1 at +-100 nA within 0.013 percentage points of the prediction (tests/test_replica_proof.py).
    * - D5
      - Tables at two unit widths against the kit's width bins: pfet_01v8_lvt at tt, L = 1 um and VSG = 0.4 V carries 99, 63 and 35 nA/um at W = 0.8, 2 and 20 um, so weak-inversion predictions miss by 1.8 to 2.8 times.
      - moderate (proof tests)
@@ -44,7 +44,7 @@ First review
      - On the 1 MOhm load at ss_hot_low, plain Miller capacitors to the output gates let VSG of MP see 96 % of the ripple at 10 kHz, and the margin allows two slices, giving 38 dB.
      - serious (psrr)
      - Indirect compensation through the cascode sources, and a slice choice that checks a predicted rejection of at least 43 dB.
-     - The psrr bench on load 2 at ss_hot_low and the sizing prediction, with the channel (channel:spec:psrr, finch:sizing).
+     - The psrr bench on load 2 at ss_hot_low and the sizing prediction, with the channel (channel:spec:psrr).
    * - D7
      - A control PMOS twice too wide gives about 11 uA, because the control pairs are in parallel and share the diode stacks, so class_ab_missized is not caught.
      - serious (faults)
@@ -59,7 +59,7 @@ First review
      - At tt, ratio 1 and 100 nA, each millivolt between XP and the replica drain moves the copy by 0.5 %, and no offset budget existed for the regulating amplifiers.
      - moderate (replica_error, mismatch row)
      - Regulation offset budgeted at 2 mV, the mismatch row measured and printed.
-     - Case R9 below lowers the budget to 0.5 mV. The replica_core bench holds the replica drains with ideal bench amplifiers, so the offset budget is not tested yet. It is tested with the regulating amplifiers in the transfer bench (channel:spec:replica_error).
+     - Case R9 below lowers the budget to 0.5 mV. The mismatch figure is predicted by the sizing core (41.5 % sigma at 100 nA, tt) and compared once with thirty samples of the replica bench (doc/sizing.rst). The transfer bench on the channel comes with step 4 (channel:spec:replica_error).
    * - D10
      - At ff_hot_high with VSET at VDD - 0.25 V, the idle native pair's source floats to the folding nodes and it conducts between them, costing 12 to 18 dB of first-stage gain.
      - moderate (headroom)
@@ -84,7 +84,7 @@ First review
      - sf and fs are sign-off corners, but the tables held only tt, ss and ff.
      - moderate (sizing)
      - Tables also at sf and fs, 45 sweeps in all.
-     - The replica_core bench runs at all seven corners. The tables hold tt, ss, ff, sf and fs at -40, 27 and 85 C (45 sweeps, doc/tables.rst). The sizing report's seven corners come with the sizing core (finch:sizing).
+     - The replica_core bench runs at all seven corners. The tables hold tt, ss, ff, sf and fs at -40, 27 and 85 C (45 sweeps, doc/tables.rst). The sizing report covers the seven corners (doc/sizing.rst).
 
 Second review
 -------------
@@ -110,7 +110,7 @@ These cases were found by reading the plan and the specification. Each was check
    * - R3
      - At ff and 85 C, MP must keep VSG at 0.2 V or more at half its quiescent current, and its leakage at VSG = 0 leaves too little room below 1 uA.
      - benches/devices/pfet_01v8_lvt_leak_ff.spice: the first-cut MP (ten units of 2 x 5.6/2 um) leaks 38 nA at VSG = 0 and needs 1.63 uA for VSG = 0.2 V. The case's own size (W/L = 40, L = 2 um) leaks 21 nA, not 68 nA, and needs 0.98 uA.
-     - Holds for the first cut in a weaker form: the output quiescent current must be about 3.3 uA, or the class-AB control must keep 1.63 uA in the idle device. The sizing core takes the second way, with minima of 0.8 for MP and 0.2 for MN, and predicts 1.70 uA of output quiescent current at tt and a worst supply current of 11.9 uA with the plan's budget lines (doc/sizing.rst). With the slice sized, the folding source and the PMOS cascode above the MP gate keep 42 and 31 mV above VDSAT at ff_hot_high while the output sinks, against 50 mV; the report gives the lever and its cost (about 2.5 uA of supply), and the miss stands under finch:sizing. iq comes with the channel (channel:spec:quiescent_current).
+     - Holds for the first cut in a weaker form: the output quiescent current must be about 3.3 uA, or the class-AB control must keep 1.63 uA in the idle device. The sizing core takes the second way, with minima of 0.8 for MP and 0.2 for MN, and predicts 1.70 uA of output quiescent current at tt and a worst supply current of 11.9 uA with the plan's budget lines (doc/sizing.rst). With the slice sized, the folding source and the PMOS cascode above the MP gate keep 42 and 31 mV above VDSAT at ff_hot_high while the output sinks, against 50 mV; the report gives the lever and its cost (about 2.5 uA of supply), and the miss stands under channel:spec:quiescent_current. iq comes with the channel (channel:spec:quiescent_current).
    * - R4
      - loopgain and psrr name no WE potential. First-stage gm varies by 1.5 over the window, so both rows can pass at VDD/2 and fail at an electrode potential inside the window.
      - No run: the channel is not built.
@@ -168,12 +168,12 @@ A reader who had no part in the changes above read the changed plan and the firs
      - The 2 mV regulation offset budget was written for 2 uA of output quiescent current. At 3.3 uA with 0.25 V across MP, each millivolt moves the copy at 100 nA by 0.92 to 1.08 % (tt and ss_cold_low), so 2 mV on each polarity reads about 3.7 %.
      - serious (replica_error)
      - Offset budget of 0.5 mV, which the sizing core checks from the tables at every corner and WE potential. The regulating amplifiers are auto-zeroed if it cannot be met.
-     - The sizing report gives the copy error per millivolt at 100 nA at every corner (at most 0.68 %/mV with 0.25 V across the output device, doc/sizing.rst). The check over WE potentials and the transfer bench at +-100 nA come with the regulating amplifiers and the channel (channel:spec:replica_error, finch:sizing).
+     - The sizing core sizes two-stage regulating amplifiers and computes their systematic offset from the tables at every corner, WE potential and current of both ratios: at most 8.1 uV (P) and 6.8 uV (N), costing at most 0.01 % at 100 nA with up to 0.64 %/mV there (doc/sizing.rst). tests/test_replica.py holds the 0.5 mV limit just past and just inside the chosen amplifier's offset. The replica bench reads both offsets at three corners within the floor of the proof (tests/test_replica_proof.py). The transfer bench at +-100 nA comes with the channel (channel:spec:replica_error).
    * - R10
      - At ff_hot_high the gate cut's off pull-up leaks 0.48 nA through a 0.42/2 um P series switch (about 79 kOhm), so the nine gates sit 36 uV high and the copy at 1:1 and 100 nA is 1.7 % low.
      - serious (replica_error)
      - The P series switch is one 5.6/2 um finger, which leaves 0.14 nA of error, and its leakage at 10:1 is counted on GP. The pull-up is 0.42/2 um or stacked.
-     - Transfer at ratio 1, +-100 nA, ff_hot_high, and loopgain at both ratios, because the closed switch joins the nine gates to GP at 1:1. Both come with the channel (channel:spec:replica_error, channel:spec:phase_margin).
+     - The sizing core predicts the cut's error at 1:1 and 100 nA from the logic-width leakage tables: 0.093 % at ff_hot_high with one 0.42/2 um pull-up, within the 0.1 % before it stacks the pulls (doc/sizing.rst, tests/test_replica.py). The replica bench reads 1:1 at ff_hot_high within 0.013 percentage points of the prediction (tests/test_replica_proof.py). Transfer at ratio 1, +-100 nA, ff_hot_high, and loopgain at both ratios come with the channel (channel:spec:replica_error, channel:spec:phase_margin).
    * - R11
      - Raising the idle MN current from 1 uA to 1.65 uA raises the MP gate floor by 18 mV at ss_cold_low, so MP needs 0.22 V for 100 uA and the headroom reaches about 0.52 V.
      - serious (headroom)
@@ -183,7 +183,7 @@ A reader who had no part in the changes above read the changed plan and the firs
      - Closing the gate cut while current flows joins about 1.7 pF held at the rail to GP. GP rises 0.19 V at tt and 3 uA (0.33 V at ss_cold_low and 10 uA), which nearly turns MP off for 0.3 to 0.5 us.
      - moderate (range change)
      - The cut gate line is precharged from a copy of the output gate voltage, or the switch is closed slowly. Transfer changes range while current flows, and loopgain runs at both ratios.
-     - Transfer with range changes at 1 and 10 uA in both directions, and loopgain at both ratios, with the channel (channel:spec:replica_error, channel:spec:phase_margin). The loop model and the amplifier bench already run at both ratios, with the nine cut units behind their series switches at 10:1. The precharge is not designed yet.
+     - The switch is closed slowly: the sizing core sets its gate slope (0.41 V/us) so that the cut line draws at most 100 nA from GP, and predicts from the loop model a GP move of at most 6.8 mV (10 kOhm), 6.7 mV (1 MOhm) and 54 mV (Randles cell) with 1 uA and 10 uA flowing, against 86 to 305 mV for joining at once (doc/sizing.rst). The tables give the cut gates at 0.24 pF, not 1.7 pF, because they are off. The gate drive is designed with the control logic in the generator step. Transfer with range changes at 1 and 10 uA in both directions, and loopgain at both ratios, come with the channel (channel:spec:replica_error, channel:spec:phase_margin).
    * - R13
      - With three source-bulk points and linear interpolation, an nfet_01v8_lvt at tt and VGS = 0.5 V falls from 0.724 uA to 0.076 uA between 0 and 0.6 V, and the look-up at 0.3 V reads 0.40 uA against 0.229 uA.
      - moderate (proof tests, iq prediction)

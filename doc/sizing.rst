@@ -4,7 +4,7 @@ Sizing
 Sizing core
 -----------
 
-`finch size` (or `make size`) sizes the output stage of the channel, its quiescent point, the class-AB control, one first-stage slice and the bias block from the gm/ID tables at every corner of signoff/channel.limits.toml. The design choices are in designs/channel.toml. It writes build/size/channel.json (finger counts and lengths on the 5 nm grid, stack currents, bias ratios and the predictions), build/size/report.md (every candidate and choice with the corner that bound it) and two proof benches, build/size/output_stage_tb.spice and build/size/first_stage_tb.spice. Its last line gives its CPU and wall time.
+`finch size` (or `make size`) sizes every device of the channel from the gm/ID tables at every corner of signoff/channel.limits.toml: the output stage, its quiescent point, the class-AB control, one first-stage slice, the bias block, the compensation capacitor and the slice count per load, and the replica side (shift devices, regulating amplifiers, replica cascodes and switches, and the gate cut). Only the logic, the slice enables and the switch-control comparator are left to the generator step. The design choices are in designs/channel.toml. It writes build/size/channel.json (finger counts and lengths on the 5 nm grid, stack currents, bias ratios and the predictions), build/size/report.md (every candidate and choice with the corner that bound it), build/size/settings.spice and the proof benches output_stage_tb.spice, first_stage_tb.spice, amplifier_tb.spice, replica_tb.spice and replica_mismatch_tb.spice. Its last line gives its CPU and wall time.
 
 The output stage is solved as a circuit from the tables: MP and MN, the control pair of every slice in parallel between their gates, and the two diode stacks, each an output-type diode under a control-type diode. The control devices are looked up with their drain-source voltage, body effect included, because the control NMOS falls into triode while MP drives from its gate floor. The unknown is the MP gate voltage. MP then carries the load and the MN current, the MN gate follows from the MN curve, and the control pair must pass the pair current from the MP gate to the MN gate. That residual rises with the MP gate voltage, so a Newton step on it, with a bisection whenever a step leaves the bracket, converges for every case. Where a control device is driven below VGS = 0 and the tables end, it carries no current, which gives the least idle current of the other output device and never more. Where that cut-off makes the residual jump across zero, the root is taken at the edge and the device carries what its partner leaves. Every case of a search (candidates, corners, WE potentials and drive states) is solved in one call on arrays, with the tables of all seven corners held in one array per device.
 
@@ -138,81 +138,83 @@ The chosen slice has a native pair of 2 x 5/0.5 um per device, an upper pair and
      - 117 and 66
      - ss_cold_low
 
-The folding source and the PMOS cascode of the output branch share VSG of MP, which falls to 0.2 V at ff_hot_high while the output sinks (review case R3). Each needs VDSAT plus 50 mV, and together they lack 27 mV. A least VSG of MP of 0.227 V would restore them, but MP then needs 1.54 times its idle current there, which raises the supply current at ff_hot_high and 1:1 by about 2.5 uA, to about 15.2 uA. This miss stands on signoff/pending under finch:sizing. The NMOS cascode gate diode runs at 300 nA, three times the other references, because at 100 nA its gate clears the mirror's VDSAT by too little at ss_cold_low.
+The folding source and the PMOS cascode of the output branch share VSG of MP, which falls to 0.2 V at ff_hot_high while the output sinks (review case R3). Each needs VDSAT plus 50 mV, and together they lack 27 mV. A least VSG of MP of 0.227 V would restore them, but MP then needs 1.54 times its idle current there, which raises the supply current at ff_hot_high and 1:1 by about 2.5 uA, to about 15.2 uA. This miss stands on signoff/pending under channel:spec:quiescent_current, whose row it would break. The NMOS cascode gate diode runs at 300 nA, three times the other references, because at 100 nA its gate clears the mirror's VDSAT by too little at ss_cold_low.
 
 Bias block
 ~~~~~~~~~~
 
-IBIAS enters an NMOS master diode (fingers of 2/4 um), which feeds a PMOS master diode (fingers of 5.6/8 um) with 100 nA. NMOS outputs pull their loads from VDD: the PMOS master, the P diode stack, the folding source reference, the PMOS cascode gate diode and the P shift-device gate diode. PMOS outputs push theirs to VSS: the N diode stack, the tail reference, the NMOS cascode gate diode, the tail switch gate diodes and the N shift-device gate diode. The shift-device gates run at 100 nA a side (review case R16). An output sees most of the supply across it, while its master sees only its own VGS, so an output at the master's finger count reads 10 % to 17 % high at tt. Each branch's finger count is therefore chosen with its output VDS at tt taken in, and the masters take the fewest fingers (6 and 7) that bring both stacks within 2 % and every other branch within 5 % at tt. The PMOS master's count sets the voltage across its feed, so the search runs again until that count holds. The spread over the corners remains: the P stack reads 86.6 nA at ss_cold_low and 116.4 nA at ff_hot_high against 104.6 nA. The slices' folding and tail sources get their finger counts the same way (8 and 3).
+IBIAS enters an NMOS master diode (fingers of 2/4 um), which feeds a PMOS master diode (fingers of 5.6/8 um) with 100 nA. NMOS outputs pull their loads from VDD: the PMOS master, the P diode stack, the folding source reference, the PMOS cascode gate diode and the SP chain (a 5.6/1 um pfet diode from VDD, then a 2/4 um nfet diode down to SP). PMOS outputs push theirs to VSS: the N diode stack, the tail reference, the NMOS cascode gate diode, the tail switch gate diodes and the SN chain (two stacked 2/4 um nfet diodes). The shift-device gates run at 100 nA a side (review case R16). An output sees most of the supply across it, while its master sees only its own VGS, so an output at the master's finger count reads 10 % to 17 % high at tt. Each branch's finger count is therefore chosen with its output VDS at tt taken in, and the masters take the fewest fingers (6 and 7) that bring both stacks within 2 %, the two shift-device gate lines within 20 % and every other branch within 5 % at tt. The shift lines get the looser allowance because they only place XP and XN, whose margins the replica step checks with the currents that the block gives at each corner; with 5 % the search needs masters of 21 and 10 fingers. The PMOS master's count sets the voltage across its feed, so the search runs again until that count holds. The spread over the corners remains: the P stack reads 86.6 nA at ss_cold_low and 116.4 nA at ff_hot_high against 104.6 nA. The slices' folding and tail sources get their finger counts the same way (8 and 3).
 
-The bias block draws 1.24 uA at tt and 1.30 uA at ff_hot_high, IBIAS included, against the plan's 1.4 uA line. A slice draws 0.71 uA at tt and 0.75 uA at ff_hot_high against the plan's 0.7 uA.
+The bias block draws 1.24 uA at tt and 1.31 uA at ff_hot_high, IBIAS included, against the plan's 1.4 uA line. A slice draws 0.71 uA at tt and 0.75 uA at ff_hot_high against the plan's 0.7 uA.
 
 With the mirrored stack and pair currents, the output quiescent current is 1.71 uA at tt, 1.07 uA at ss_cold_low and 2.29 uA at ff_hot_high. The idle MP falls to 0.772 of it at ss_cold_low and the idle MN to 0.194 at fs, against minima of 0.8 and 0.2. These misses come from the bias mirrors' spread over the corners, not from the output stage's solution, and stand on signoff/pending under channel:spec:quiescent_current.
 
 Supply current
 ~~~~~~~~~~~~~~
 
-With the slices and the bias block sized, and only the regulating amplifiers (0.5 uA) and the logic (0.3 uA at 1:1, 0.4 uA at 10:1) still as budget lines:
+With every part sized and only the logic line (0.3 uA at 1:1, 0.4 uA at 10:1, for the logic, the switch-control comparator, the slice enables and the gate pulls' drive) still a budget line, in uA:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - eight slices (uA)
-     - bias block (uA)
-     - output quiescent (uA)
-     - supply at 1:1 (uA)
-     - supply at 10:1 (uA)
-   * - ---
-     - ---
-     - ---
-     - ---
-     - ---
-     - ---
+     - eight slices
+     - bias block
+     - output and replicas, 1:1
+     - regulating amplifiers
+     - supply at 1:1
+     - supply at 10:1
    * - tt
      - 5.67
      - 1.24
-     - 1.71
-     - 11.13
-     - 9.69
+     - 3.41
+     - 0.46
+     - 11.09
+     - 9.65
    * - ss_cold_low
      - 5.07
      - 1.15
-     - 1.07
-     - 9.15
-     - 8.29
+     - 2.13
+     - 0.42
+     - 9.07
+     - 8.21
    * - ss_hot_low
      - 5.56
-     - 1.21
-     - 1.68
-     - 10.94
-     - 9.53
+     - 1.22
+     - 3.37
+     - 0.45
+     - 10.90
+     - 9.48
    * - ff_cold_high
      - 5.67
      - 1.27
-     - 1.71
-     - 11.17
-     - 9.73
+     - 3.42
+     - 0.47
+     - 11.14
+     - 9.70
    * - ff_hot_high
      - 6.02
-     - 1.30
-     - 2.29
+     - 1.31
+     - 4.58
+     - 0.49
      - 12.70
-     - 10.77
+     - 10.78
    * - sf
      - 5.48
      - 1.21
-     - 1.46
-     - 10.42
-     - 9.20
+     - 2.93
+     - 0.45
+     - 10.37
+     - 9.15
    * - fs
      - 5.88
      - 1.27
-     - 2.00
-     - 11.95
-     - 10.26
+     - 4.00
+     - 0.48
+     - 11.93
+     - 10.24
 
-The worst is 12.70 uA at ff_hot_high and 1:1, 2.30 uA below the 15 uA limit.
+The output and replica column is the output quiescent current with the bias block's mirrored stack currents, once for the output stage and once for the replica pair, which at 10:1 carries a tenth of it. The regulating amplifiers count at their largest current over the conditions. The gate cut adds at most 0.04 uA (ff_hot_high, 10:1: the off series switches and the nine cut units of each polarity) and is left out of the table. The worst is 12.70 uA at ff_hot_high and 1:1, 2.30 uA below the 15 uA limit.
 
 Proof of the first stage
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -263,9 +265,9 @@ build/size/first_stage_tb.spice holds the bias block, eight slices and the outpu
      - 89.81 / 89.81
      - 99.28 / 99.28
    * - P shift device gate (nA)
-     - 99.70 / 99.71
-     - 94.39 / 94.39
-     - 103.11 / 103.14
+     - 105.33 / 105.33
+     - 95.51 / 95.52
+     - 111.62 / 111.62
    * - N diode stack (nA)
      - 42.43 / 42.43
      - 38.95 / 38.96
@@ -283,11 +285,11 @@ build/size/first_stage_tb.spice holds the bias block, eight slices and the outpu
      - 90.51 / 90.52
      - 104.87 / 104.84
    * - N shift device gate (nA)
-     - 100.93 / 100.93
-     - 93.77 / 93.77
-     - 106.51 / 106.49
+     - 98.43 / 98.43
+     - 90.29 / 90.30
+     - 104.54 / 104.52
 
-Every bias branch and supply current agrees within 2 %. The predicted transconductance reads 6 % to 21 % high, most where the native pair carries the tail (WE of 0.25 V and VDD/2). The predicted gm of the slices uses the mirrored tail current at each corner.
+Every bias branch and supply current agrees within 2 %. The two shift-device gate rows come from the CI run of REPLICA_RUN, after their chains were redrawn for the replica side. The predicted transconductance reads 6 % to 21 % high, most where the native pair carries the tail (WE of 0.25 V and VDD/2). The predicted gm of the slices uses the mirrored tail current at each corner.
 
 Loop
 ~~~~
@@ -388,6 +390,138 @@ build/size/amplifier_tb.spice holds the bias block, the slices (one instance wit
 
 The unity-gain frequency agrees within 30 %, the phase margin within 5 degrees and the gain within 2.6 dB in every case, both ratios included. The model reads the unity-gain frequency up to 29.8 % high at ss_cold_low on the Randles cell, close to the allowance. The supply gain of the model is 4 to 13 dB above the bench's, so the predicted rejection is the lower of the two, and 13 of the 20 cases miss the 6 dB allowance. They stay in tests/test_loop_proof.py as listed misses with both figures. The small-signal figures of the folded cascode, the control pair and the output stage, read at the bench's operating point (tt, 10 kOhm, eight slices) and swapped into the model one by one, moved its open-loop supply gain at 10 kHz by at most 2 dB, and so did bias lines held ideal in both. With WE at VDD - 0.25 V, where the native pair is cut, the open-loop supply gain of the model is within 2 dB of the bench's, so the difference comes with the native pair and its series switches carrying the tail. The native drains follow the folding nodes, which follow VDD, while the pair's source does not, so the pair's drain conductance draws a common-mode current from the folding nodes with the supply. In the model, setting that conductance to zero takes the open-loop supply gain at 10 kHz from 0.145 to 0.090, its value with the native pair cut, so the model turns more of that common-mode current into output current than the bench does. Why is not found yet. A longer native pair or a cascode on its drains would shrink the current in both.
 
+Replica side
+~~~~~~~~~~~~
+
+Each output device reaches WE through a shift device. The replica arrays copy the output units, each replica unit with its own cascode and a pair of steering switches (the replica core below). One regulating amplifier per polarity holds the drain of the centre replica unit (YP, YN) at the output drain (XP, XN) by driving the cascode gate line (CP, CN). At 10:1 the nine dumped units of each polarity are cut at their gates. The step solves the output stage with its shift devices, the regulation and the copy at every corner, WE at 0.25 V, VDD/2 and VDD - 0.25 V, the sensor currents that each ratio serves (100 nA, 1 uA and 10 uA at 1:1, 1 uA, 10 uA and 100 uA at 10:1) in both directions, with the bias block's currents at each corner. The figures below come from `make size` in the CI run of REPLICA_RUN and from the replica benches on that build.
+
+Shift devices
+^^^^^^^^^^^^^
+
+XP must sit where the P replica cascode keeps its VSD above VDSAT over IOUT (0.75 V), and low enough that MP stays in saturation at the least current of each ratio. At the upper window edge the shift device must pass 100 uA with only what MP leaves of the 0.25 V edge. A gate line that follows VDD or VSS through diodes of one kind cannot meet all three: the pfet_01v8_lvt's VSG at 100 nA runs from 0.09 V (ff_hot_high) to 0.51 V (ss_cold_low), and SP must fall by the same amount to hold XP still. SP is therefore VDD less a pfet diode and an nfet diode, so it follows the pfet threshold down from a level that moves with VDD and the nfet threshold only. SN is two stacked nfet diodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size (um)
+     - least margin over its requirement
+   * - P shift device
+     - 12 x 5.6/0.5
+     - cascode +22 mV (ss_cold_low, WE 0.25 V, +100 uA); unit +124 mV; edge drive +21 % (ss_hot_low)
+   * - N shift device
+     - 8 x 2/0.5
+     - cascode +152 mV; unit +136 mV; edge drive +65 % (ff_hot_high)
+   * - replica cascodes, steering switches
+     - 5.6/0.5 and 2/0.5, one finger each
+     - as the replica core
+
+SP runs from 0.29 V (ss_cold_low) to 0.87 V (ff_hot_high). Sixteen P fingers leave the cascode 2 mV over its requirement and twenty miss it, while eight fail the edge drive by 19 %.
+
+Regulating amplifiers
+^^^^^^^^^^^^^^^^^^^^^
+
+A one-stage folded cascode is balanced only where its output equals its own mirror node, and the cascode gate lines sit 0.2 V to 0.8 V from that node. An earlier form of this step with one-stage amplifiers, on the same build, read gains of 47 to 62 dB and systematic offsets of up to 1.8 mV against the 0.5 mV budget. Each regulating amplifier is therefore two-stage. The first stage is a folded cascode on the slices' bias lines (VBT, VBFP, VBCP, VBCN). The second is an nfet common source at the mirror's length and current density with a pfet source on the folding-source line, so the first stage's output sits at its mirror node and the offset is set by the remaining VDS difference. It is compensated by a MIM capacitor from the cascode gate line to the first stage's NMOS cascode source. Because the second stage inverts, the replica drain drives the diode-side input device. The P amplifier has an nfet_01v8_lvt input pair (XP near VDD) and the N amplifier an nfet_03v3_nvt pair (XN near VSS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - P amplifier
+     - N amplifier
+   * - input pair, per side
+     - 1 x 2/2 nfet_01v8_lvt
+     - 1 x 5/0.9 nfet_03v3_nvt
+   * - tail, folding sources, PMOS cascodes
+     - 1 x 2/4, 2 x 5.6/4, 1 x 5.6/2
+     - the same
+   * - NMOS cascodes, mirror
+     - 3 x 2/1, 1 x 2/4
+     - the same
+   * - second stage, its source
+     - 1 x 2/4, 1 x 5.6/4
+     - the same
+   * - compensation
+     - 0.1 pF, 7.07 x 7.07 um
+     - the same
+   * - worst systematic offset
+     - +8.1 uV
+     - +6.8 uV
+   * - least phase margin of the regulation loop
+     - 54.7 deg
+     - 55.7 deg
+   * - supply current, worst corner
+     - 246 nA
+     - 246 nA
+
+The phase margin holds at 1:1 and 10:1, at the largest current of each ratio in both directions, where the replica current is least and greatest, with the cascode, the replica drain node and the other nine units on the gate line. Of the 24 amplifiers of the designs file, a larger first stage (three folding fingers) reaches 110 uV, because its mirror then runs at twice the second stage's density. Together the two amplifiers draw 0.42 uA (ss_cold_low) to 0.49 uA (ff_hot_high) against the plan's 0.5 uA line. Each millivolt of offset moves the copy at 100 nA by up to 0.64 %, so the offsets cost at most 0.01 %, and no auto-zero is needed.
+
+Gate cut
+^^^^^^^^
+
+The series switches are one finger each, 5.6/2 um (P) and 2/2 um (N) (review case R10). The pulls to the rail are single 0.42/2 um devices, whose off current comes from the logic-width data of the tables (doc/tables.rst). At 1:1 the P pull leaks into the nine gates through the closed switch and moves the copy at 100 nA by 0.093 % at ff_hot_high, within the 0.1 % that the designs file allows before it stacks the pulls. The cut line charges from GP when the switch closes (review case R12). The switch is closed slowly: its gate falls at 0.41 V/us, and the switch then follows its gate as a source follower, so the nine gates (0.24 pF at most) draw at most 100 nA from GP for about 1.7 us. The loop holds GP against that current. With 1 uA and 10 uA flowing either way, GP moves by at most 6.8 mV on 10 kOhm, 6.7 mV on 1 MOhm and 54 mV on the Randles cell, and WE by 4.0, 15.9 and 4.2 mV (ss_hot_low). Joining the lines at once would move GP by 86 to 305 mV. The gate drive that gives the slope is part of the control logic of the generator step.
+
+Copy error
+^^^^^^^^^^
+
+The systematic copy error comes from the regulation offsets through the units' output conductance, from the cut's leakage at 1:1, and from the off steering and dump switches. Each polarity carries its share of the quiescent current, so its error counts in full. The worst is 0.097 % at 1:1 (ff_hot_high, WE 0.25 V, +100 nA, of which the cut is 0.092 %) and 0.012 % at 10:1 (fs, -1 uA, the off N steering switches), against the 2 % of the replica_error row. The unit length of 2 um is kept: it leaves that margin, and no longer MP meets step 1's requirements at the chosen idle minimum.
+
+Under mismatch (tt, WE at VDD/2), the sigma of the copy error is 41.5 % at +100 nA and 42.9 % at -100 nA at 1:1, 4.0 % and 5.2 % at 1 uA, 1.5 % and 1.7 % at 10 uA, and at 10:1 9.4 % and 12.1 % at 1 uA and 3.6 % and 3.9 % at 10 uA. It comes from the kit's threshold mismatch of every finger (finch/mismatch.py): the mean of the replica fingers against that of the output fingers, the regulating amplifier's input offset, and at 1:1 the nine unregulated cascodes. The quiescent current multiplies it at the least currents, so replica_error_mc (3 sigma within 2 %) is not met, as the plan expects before the chopped mirrors of later work.
+
+Supply current
+^^^^^^^^^^^^^^
+
+The supply current with every part sized is in the table of the supply current section above.
+
+Proof of the replica side
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+build/size/replica_tb.spice holds the bias block fed from IBIAS, the output stage with ideal stack and pair currents holding WE at VSET, the shift devices, both replica arrays with their cascodes, steering switches and gate cut, and both regulating amplifiers. Output units, replica units and the amplifiers' input devices are drawn one instance per finger, so a mismatch run draws each finger on its own. tests/test_replica_proof.py runs it at tt, ss_cold_low and ff_hot_high, at 100 nA and 10 uA at 1:1 and 10 uA and 100 uA at 10:1, both directions, WE at 0.25 V, VDD/2 and VDD - 0.25 V (24 cases a corner), and compares the copy error and both offsets with the predictions made with the same stand-ins. An error must agree within 30 %, or within 0.03 percentage points where the prediction is below 0.1 %. An offset must agree within 30 %, or within the offset that moves the copy by 0.03 percentage points. All 72 cases pass. Some cases, predicted / bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and case
+     - copy error (%)
+     - offset P (uV)
+     - offset N (uV)
+   * - tt, 1:1, +100 nA, VDD/2
+     - +0.0074 / -0.0071
+     - +4.77 / +5.24
+     - +2.16 / +1.85
+   * - tt, 1:1, -100 nA, 0.25 V
+     - -0.0069 / +0.0180
+     - +4.90 / +5.40
+     - +2.82 / +2.79
+   * - tt, 10:1, +100 uA, VDD - 0.25 V
+     - -0.0015 / -0.0015
+     - +5.22 / +5.55
+     - +2.45 / +2.13
+   * - ss_cold_low, 1:1, +100 nA, VDD/2
+     - -0.0053 / -0.0150
+     - +5.13 / +8.53
+     - -0.42 / -1.14
+   * - ss_cold_low, 1:1, +10 uA, VDD/2
+     - -0.0053 / -0.0053
+     - +5.46 / +8.96
+     - -0.21 / -0.87
+   * - ff_hot_high, 1:1, +100 nA, VDD/2
+     - -0.0867 / -0.0853
+     - +4.36 / +3.98
+     - +4.65 / +4.18
+   * - ff_hot_high, 1:1, +100 nA, 0.25 V
+     - -0.0874 / -0.0962
+     - +4.49 / +4.12
+     - +6.09 / +4.89
+   * - ff_hot_high, 10:1, +100 uA, VDD - 0.25 V
+     - -0.0021 / -0.0018
+     - +4.90 / +4.47
+     - +4.99 / +4.52
+
+The largest difference in the copy error is 0.025 percentage points (tt, 1:1, 100 nA, WE at 0.25 V), near the 0.03 allowance. Most of it is ngspice's gmin: with the default 1e-12 S across every device the bench reads -0.0179 % at +100 nA there, and with gmin at 1e-15 S -0.0038 %. At ss_cold_low the P offset reads up to 65 % above the prediction, 3.6 uV, which is far inside the floor of about 60 uV.
+
+build/size/replica_mismatch_tb.spice draws the same replica side thirty times on one bias block. At tt with the kit's mismatch switch on (tt_mm) and ngspice's seed fixed at 1, the sigma of the thirty copies at 100 nA and 1:1 is compared with the prediction made with the bench's stand-ins, within 30 %: MISMATCH_FIGURES. The run takes about seven core-minutes, more than the tests may take in CI, so it runs outside CI with `make proof-mismatch` (pytest -m mismatch), and this comparison is the one on record.
+
 Area
 ~~~~
 
@@ -406,6 +540,9 @@ Area
    * - output and replica arrays with dummies
      - 3000
      - plan
+   * - regulating amplifiers' compensation, 2 x 0.1 pF of sky130_fd_pr__cap_mim_m3_1
+     - 100
+     - sized
    * - bias, regulating amplifiers, switches
      - 2000
      - plan
@@ -413,12 +550,10 @@ Area
      - 5000
      - plan
    * - total, against a limit of 30000
-     - 15800
+     - 15900
      -
 
 The plan budgeted two 2 pF capacitors (2500 um2); the loop needs one.
-
-Still unsized: the mirror length, the shift devices, the regulating amplifiers and the gate cut. The regulating amplifiers and the logic stand in the budget lines above.
 
 Replica core
 ------------

@@ -371,10 +371,14 @@ FAULTS = {
                     "slice.tail.length_um = 3 um is not a tabled length"),
     "master length": (lambda folder: variant(folder, "designs.toml", p_length_um="5.0"),
                       "bias.p_length_um = 5 um is not a tabled length"),
-    "shift length": (lambda folder: variant(folder, "designs.toml", shift_length_um="[0.5, 0.52]"),
-                     "bias.shift_length_um = 0.52 um is not a tabled length of nfet_01v8_lvt"),
+    "shift chain length": (lambda folder: variant(folder, "designs.toml", shift_p_chain_um="[1.0, 4.2]"),
+                           "bias.shift_p_chain_um = 4.2 um is not a tabled length of nfet_01v8_lvt"),
+    "shift chain count": (lambda folder: variant(folder, "designs.toml", shift_n_chain_um="[4.0]"),
+                          "bias.shift_n_chain_um must give the lengths of its two diodes"),
     "shift pair": (lambda folder: variant(folder, "designs.toml", shift_na="[100]"),
-                   "bias.shift_na and bias.shift_length_um must each give (P, N)"),
+                   "bias.shift_na must give (P, N)"),
+    "shift allowance": (lambda folder: variant(folder, "designs.toml", shift_error="0"),
+                        "bias.shift_error = 0 is outside 0.0001 to 1"),
     "reference length": (lambda folder: variant(folder, "designs.toml",
                                                 tail_reference="{ length_um = 2.0, fingers = 1 }"),
                          "slice.tail and slice.tail_reference must have one length"),
@@ -411,8 +415,8 @@ def test_first_stage_case_is_accepted():
 # the batch solver and the table crossing
 
 def rows(case, which):
-    return solver.Case(*(getattr(case, field.name)[which] for field in dataclasses.fields(solver.Case)
-                         if field.name != "pair"))
+    return solver.Case(**{field.name: getattr(case, field.name)[which] for field in dataclasses.fields(solver.Case)
+                          if getattr(case, field.name) is not None})
 
 
 def test_batch_solve_matches_each_problem_alone(sizer, evaluation):

@@ -131,6 +131,7 @@ def test_mismatch_sigma_against_thirty_samples(sizing, predictions, limit_corner
         key = f"ratio1_{'+' if current > 0 else '-'}100nA"
         expected = predictions["mismatch"][key]
         sigma = statistics.stdev(values)
+        print(f"{key}: predicted {expected:.2f} %, 30 samples {sigma:.2f} % (mean {statistics.mean(values):+.2f} %)")
         if abs(sigma / expected - 1) > TOLERANCE:
             missed.append(f"{key}: predicted {expected:.2f} %, 30 samples {sigma:.2f} %")
     assert not missed, "; ".join(missed)

@@ -90,6 +90,8 @@ class Sizer:
         self.models = models
         self.by_name = {corner.name: corner for corner in corners}
         named = [design.drive_corner, design.idle_corner, *(design.loop["proof_corners"] if design.loop else ())]
+        if design.replica:
+            named += [*design.replica["proof_corners"], design.replica["mismatch_corner"]]
         for name in named:
             if name not in self.by_name:
                 raise FinchError(f"{design.path}: corner {name!r} is not a corner of {design.limits}")

@@ -230,6 +230,17 @@ class Design:
         for ratio in (1, 10):
             found[f"ratio_{ratio}"] = tuple(value * 1e-9 for value in self._numbers(f"replica.ratio_{ratio}_na", 0.1,
                                                                                     1e6))
+        served = found["ratio_1"] + found["ratio_10"]
+        for value in found["mismatch"]:
+            if not any(abs(value / each - 1) < 1e-6 for each in served):
+                raise FinchError(f"{self.path}: replica.mismatch_na = {value * 1e9:g} is a current that neither ratio "
+                                 "serves")
+        if self.units != 10:
+            raise FinchError(f"{self.path}: [replica] copies 10:1 with one of output.units, which must then be 10")
+        for device in (pfet, nfet):
+            if not any(abs(found["pull_length"] - each) < 1e-9 for each in device.logic_lengths):
+                raise FinchError(f"{self.path}: replica.cut_pull_length_um = {found['pull_length']:g} um is not a "
+                                 f"logic length of {device.name} ({', '.join(f'{each:g}' for each in device.logic_lengths)})")
         for name, device in (("shift_p", pfet), ("shift_n", nfet)):
             found[name] = (self._lengths(f"replica.{name}.lengths_um", device),
                            self._integers(f"replica.{name}.fingers", 1, 256))
@@ -247,12 +258,11 @@ class Design:
                                  + ", ".join(REGULATOR_PARTS))
             found["regulator"].append({part: self._integer(f"replica.regulator {part}", 1, 64, variant[part])
                                        for part in REGULATOR_PARTS})
-        for key in ("proof_corners", "mismatch_corner"):
-            value = self._value(f"replica.{key}")
-            names = value if isinstance(value, list) else [value]
-            if not names or not all(isinstance(each, str) and each for each in names):
-                raise FinchError(f"{self.path}: replica.{key} must name corners")
-            found[key] = tuple(names) if isinstance(value, list) else value
+        corners = self._value("replica.proof_corners")
+        if not isinstance(corners, list) or not corners or not all(isinstance(each, str) and each for each in corners):
+            raise FinchError(f"{self.path}: replica.proof_corners must list corner names")
+        found["proof_corners"] = tuple(corners)
+        found["mismatch_corner"] = self._text("replica.mismatch_corner")
         return found
 
     def _bias(self):

@@ -66,6 +66,12 @@ class Network:
         unknown nodes to AC currents driven into them.
         """
         n = len(self.unknown)
+        for name in known:
+            if name not in self.known:
+                raise FinchError(f"{name} is not a known node of the network")
+        for name in injected or {}:
+            if name not in self.unknown:
+                raise FinchError(f"a current can only be injected into an unknown node, not {name}")
         values = np.zeros((self.count, len(self.known)), dtype=complex)
         for name in self.known:
             values[:, self.index[name] - n] = np.broadcast_to(np.asarray(known.get(name, 0.0)), (self.count,))

@@ -148,8 +148,8 @@ class Regulator:
             return fo, so, up - down
 
         second = self.load.current(corner, vdd - vbfp, vdd - output, 0.0)
+        # a second stage that leaves its table gives NaN, which the choice then counts as the worst offset
         between = self.second.gate(corner, second, np.maximum(output, self.second.bank.vds[0]), 0.0)
-        between = np.where(np.isfinite(between), between, d)
         fo, so, net = first_stage(between)
         gm = self.input.quantity("GM", corner, common - t, fd - t, t)
         step = 0.002
@@ -363,7 +363,9 @@ class Side:
         bank = self.p if polarity == "p" else self.n
         lengths, fingers = r[f"shift_{polarity}"]
         corner = conditions.corner
-        least = np.abs(conditions.current) <= min(r["ratio_1"] + r["ratio_10"]) * (1 + 1e-9)
+        least = np.zeros(len(conditions), dtype=bool)
+        for ratio in RATIOS:
+            least |= _same(np.abs(conditions.current), min(r[f"ratio_{ratio}"]))
         every = np.arange(len(self.models.corners))
         found = []
         for length in lengths:
@@ -401,6 +403,11 @@ class Side:
         corner = self.models.corners[conditions.corner[k]].name
         text = f"{corner}, WE {conditions.we[k]:.3f} V, {_current(conditions.current[k])}"
         return text + (f", {ratio}:1" if ratio else "")
+
+
+def _same(values, value):
+    """Currents equal to a value within a part in a million, with no absolute slack."""
+    return np.isclose(values, value, rtol=1e-6, atol=0.0)
 
 
 def _current(value):
@@ -642,7 +649,7 @@ class Sizer:
             least = np.full(len(rows), np.inf)
             for ratio in RATIOS:
                 largest = max(abs(value) for value in currents(r, ratio))
-                keep = np.flatnonzero(np.isclose(np.abs(rows.current), largest) & open_rows)
+                keep = np.flatnonzero(_same(np.abs(rows.current), largest) & open_rows)
                 full = np.where(open_rows, np.inf, np.nan)
                 if keep.size:
                     subset = rows.take(keep)
@@ -686,7 +693,7 @@ class Sizer:
         magnitudes = values or r["mismatch"]
         found = {}
         for ratio in RATIOS:
-            served = [value for value in magnitudes if any(np.isclose(value, abs(each)) for each in currents(r, ratio))]
+            served = [value for value in magnitudes if any(_same(value, abs(each)) for each in currents(r, ratio))]
             rows = np.flatnonzero((conditions.corner == k) & np.isclose(conditions.we, vdd / 2)
                                   & np.isin(np.round(np.abs(conditions.current) * 1e12),
                                             np.round(np.array(served) * 1e12)))
@@ -838,7 +845,7 @@ class Sizer:
         r = self.requirement
         conditions = self.conditions
         least = min(abs(value) for value in currents(r, 1))
-        rows = np.isclose(np.abs(conditions.current), least)
+        rows = _same(np.abs(conditions.current), least)
         slopes = sensitivity(self.side, stage, conditions)
         chosen_error = _worst(np.where(rows, np.abs(copies[1].error), -np.inf), conditions, self.side, "greatest")
         chosen_slope = _worst(np.where(rows, np.maximum(slopes["p"], slopes["n"]), -np.inf), conditions, self.side,
@@ -1082,7 +1089,7 @@ def size(sizer, evaluation, outcome, points, loop=None, counts=None, capacitor=N
     # gate cut: the least stack of pulls whose leakage keeps the copy at the least current of 1:1 within the
     # allowance at every corner
     least = min(abs(value) for value in currents(r, 1))
-    rows = np.isclose(np.abs(conditions.current), least)
+    rows = _same(np.abs(conditions.current), least)
     for stack in r["pull_stack"]:
         stage, solved, offsets, copies = step.evaluate(conditions, amplifiers, stack)
         cut = gate_cut(side, conditions.corner, stage, stack)
@@ -1108,9 +1115,11 @@ def size(sizer, evaluation, outcome, points, loop=None, counts=None, capacitor=N
     jump = step.jump(loop, counts, capacitor) if loop is not None else {}
     proof = step.proof(amplifiers, cut["stack"])
     length = step.length(points, evaluation, copies, stage)
-    return Result(shift_choices, shift, tried, amplifiers, max(each.capacitor for each in amplifiers.values()),
-                  cut, conditions, copies, worst, mismatch, {"total": supply, "lines": lines}, regulators, jump,
-                  proof, length, failures)
+    result = Result(shift_choices, shift, tried, amplifiers, max(each.capacitor for each in amplifiers.values()),
+                    cut, conditions, copies, worst, mismatch, {"total": supply, "lines": lines}, regulators, jump,
+                    proof, length, failures)
+    result.lines = side.lines
+    return result
 
 
 def sensitivity(side, stage, conditions):

@@ -440,6 +440,10 @@ def replica_section(sizer, outcome, result, capacitor_side):
                          "met" if each.feasible else "; ".join(each.failures)])
     out += [_table(["side", "shift device", "cascode margin mV", "unit margin mV", "edge drive", "verdict"], rows),
             ""]
+    rows = [[corner.name, f"{result.lines['sp'][k]:.3f}", f"{result.lines['sn'][k]:.3f}"]
+            for k, corner in enumerate(corners)]
+    out += ["The shift-device gate lines at the bias block's currents, in V:", "",
+            _table(["corner", "SP", "SN"], rows), ""]
     chosen = result.shift
     out += [f"Chosen: P {chosen['p'].fingers} x {design.pfet.finger_width:g}/{chosen['p'].length:g}, N "
             f"{chosen['n'].fingers} x {design.nfet.finger_width:g}/{chosen['n'].length:g}.", ""]
