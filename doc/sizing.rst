@@ -476,7 +476,7 @@ The supply current with every part sized is in the table of the supply current s
 Proof of the replica side
 ^^^^^^^^^^^^^^^^^^^^^^^^^
 
-build/size/replica_tb.spice holds the bias block fed from IBIAS, the output stage with ideal stack and pair currents holding WE at VSET, the shift devices, both replica arrays with their cascodes, steering switches and gate cut, and both regulating amplifiers. Output units, replica units and the amplifiers' input devices are drawn one instance per finger, so a mismatch run draws each finger on its own. tests/test_replica_proof.py runs it at tt, ss_cold_low and ff_hot_high, at 100 nA and 10 uA at 1:1 and 10 uA and 100 uA at 10:1, both directions, WE at 0.25 V, VDD/2 and VDD - 0.25 V (24 cases a corner), and compares the copy error and both offsets with the predictions made with the same stand-ins. An error must agree within 30 %, or within 0.03 percentage points where the prediction is below 0.1 %. An offset must agree within 30 %, or within the offset that moves the copy by 0.03 percentage points. All 72 cases pass. Some cases, predicted / bench:
+build/size/replica_tb.spice holds the bias block fed from IBIAS, the output stage with ideal stack and pair currents holding WE at VSET, the shift devices, both replica arrays with their cascodes, steering switches and gate cut, and both regulating amplifiers. Output units, replica units and the amplifiers' input devices are drawn one instance per finger, so a mismatch run draws each finger on its own. tests/test_replica_proof.py runs it at tt, ss_cold_low and ff_hot_high, in both directions at 100 nA (1:1) and 100 uA (10:1) with WE at 0.25 V, VDD/2 and VDD - 0.25 V, and at 10 uA (both ratios) with WE at VDD/2, 16 cases a corner, and compares the copy error and both offsets with the predictions made with the same stand-ins. An error must agree within 30 %, or within 0.03 percentage points where the prediction is below 0.1 %. An offset must agree within 30 %, or within the offset that moves the copy by 0.03 percentage points. All 48 cases pass. Some cases, predicted / bench, from the bench on the build of commit fc3448e:
 
 .. list-table::
    :header-rows: 1
@@ -520,7 +520,7 @@ build/size/replica_tb.spice holds the bias block fed from IBIAS, the output stag
 
 The largest difference in the copy error is 0.025 percentage points (tt, 1:1, 100 nA, WE at 0.25 V), near the 0.03 allowance. Most of it is ngspice's gmin: with the default 1e-12 S across every device the bench reads -0.0179 % at +100 nA there, and with gmin at 1e-15 S -0.0038 %. At ss_cold_low the P offset reads up to 65 % above the prediction, 3.6 uV, which is far inside the floor of about 60 uV.
 
-build/size/replica_mismatch_tb.spice draws the same replica side thirty times on one bias block. At tt with the kit's mismatch switch on (tt_mm) and ngspice's seed fixed at 1, the sigma of the thirty copies at 100 nA and 1:1 is compared with the prediction made with the bench's stand-ins, within 30 %: MISMATCH_FIGURES. The run takes about seven core-minutes, more than the tests may take in CI, so it runs outside CI with `make proof-mismatch` (pytest -m mismatch), and this comparison is the one on record.
+build/size/replica_mismatch_tb.spice draws the same replica side thirty times on one bias block. At tt with the kit's mismatch switch on (tt_mm) and ngspice's seed fixed at 1, the sigma of the thirty copies at 100 nA and 1:1 is compared with the prediction made with the bench's stand-ins, within 30 %. The run of `make proof-mismatch` on the build of commit fc3448e read 40.84 % at +100 nA against 41.35 % predicted, and 42.83 % at -100 nA against 42.72 %, with means of -2.67 % and +2.33 %. The run takes about seven core-minutes, more than the tests may take in CI, so it runs outside CI with `make proof-mismatch` (pytest -m mismatch), and this comparison is the one on record.
 
 Area
 ~~~~

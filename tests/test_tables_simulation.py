@@ -105,12 +105,38 @@ def test_source_bulk_between_grid_points(table_of, tmp_path):
     assert math.isclose(reference["ID"], 0.229e-6, rel_tol=0.02)
 
 
-@pytest.mark.parametrize("device, length, vgs, vds, tolerance", LOGIC)
-def test_logic_width_ff_hot(device, length, vgs, vds, tolerance, table_of, tmp_path):
+@pytest.fixture(scope="module")
+def logic_points(tmp_path_factory):
+    """Drain currents of every LOGIC point from one ngspice run at ff and 85 C, each device with its own sources."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
     from finch import pdk
 
+    folder = tmp_path_factory.mktemp("logic")
+    lines = ["logic-width operating points", f".lib {pdk_root() / 'sky130A/libs.tech/combined/sky130.lib.spice'} ff",
+             ".temp 85"]
+    for k, (device, length, vgs, vds, _) in enumerate(LOGIC):
+        dev = pdk.device(device)
+        sign = 1 if dev.polarity == "n" else -1
+        lines += [f"vg{k} g{k} 0 {sign * vgs}", f"vd{k} d{k} 0 {sign * vds}", f"vm{k} d{k} n{k} 0",
+                  f"x{k} n{k} g{k} 0 0 {dev.subcircuit} w={dev.logic_width} l={length}"]
+    lines += [".control", "op", *(f"print i(vm{k})" for k in range(len(LOGIC))), ".endc", ".end"]
+    (folder / "logic.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    found = {int(k): float(value) for k, value in re.findall(r"^i\(vm(\d+)\) = (\S+)$", result.stdout, re.MULTILINE)}
+    assert sorted(found) == list(range(len(LOGIC))), result.stdout[-2000:]
+    return {k: (1 if pdk.device(LOGIC[k][0]).polarity == "n" else -1) * found[k] for k in found}
+
+
+# one worker takes every point, so that the deck runs once
+@pytest.mark.xdist_group("logic points")
+@pytest.mark.parametrize("index", range(len(LOGIC)), ids=[f"{item[0]}-{item[1]}-{item[2]}-{item[3]}" for item in LOGIC])
+def test_logic_width_ff_hot(index, logic_points, table_of):
+    device, length, vgs, vds, tolerance = LOGIC[index]
     table = table_of(device, "ff", 85)
-    width = pdk.device(device).logic_width
-    reference = operating_point(tmp_path, device, "ff", 85, length, vgs, vds, 0.0, width=width)
     looked_up = table.logic_current(length, vgs, vds)
-    assert abs(looked_up / reference["ID"] - 1) < tolerance, f"table {looked_up:.4g} A, ngspice {reference['ID']:.4g} A"
+    reference = logic_points[index]
+    assert abs(looked_up / reference - 1) < tolerance, f"table {looked_up:.4g} A, ngspice {reference:.4g} A"

@@ -260,7 +260,7 @@ def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="
                                                                      (regulator_side, regulator_side), cases)
                 benches["replica_mismatch_tb.spice"] = testbench.replica_mismatch_deck(
                     design, chosen, outcome, result, (regulator_side, regulator_side), MISMATCH_COPIES,
-                    replica_sizing.PROOF_CURRENTS[1][0])
+                    replica_sizing.MISMATCH_CURRENT)
                 text += "\n" + report.replica_section(sizer, outcome, result, (regulator_side, regulator_side))
                 worst = max(result.supply["total"], key=result.supply["total"].get)
                 echo(f"size: replica side: shift devices {result.shift['p'].fingers} and {result.shift['n'].fingers} "

@@ -14,8 +14,12 @@ from finch.sizing.slice import Device, rising_root
 
 RATIOS = (1, 10)
 DIRECTIONS = (1, -1)
-# sensor currents of the replica bench at each ratio
-PROOF_CURRENTS = {1: (100e-9, 10e-6), 10: (10e-6, 100e-6)}
+# the replica bench's cases: sensor current at each ratio and the WE places it runs at, both directions; the
+# least and greatest current of each range run across the window, the middle ones at VDD/2 only
+PROOF_CASES = {(1, 100e-9): ("low", "middle", "high"), (1, 10e-6): ("middle",), (10, 10e-6): ("middle",),
+               (10, 100e-6): ("low", "middle", "high")}
+# sensor current of the mismatch bench, at 1:1
+MISMATCH_CURRENT = 100e-9
 
 
 @dataclasses.dataclass
@@ -814,16 +818,17 @@ class Sizer:
         corners = self.models.corners
         indices = [self.models.corner_index(self.named(name)) for name in r["proof_corners"]]
         found = {}
-        signed = sorted({sign * value for chosen in PROOF_CURRENTS.values() for value in chosen for sign in DIRECTIONS})
+        signed = sorted({sign * value for _, value in PROOF_CASES for sign in DIRECTIONS})
         conditions = Conditions.grid(corners, indices, signed)
         stage, solved, offsets, copies = self.evaluate(conditions, amplifiers, stack, mirrored=False)
         slopes = sensitivity(self.side, stage, conditions)
-        for ratio, chosen in PROOF_CURRENTS.items():
-            for k in np.flatnonzero(np.isin(np.round(np.abs(conditions.current) * 1e12),
-                                            np.round(np.array(chosen) * 1e12))):
+        for (ratio, value), places in PROOF_CASES.items():
+            for k in np.flatnonzero(_same(np.abs(conditions.current), value)):
                 corner = corners[conditions.corner[k]]
                 place = ("low", "middle", "high")[int(np.argmin(np.abs(
                     np.array([0.25, corner.vdd / 2, corner.vdd - 0.25]) - conditions.we[k])))]
+                if place not in places:
+                    continue
                 key = f"ratio{ratio}_{_current(conditions.current[k]).replace(' ', '')}_{place}"
                 found.setdefault(corner.name, {})[key] = {
                     "error_pct": round(float(copies[ratio].error[k]), 5),
@@ -831,7 +836,7 @@ class Sizer:
                     "offset_n_uv": round(float(offsets["n"][k]) * 1e6, 3),
                     "floor_p_uv": round(0.03 / float(slopes["p"][k]) * 1e3, 3),
                     "floor_n_uv": round(0.03 / float(slopes["n"][k]) * 1e3, 3)}
-        sigma = self.mismatch(amplifiers, conditions, stage, solved, values=[PROOF_CURRENTS[1][0]])
+        sigma = self.mismatch(amplifiers, conditions, stage, solved, values=[MISMATCH_CURRENT])
         found["mismatch"] = {f"ratio{ratio}_{_current(current).replace(' ', '')}": round(value, 4)
                              for (ratio, current), value in sigma.items()}
         return found

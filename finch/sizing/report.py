@@ -468,7 +468,13 @@ def replica_section(sizer, outcome, result, capacitor_side):
     for polarity, each in result.amplifier.items():
         out += [f"Chosen {polarity.upper()}: {each.label(design)}, compensation {each.capacitor * 1e12:g} pF of "
                 f"sky130_fd_pr__cap_mim_m3_1 ({capacitor_side[0]:g} x {capacitor_side[1]:g} um)."]
-    out += [""]
+    slope = result.length["slope"][0]
+    cost = max(abs(each.offset[0]) for each in result.amplifier.values()) * 1e3 * slope
+    out += ["", f"At the least current of 1:1 each millivolt of offset moves the copy by up to {slope:.2f} %, so the "
+            f"chosen amplifiers' worst offset costs at most {cost:.4f} %"
+            + (", and they need no auto-zero." if max(abs(each.offset[0]) for each in result.amplifier.values())
+               <= r["offset"] else f"; the {r['offset'] * 1e6:g} uV budget is missed, and the amplifiers must be "
+               "auto-zeroed in the generator step."), ""]
 
     # the copy
     conditions = result.conditions
