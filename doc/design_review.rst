@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan had a design review before any design work. A second reading of the plan followed, then a review of the first cell as built, one of the plan as changed after it, and one of the sizing plan for the steps after the output stage. Each finding below came with a failing case, and its fix stands in the plan. The last column names the test or run that covers the finding in this tree, or the later step that adds it. A pending key refers to a row of signoff/pending.
+The channel plan had a design review before any design work. A second reading of the plan followed, then a review of the first cell as built, one of the plan as changed after it, one of the sizing plan for the steps after the output stage, one of the sized loop and the generator plan, and one of the sized replica side. Each finding below came with a failing case. The fixes of the plan's reviews stand in the plan, and those of the replica side's review in the sizing core. The last column names the test or run that covers the finding in this tree, or the later step that adds it. A pending key refers to a row of signoff/pending.
 
 First review
 ------------
@@ -220,3 +220,85 @@ After the output stage was sized, the plan gained the sized budget, hand estimat
      - The bias line is built up from its branches in the sizing report, with the shift-device gates at 0.1 to 0.2 uA a side.
      - The sizing report builds the bias block up from IBIAS and ten branches, with the shift-device gates at 100 nA a side: 1.24 uA at tt and 1.30 uA at ff_hot_high (doc/sizing.rst, Bias block). tests/test_first_stage_proof.py compares each branch and the bias supply with the first-stage bench.
 
+
+Review of the sized loop and the generator plan
+-----------------------------------------------
+
+The sizing core's loop landed with its amplifier bench. Runs of copies of that bench found R17, and a reader who had no part in the changes that followed found R18 to R22. The fixes stand in the plan and wait for the repairs of the loop review and for the generator step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - Nothing drives the native pair's series switches, and the amplifier bench holds them closed. At tt with WE at 1.25 V the loop gain at 10 kHz reads 22.4 dB against 38.6 dB in the model, and the supply-to-WE gain -7.8 dB against -59.2 dB.
+     - serious (psrr, phase_margin, headroom)
+     - A comparator inside the channel drives the switches.
+     - The comparator comes with the generator step (finch:generator), and loopgain and psrr at VDD - 0.25 V with the channel (channel:spec:phase_margin, channel:spec:psrr).
+   * - R18
+     - At ss_hot_low a trip 0.15 to 0.2 V above VSW comes after the native pair reaches triode, and the supply-to-WE gain reads -39.4 dB at WE 0.985 V.
+     - serious (psrr)
+     - The trip is taken from a native replica under a copy of the folding source, saturation is checked across the whole window, and psrr reads both sides of the trip.
+     - The saturation check across the window comes with the repairs of the loop review, the comparator with the generator step, and psrr with the channel (channel:spec:psrr).
+   * - R19
+     - A switch event with the cut pair's tail left to fall moves WE by 74 mV with a 50 ns edge and 6.9 mV with a 5 us edge on 10 kOhm.
+     - serious (replica_error)
+     - The cut pair's tail is held at its working level, and the switch gates move in at least 20 us.
+     - The VSET ramp of the headroom bench, with the channel (channel:spec:headroom).
+   * - R20
+     - The limits file sets the capacitors low at the ff corners, while the model and the proof benches use the typical MIM, so the bench's margin on 10 kOhm at ff_cold_high falls from 49.8 to 46.5 degrees.
+     - serious (phase_margin)
+     - Each corner's capacitor setting in the model and the proof benches.
+     - The repairs of the loop review. The loop model still takes the typical MIM (doc/sizing.rst, Loop).
+   * - R21
+     - The 31.625 um square MIM of the loop exceeds the kit generator's 30 um, which Magic clamps with only a message, and LVS then fails.
+     - serious (phase_margin, lvs)
+     - The capacitor is a count of units no larger than 30 um on a side.
+     - The repairs of the loop review. The regulating amplifiers' capacitors are 10 x 10 um.
+   * - R22
+     - A headroom sweep from 0 to VDD and back with both signs is about 604 dc points, and the amplifier bench alone took 94 s of CPU at tt with gmin stepping at 603 of them.
+     - moderate (CI time)
+     - One dc sweep upward and a transient VSET ramp across the trip.
+     - The headroom bench's CPU time in the CI log, with the channel (channel:spec:headroom).
+
+Review of the replica side
+--------------------------
+
+The replica side landed with its bench (build/size/replica_tb.spice). A reader who had no part in it ran copies of that bench at conditions that the proof does not use, each ngspice run on one thread in HSPICE mode (38 runs, 19 core-minutes), and found R23 to R26. The bench's class-AB stand-in holds WE through a transconductance into GP, so for transients and loop gains the reader gave it a dominant pole and a load, and the WE figures of those runs depend on that stand-in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R23
+     - At tt with +10 uA, a change from 10:1 to 1:1 with RANGE and its complement ramped at the sized 0.41 V/us: each pull conducts while its series switch is half closed, so up to 1.54 uA flows from GN through the N pull and 0.42 uA from GP through the P pull, and GP moves 20 mV, GN 29 mV and WE 35 mV (64 mV at ff_hot_high, -10 uA). The slope is then worse than a 10 ns edge. The sizing core modelled the P side's charge only.
+     - moderate (replica_error at range changes)
+     - Break before make: the pulls are released with a fast edge before the switches ramp, and the switches open before the pulls close. The sizing core predicts both gate lines together. In the same copy this moved GP by 3.7 mV, GN by 2.9 mV and WE by 5.2 mV.
+     - The sizing core predicts GP, GN and WE moves for both sides (at most 2.9, 4.2 and 0.73 mV on 10 kOhm) and writes the order and the two slopes to build/size/channel.json for the control logic (doc/sizing.rst, Gate cut). Transfer with range changes comes with the channel (channel:spec:replica_error).
+   * - R24
+     - With 0.1 pF of compensation the P regulation loop reads a phase margin of 51.9 degrees at ff_cold_high and a gain margin of only 5.4 dB at tt, its offset rings at about 2.8 MHz, and about 40 fF of wiring on the replica drain takes the margin below 45 degrees. The model read 54.7 degrees and had no gain margin.
+     - moderate (replica_error after extraction)
+     - A gain margin of 10 dB and 50 fF of wiring on the replica drain in the model, which then takes 0.2 pF.
+     - tests/test_replica_proof.py compares both loops at four points at tt with a double-injection bench (build/size/regulation_tb.spice): the unity-gain frequency within 3 % and the phase margin within 1 degree. The gain margin is a listed miss of the model in all eight cases: 8.4 to 9.8 dB (P) and 11.6 to 14.6 dB (N) in the bench, so the P loop keeps less than 10 dB (doc/sizing.rst, Proof of the replica side; finch:proof).
+   * - R25
+     - The replica bench's stand-in swings WE from -0.01 V to 1.53 V in a transient with no step applied, so it cannot back a claim about transients.
+     - minor (bench)
+     - The replica bench is a DC bench, and the regulation bench an AC bench. Settling and range changes are judged by the transfer bench on the channel.
+     - The transfer bench with the channel (channel:spec:replica_error).
+   * - R26
+     - With ngspice's default trapezoidal integration, IOUT alternates by 3.5 % from point to point for more than 25 us after a range change at tt while every node has settled, and reads 2.5 % 20 us after it. With gear integration the same case reads 0.000 %.
+     - minor (replica_error, a false failure)
+     - The transfer bench's transients use gear integration, or average IOUT.
+     - The transfer bench with the channel (channel:spec:replica_error).
+
+The same runs held at DC at all seven corners with 36 cases a corner (the bench's cases and 1 uA at both ratios): the worst copy error was -0.096 % (ff_hot_high, 1:1, 100 nA, WE 0.25 V, against -0.087 to -0.097 % predicted), 10:1 stayed within 0.003 % everywhere, the offsets within 9.9 uV (P) and 5.6 uV (N), the P cascode kept 47 mV above VDSAT at ss_cold_low (22 mV over its requirement, as predicted), and the bias block and the regulating amplifiers drew what the supply table gives within 0.01 uA. Sensor-current steps of a decade at both ratios settled within 2 % in 0.4 to 2.6 us. The reader did not run AC or transients at sf, fs or ss_hot_low (but one range change), range changes at 1 uA, the 1 MOhm and Randles loads, the real first stage or mismatch.

@@ -442,24 +442,29 @@ A one-stage folded cascode is balanced only where its output equals its own mirr
      - 1 x 2/4, 1 x 5.6/4
      - the same
    * - compensation
-     - 0.1 pF, 7.07 x 7.07 um
+     - 0.2 pF, 10 x 10 um
      - the same
    * - worst systematic offset
      - +8.1 uV
      - +6.8 uV
    * - least phase margin of the regulation loop
-     - 54.7 deg
-     - 55.7 deg
+     - 76.1 deg
+     - 64.3 deg
+   * - least gain margin of the regulation loop, model
+     - 13.3 dB
+     - 14.8 dB
    * - supply current, worst corner
      - 246 nA
      - 246 nA
 
-The phase margin holds at 1:1 and 10:1, at the largest current of each ratio in both directions, where the replica current is least and greatest, with the cascode, the replica drain node and the other nine units on the gate line. Of the 24 amplifiers of the designs file, a larger first stage (three folding fingers) reaches 110 uV, because its mirror then runs at twice the second stage's density. Together the two amplifiers draw 0.42 uA (ss_cold_low) to 0.49 uA (ff_hot_high) against the plan's 0.5 uA line. Each millivolt of offset moves the copy at 100 nA by up to 0.64 %, so the offsets cost at most 0.01 %, and no auto-zero is needed.
+The margins hold at 1:1 and 10:1, at the largest current of each ratio in both directions, where the replica current is least and greatest, with the cascode, the replica drain node with 50 fF of wiring and the other nine units on the gate line. The designs file asks for a phase margin of 45 degrees and a gain margin of 10 dB, and the least capacitor of 0.1, 0.2, 0.5 and 1 pF that gives both is kept. The gain margin and the wiring allowance came from the review of the replica side (doc/design_review.rst, R24): with 0.1 pF the model read 54.7 degrees, while the bench's loops read 51.9 degrees and a gain margin of only 5.4 dB. Of the 24 amplifiers of the designs file, a larger first stage (three folding fingers) reaches 110 uV, because its mirror then runs at twice the second stage's density. Together the two amplifiers draw 0.42 uA (ss_cold_low) to 0.49 uA (ff_hot_high) against the plan's 0.5 uA line. Each millivolt of offset moves the copy at 100 nA by up to 0.64 %, so the offsets cost at most 0.01 %, and no auto-zero is needed.
 
 Gate cut
 ^^^^^^^^
 
-The series switches are one finger each, 5.6/2 um (P) and 2/2 um (N) (review case R10). The pulls to the rail are single 0.42/2 um devices, whose off current comes from the logic-width data of the tables (doc/tables.rst). At 1:1 the P pull leaks into the nine gates through the closed switch and moves the copy at 100 nA by 0.093 % at ff_hot_high, within the 0.1 % that the designs file allows before it stacks the pulls. The cut line charges from GP when the switch closes (review case R12). The switch is closed slowly: its gate falls at 0.41 V/us, and the switch then follows its gate as a source follower, so the nine gates (0.24 pF at most) draw at most 100 nA from GP for about 1.7 us. The loop holds GP against that current. With 1 uA and 10 uA flowing either way, GP moves by at most 6.8 mV on 10 kOhm, 6.7 mV on 1 MOhm and 54 mV on the Randles cell, and WE by 4.0, 15.9 and 4.2 mV (ss_hot_low). Joining the lines at once would move GP by 86 to 305 mV. The gate drive that gives the slope is part of the control logic of the generator step.
+The series switches are one finger each, 5.6/2 um (P) and 2/2 um (N) (review case R10). The pulls to the rail are single 0.42/2 um devices, whose off current comes from the logic-width data of the tables (doc/tables.rst). At 1:1 the P pull leaks into the nine gates through the closed switch and moves the copy at 100 nA by 0.093 % at ff_hot_high, within the 0.1 % that the designs file allows before it stacks the pulls.
+
+The cut lines charge from GP and GN when the switches close (review case R12). The pulls must be released with a fast edge before the series switches start to close, and the switches opened before the pulls close, because a pull and a half-closed switch together pass current straight from an output gate line to the rail (review case R23). The switches then close slowly: the P switch's gate falls at 0.41 V/us and the N switch's rises at 1.14 V/us, and each switch follows its gate as a source follower, so its nine gates (0.24 pF on the P side and 0.09 pF on the N side at most) draw at most 100 nA from the gate line for about 1.7 us. The loop holds GP and GN against those currents. With 1 uA and 10 uA flowing either way, the loop model moves GP by at most 2.9, 11.5 and 8.9 mV, GN by 4.2, 12.1 and 13.4 mV and WE by 0.73, 3.96 and 0.71 mV on 10 kOhm, 1 MOhm and the Randles cell (ff_hot_high, -10 uA). The two lines pull WE in opposite directions, so WE moves less than either gate line would move it alone. Joining the lines at once would move GP by up to 305 mV and GN by up to 136 mV. The gate drive that gives the slopes and the order is part of the control logic of the generator step.
 
 Copy error
 ^^^^^^^^^^
@@ -520,6 +525,8 @@ build/size/replica_tb.spice holds the bias block fed from IBIAS, the output stag
 
 The largest difference in the copy error is 0.025 percentage points (tt, 1:1, 100 nA, WE at 0.25 V), near the 0.03 allowance. Most of it is ngspice's gmin: with the default 1e-12 S across every device the bench reads -0.0179 % at +100 nA there, and with gmin at 1e-15 S -0.0038 %. At ss_cold_low the P offset reads up to 65 % above the prediction, 3.6 uV, which is far inside the floor of about 60 uV.
 
+build/size/regulation_tb.spice breaks both regulation loops at their cascode gate lines and takes the return ratio by double injection (a voltage in series with the gate line, then a current into the amplifier's output) at the largest current each way of each ratio. tests/test_replica_proof.py runs it at tt and compares the unity-gain frequency (within 30 %), the phase margin (within 10 degrees) and the gain margin (within 3 dB) with the model at the same points, without the wiring allowance. The unity-gain frequency agrees within 3 % and the phase margin within 1 degree, with the bench at 806 to 837 kHz and 86 to 88 degrees (P) and 976 kHz to 1.01 MHz and 85 to 88 degrees (N). The gain margin misses: the model reads 18.9 to 28.2 dB (P) and 20.0 to 30.6 dB (N), the bench 8.4 to 9.8 dB and 11.6 to 14.6 dB. All eight stay in the test as listed misses with both figures. Near 4 MHz the bench's loop has a resonance on the first stage's cascode sources (50 fF added to the NMOS cascode source of the P amplifier takes its gain margin from 8.4 to 3.0 dB, at the folding node to 4.0 dB), while the tables hold no source-side or transcapacitance of a device, so the model damps it. The P loop therefore keeps less than the 10 dB that the designs file asks for. The levers are the source capacitances in the tables and, in the circuit, three folding fingers in place of two, which gives 10.4 dB in the bench at tt for 60 nA more per amplifier; a larger capacitor does not help (0.5 pF gives 9.6 dB). The figures with added capacitance, three folding fingers and 0.5 pF come from copies of the regulation bench at tt on the build of this change.
+
 build/size/replica_mismatch_tb.spice draws the same replica side thirty times on one bias block. At tt with the kit's mismatch switch on (tt_mm) and ngspice's seed fixed at 1, the sigma of the thirty copies at 100 nA and 1:1 is compared with the prediction made with the bench's stand-ins, within 30 %. The run of `make proof-mismatch` on the build of commit fc3448e read 40.84 % at +100 nA against 41.35 % predicted, and 42.83 % at -100 nA against 42.72 %, with means of -2.67 % and +2.33 %. The run takes about seven core-minutes, more than the tests may take in CI, so it runs outside CI with `make proof-mismatch` (pytest -m mismatch), and this comparison is the one on record.
 
 Area
@@ -540,8 +547,8 @@ Area
    * - output and replica arrays with dummies
      - 3000
      - plan
-   * - regulating amplifiers' compensation, 2 x 0.1 pF of sky130_fd_pr__cap_mim_m3_1
-     - 100
+   * - regulating amplifiers' compensation, 2 x 0.2 pF of sky130_fd_pr__cap_mim_m3_1
+     - 200
      - sized
    * - bias, regulating amplifiers, switches
      - 2000
@@ -550,7 +557,7 @@ Area
      - 5000
      - plan
    * - total, against a limit of 30000
-     - 15900
+     - 16000
      -
 
 The plan budgeted two 2 pF capacitors (2500 um2); the loop needs one.

@@ -133,13 +133,15 @@ def phase_p(step, chosen):
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
-@pytest.mark.parametrize("requirement", ["offset", "phase_margin"])
+@pytest.mark.parametrize("requirement", ["offset", "phase_margin", "gain_margin"])
 def test_amplifier_requirement_at_its_limit(requirement, past, step, chosen, phase_p, monkeypatch):
     amplifier = chosen.amplifiers["p"]
     if requirement == "offset":
         figure, failure, floor = abs(amplifier.offset[0]), "offset ", False
-    else:
+    elif requirement == "phase_margin":
         figure, failure, floor = amplifier.phase_margin[0], "phase margin ", True
+    else:
+        figure, failure, floor = amplifier.gain_margin[0], "gain margin ", True
     limit = figure * (1.001 if past == floor else 0.999)
     monkeypatch.setattr(step, "requirement", dict(step.requirement, **{requirement: limit}))
     judged = step._amplifier("p", amplifier.input_length, amplifier.input_fingers, amplifier.parts,
@@ -392,11 +394,22 @@ def test_regulation_crossover_by_hand(polarity, ratio, step, chosen):
     stage, solved, _, _ = step.evaluate(row, chosen.amplifiers, 1)
     amplifier = chosen.amplifiers[polarity]
     cascode = side.cascode(polarity, row.corner, stage[f"x{polarity}"], stage[f"i_m{polarity}"] / side.sizes.units)
-    crossover, margin = replica.regulation_margin(side, polarity, amplifier.regulator, solved[polarity], row, stage,
-                                                  cascode, ratio, amplifier.capacitor, step.frequencies)
+    crossover, margin, _ = replica.regulation_margin(side, polarity, amplifier.regulator, solved[polarity], row,
+                                                     stage, cascode, ratio, amplifier.capacitor, step.frequencies)
     hand = solved[polarity]["gm"][0] / (2 * math.pi * amplifier.capacitor)
     assert hand / 2 < crossover[0] < hand * 2
     assert margin[0] >= step.requirement["phase_margin"]
+
+
+def test_gain_margin_of_three_poles_by_hand():
+    # A / (1 + s/p)^3 crosses -180 degrees at sqrt(3) p, where its magnitude is A / 8
+    frequencies = np.logspace(2, 8, 2401)
+    pole = 1e5
+    gain = 20.0 / (1 + 1j * frequencies / pole) ** 3
+    margin = network.gain_margin(frequencies, np.vstack([gain, gain / 2]))
+    assert margin[0] == pytest.approx(20 * math.log10(8 / 20), abs=0.01)
+    assert margin[1] == pytest.approx(20 * math.log10(16 / 20), abs=0.01)
+    assert network.gain_margin(frequencies, 1 / (1 + 1j * frequencies / pole))[0] == math.inf
 
 
 def test_injected_current_by_hand():

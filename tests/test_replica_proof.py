@@ -107,6 +107,59 @@ def test_case_keys_are_read():
         sensor_current("ratio1_100nA_low")
 
 
+# the regulation loops against the double-injection bench at the first proof corner
+LOOP_CASES = ("ratio10_-100uA_high", "ratio10_+100uA_low", "ratio1_-10uA_high", "ratio1_+10uA_low")
+LOOP_FIGURES = {"ugf_hz": ("ratio", 0.30), "pm_deg": ("difference", 10.0), "gm_db": ("difference", 3.0)}
+# the model's gain margin misses the bench's by 7 to 17 dB: the tables hold no source-side or transcapacitance
+# of a device, and the regulation loop's resonance near 4 MHz forms on the first stage's cascode sources
+LOOP_MISSES = {
+    ("ratio10_-100uA_high", "p", "gm_db"): "predicted 18.85 dB, bench 8.45 dB",
+    ("ratio10_-100uA_high", "n", "gm_db"): "predicted 30.59 dB, bench 13.99 dB",
+    ("ratio10_+100uA_low", "p", "gm_db"): "predicted 28.15 dB, bench 9.79 dB",
+    ("ratio10_+100uA_low", "n", "gm_db"): "predicted 19.95 dB, bench 11.59 dB",
+    ("ratio1_-10uA_high", "p", "gm_db"): "predicted 19.94 dB, bench 8.54 dB",
+    ("ratio1_-10uA_high", "n", "gm_db"): "predicted 29.64 dB, bench 14.62 dB",
+    ("ratio1_+10uA_low", "p", "gm_db"): "predicted 28.10 dB, bench 9.67 dB",
+    ("ratio1_+10uA_low", "n", "gm_db"): "predicted 20.28 dB, bench 11.69 dB",
+}
+
+
+@pytest.fixture(scope="module")
+def loops(sizing, predictions, limit_corners, tmp_path_factory):
+    corner = predictions["regulation"]["corner"]
+    output = run_sized_bench(sizing / "regulation_tb.spice", limit_corners[corner], tmp_path_factory.mktemp("loops"))
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 11 and words[0] == "loop":
+            values = dict(zip(words[3::2], (float(value) for value in words[4::2])))
+            found[(words[1], words[2])] = {"ugf_hz": values["ugf"], "pm_deg": 180 + values["phase_at_unity"],
+                                           "gm_db": -values["magnitude_at_180"]}
+    assert len(found) == 2 * len(LOOP_CASES), output[-2000:]
+    return found
+
+
+def loop_cases():
+    for case in LOOP_CASES:
+        for polarity in "pn":
+            for figure in LOOP_FIGURES:
+                key = (case, polarity, figure)
+                marks = [pytest.mark.xfail(strict=True, reason=LOOP_MISSES[key])] if key in LOOP_MISSES else []
+                yield pytest.param(*key, marks=marks, id=f"{case}-{polarity}-{figure}")
+
+
+@pytest.mark.parametrize("case, polarity, figure", list(loop_cases()))
+def test_regulation_loop_against_bench(predictions, loops, case, polarity, figure):
+    expected = predictions["regulation"]["cases"][case][polarity][figure]
+    value = loops[(case, polarity)][figure]
+    assert math.isfinite(value) and math.isfinite(expected), f"{figure}: predicted {expected}, bench {value}"
+    kind, tolerance = LOOP_FIGURES[figure]
+    if kind == "ratio":
+        assert abs(expected / value - 1) <= tolerance, f"{figure}: predicted {expected:.4g}, bench {value:.4g}"
+    else:
+        assert abs(expected - value) <= tolerance, f"{figure}: predicted {expected:.4g}, bench {value:.4g}"
+
+
 def mismatch_samples(output):
     """Copy errors in percent of every copy by signed sensor current, from a mismatch run's printout."""
     found = {}

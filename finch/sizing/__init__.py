@@ -3,8 +3,6 @@
 import json
 import math
 import os
-
-import numpy as np
 import pathlib
 import time
 
@@ -145,7 +143,7 @@ MISMATCH_COPIES = 30
 
 def replica_cases(result):
     """The replica bench's cases as (key, ratio, sensor current, WE place), in the order of the predictions."""
-    corner = next(iter(name for name in result.proof if name != "mismatch"))
+    corner = next(iter(name for name in result.proof if name not in ("mismatch", "regulation")))
     for key in result.proof[corner]:
         ratio, current, place = key.split("_")
         value = float(current[:-2]) * {"nA": 1e-9, "uA": 1e-6}[current[-2:]]
@@ -178,6 +176,7 @@ def replica_json(design, result, capacitor_side):
                              "w_um": capacitor_side[0], "l_um": capacitor_side[1]},
             "worst_offset_uv": round(amplifier.offset[0] * 1e6, 3),
             "worst_phase_margin_deg": round(amplifier.phase_margin[0], 2),
+            "worst_gain_margin_db": round(amplifier.gain_margin[0], 2),
             "supply_na": round(amplifier.supply * 1e9, 2)}
     jump = result.jump
     supply = result.supply["total"]
@@ -197,7 +196,10 @@ def replica_json(design, result, capacitor_side):
                                "stacked": result.cut["stack"]},
                     "pull_n": {"device": nfet.name, "width_um": nfet.logic_width, "length_um": _snap(r["pull_length"]),
                                "stacked": result.cut["stack"]},
-                    "close_slope_v_per_us": round(float(jump["slope"]) * 1e-6, 5) if jump else None},
+                    "sequence": "pulls released with a fast edge before the series switches close, switches opened "
+                                "before the pulls close",
+                    "close_slope_p_v_per_us": round(float(jump["p"]["slope"]) * 1e-6, 5) if jump else None,
+                    "close_slope_n_v_per_us": round(float(jump["n"]["slope"]) * 1e-6, 5) if jump else None},
         },
         "replica_predictions": result.proof,
         "supply_all_sized_ua": {f"{corner}_ratio{ratio}": round(value * 1e6, 3)
@@ -258,6 +260,10 @@ def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="
                 cases = [(key, *case) for key, case in replica_cases(result)]
                 benches["replica_tb.spice"] = testbench.replica_deck(design, chosen, outcome, result,
                                                                      (regulator_side, regulator_side), cases)
+                benches["regulation_tb.spice"] = testbench.regulation_deck(
+                    design, chosen, outcome, result, (regulator_side, regulator_side),
+                    [(f"ratio{ratio}_{replica_sizing._current(current).replace(' ', '')}_{place}", ratio, current,
+                      place) for ratio, current, place in replica_sizing.REGULATION_CASES])
                 benches["replica_mismatch_tb.spice"] = testbench.replica_mismatch_deck(
                     design, chosen, outcome, result, (regulator_side, regulator_side), MISMATCH_COPIES,
                     replica_sizing.MISMATCH_CURRENT)

@@ -217,6 +217,8 @@ class Design:
                  "unit_margin": self._number("replica.unit_margin_v", 0.0, 0.5),
                  "offset": self._number("replica.offset_uv", 1, 1e5) * 1e-6,
                  "phase_margin": self._number("replica.phase_margin_deg", 0, 180),
+                 "gain_margin": self._number("replica.gain_margin_db", 0, 100),
+                 "wiring": self._number("replica.drain_wiring_ff", 0, 1e4) * 1e-15,
                  "input_p_lengths": self._lengths("replica.input_p_lengths_um", nfet),
                  "input_n_lengths": self._lengths("replica.input_n_lengths_um", native),
                  "input_fingers": self._integers("replica.input_fingers", 1, 64),

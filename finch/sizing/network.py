@@ -131,3 +131,23 @@ def at(frequencies, values, frequency):
     magnitude = np.log(np.abs(values[:, k - 1])) * (1 - fraction) + np.log(np.abs(values[:, k])) * fraction
     phase = np.unwrap(np.angle(values[:, k - 1:k + 1]), axis=1)
     return np.exp(magnitude + 1j * (phase[:, 0] * (1 - fraction) + phase[:, 1] * fraction))
+
+
+def gain_margin(frequencies, gain):
+    """Gain margin in dB of each row of a return ratio: -20 log10 of its magnitude where its phase first falls
+    through -180 degrees, interpolated in phase; infinite where it never does inside the frequencies, NaN where
+    it starts below.
+    """
+    gain = np.atleast_2d(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain), axis=1))
+    phase -= 360.0 * np.round(phase[:, :1] / 360.0)
+    magnitude = np.log10(np.abs(gain))
+    below = phase <= -180.0
+    first = np.argmax(below, axis=1)
+    found = below.any(axis=1) & ~below[:, 0]
+    rows = np.arange(gain.shape[0])
+    k = np.maximum(first, 1)
+    low, high = phase[rows, k - 1], phase[rows, k]
+    fraction = np.where(high < low, (low + 180.0) / (low - high), 0.0)
+    crossing = magnitude[rows, k - 1] + fraction * (magnitude[rows, k] - magnitude[rows, k - 1])
+    return np.where(found, -20.0 * crossing, np.where(below[:, 0], np.nan, np.inf))

@@ -20,6 +20,8 @@ PROOF_CASES = {(1, 100e-9): ("low", "middle", "high"), (1, 10e-6): ("middle",), 
                (10, 100e-6): ("low", "middle", "high")}
 # sensor current of the mismatch bench, at 1:1
 MISMATCH_CURRENT = 100e-9
+# the regulation bench's cases, at the largest current each way of each ratio (ratio, current, WE place)
+REGULATION_CASES = ((10, -100e-6, "high"), (10, 100e-6, "low"), (1, -10e-6, "high"), (1, 10e-6, "low"))
 
 
 @dataclasses.dataclass
@@ -59,9 +61,6 @@ class Shift:
     @property
     def feasible(self):
         return not self.failures
-
-    def slack(self):
-        return min(value[0] for value in self.margins.values())
 
 
 @dataclasses.dataclass
@@ -441,7 +440,6 @@ def regulation_network(side, polarity, regulator, solved, conditions, stage, cas
     centre unit's steering node (K) and the other nine units lumped with their drains (Q) and steering node (R).
     The output drain (X) and IOUT are held, and so are the bias lines and the output gate line.
     """
-    models = side.models
     corner = conditions.corner
     vdd = side.vdd[corner]
     lines = {name: side.lines[name][corner] for name in ("vbt", "vbfp", "vbcp", "vbcn")}
@@ -453,7 +451,6 @@ def regulation_network(side, polarity, regulator, solved, conditions, stage, cas
     units = side.sizes.units
     drain = stage["xp"] if p else stage["xn"]
     gate = vdd - stage["gp"] if p else stage["gn"]
-    current = (stage["i_mp"] if p else stage["i_mn"]) / units
     far = cascode["far"]
     vgs_c = cascode["vgs"]
 
@@ -513,19 +510,21 @@ def regulation_network(side, polarity, regulator, solved, conditions, stage, cas
     net.mosfet("C", "VBFP", "VDD", "VDD", ss(regulator.load, fold_vsg, vdd - output, 0.0))
     net.capacitance("C", "SO", compensation)
 
-    # the gate of the replica-drain input still loads Y when the loop is closed through it
+    # the gate of the replica-drain input still loads Y when the loop is closed through it, and so does the
+    # wiring from the centre unit to that gate, which the tables do not hold
     input_ss = ss(regulator.input, common - t, fd - t, t)
-    net.capacitance("Y", "VSS", input_ss["cgs"] + input_ss["cgd"] + input_ss["cgb"])
+    net.capacitance("Y", "VSS", input_ss["cgs"] + input_ss["cgd"] + input_ss["cgb"] + side.requirement["wiring"])
     return net
 
 
 def regulation_margin(side, polarity, regulator, solved, conditions, stage, cascode, ratio, compensation,
                       frequencies):
-    """Phase margin and unity-gain frequency of the regulation loop at each condition."""
+    """Unity-gain frequency, phase margin and gain margin (dB) of the regulation loop at each condition."""
     net = regulation_network(side, polarity, regulator, solved, conditions, stage, cascode, ratio, compensation)
     solution = net.solve(frequencies, {"INJ": 1.0})
     returned = -net.voltage(solution, "Y")
-    return network.crossover(frequencies, returned)
+    ugf, margin = network.crossover(frequencies, returned)
+    return ugf, margin, network.gain_margin(frequencies, returned)
 
 
 @dataclasses.dataclass
@@ -626,7 +625,8 @@ class Sizer:
                 span = slice(k * size, (k + 1) * size)
                 found.append(self._amplifier(polarity, length, fingers, chosen_parts,
                                              {name: _part(value, span) for name, value in solved.items()},
-                                             [(capacitor, [(value[0][span], value[1]) for value in values])
+                                             [(capacitor, [(margins[span], gains[span], ratio)
+                                                           for margins, gains, ratio in values])
                                               for capacitor, values in phase]))
             tried[polarity] = found
             feasible = [each for each in found if each.feasible]
@@ -639,10 +639,11 @@ class Sizer:
         return tried, chosen, failures
 
     def _phase(self, polarity, regulator, solved, rows, stage, cascode):
-        """Phase margin of every row at the largest current each way of each ratio, capacitor by capacitor.
+        """Phase and gain margins of every row at the largest current each way of each ratio, capacitor by capacitor.
 
-        Returns [(capacitor, [(margins, ratio)])], +inf at the rows left out. A candidate whose rows all meet
-        the margin at one capacitor is not tried at the larger ones, which then read NaN for it.
+        Returns [(capacitor, [(phase margins, gain margins, ratio)])], +inf at the rows left out. A candidate
+        whose rows all meet both margins at one capacitor is not tried at the larger ones, which then read NaN
+        for it.
         """
         r = self.requirement
         size = len(self.conditions)
@@ -650,23 +651,22 @@ class Sizer:
         found = []
         for capacitor in r["compensation"]:
             values = []
-            least = np.full(len(rows), np.inf)
+            met = np.ones(len(rows), dtype=bool)
             for ratio in RATIOS:
                 largest = max(abs(value) for value in currents(r, ratio))
                 keep = np.flatnonzero(_same(np.abs(rows.current), largest) & open_rows)
-                full = np.where(open_rows, np.inf, np.nan)
+                phase = np.where(open_rows, np.inf, np.nan)
+                gain = phase.copy()
                 if keep.size:
                     subset = rows.take(keep)
-                    _, margin = regulation_margin(
+                    _, phase[keep], gain[keep] = regulation_margin(
                         self.side, polarity, _rows(regulator, keep), _part(solved, keep), subset,
                         {name: value[keep] for name, value in stage.items()}, _part(cascode, keep), ratio,
                         capacitor, self.frequencies)
-                    full[keep] = margin
-                values.append((full, ratio))
-                least = np.fmin(least, np.where(np.isnan(full), -np.inf, full))
+                values.append((phase, gain, ratio))
+                met &= (phase >= r["phase_margin"]) & (gain >= r["gain_margin"])
             found.append((capacitor, values))
-            met = (least.reshape(-1, size) >= r["phase_margin"]).all(axis=1)
-            open_rows &= ~np.repeat(met, size)
+            open_rows &= ~np.repeat(met.reshape(-1, size).all(axis=1), size)
             if not open_rows.any():
                 break
         return found
@@ -755,13 +755,15 @@ class Sizer:
         return found, lines, regulators
 
     def jump(self, loop, counts, capacitor):
-        """Output gate moves when the cut gate line of the P side joins GP at a change to 1:1.
+        """Output gate moves when the cut gate lines join GP and GN at a change to 1:1.
 
-        The series switch's gate falls at a slope that lets the nine cut gates charge from GP at the design
-        current, because the switch then follows its gate as a source follower. The loop holds GP against that
-        current, so GP moves by the current times the closed-loop impedance at GP, taken at its greatest up to
-        the frequency of the charging time. Without the slow close, charge sharing would move GP by the last
-        figure. Rows: every corner, WE at VDD/2, 1 uA and 10 uA each way, each load with its slice count.
+        The pulls are released first with a fast edge, so that no current flows from a gate line through a
+        pull and a half-closed switch to the rail. Then each series switch's gate moves at a slope that lets its
+        nine cut gates charge from the output gate line at the design current, because the switch follows its
+        gate as a source follower. The loop holds GP and GN against those currents, so each moves by the
+        currents times the closed-loop impedances, taken at their greatest up to the frequency of the charging
+        time. Without the slow close, charge sharing would move the gate lines by the shared figures. Rows:
+        every corner, WE at VDD/2, 1 uA and 10 uA each way, each load with its slice count.
         """
         from finch.sizing import loop as loop_sizing
 
@@ -770,41 +772,37 @@ class Sizer:
         design = self.design
         corners = self.models.corners
         found = {}
-        conditions = Conditions.grid(corners, range(len(corners)), [1e-6, -1e-6, 1e-5, -1e-5],
-                                     points=None)
+        conditions = Conditions.grid(corners, range(len(corners)), [1e-6, -1e-6, 1e-5, -1e-5])
         conditions = conditions.take(np.flatnonzero(np.isclose(conditions.we, side.vdd[conditions.corner] / 2)))
         own = side.stage(conditions)
         vdd = side.vdd[conditions.corner]
         nine = side.sizes.units - 1
-        cut_gates = side.unit_p.quantity("CGG", conditions.corner, np.zeros(len(conditions)),
-                                         vdd - own["xp"], 0.0) * nine
-        held = (side.unit_p.quantity("CGG", conditions.corner, vdd - own["gp"], vdd - own["xp"], 0.0)
-                * (side.sizes.units + 1))
-        swing = vdd - own["gp"]
-        # one gate slope for every condition: the design current flows where the cut gates are largest
-        slope = r["charge"] / np.max(cut_gates)
-        charge = cut_gates * slope
-        duration = swing / slope
+        zero = np.zeros(len(conditions))
+        units = side.sizes.units + 1
+        parts = {"p": (side.unit_p, vdd - own["xp"], vdd - own["gp"]), "n": (side.unit_n, own["xn"], own["gn"])}
+        for polarity, (unit, across, swing) in parts.items():
+            cut_gates = unit.quantity("CGG", conditions.corner, zero, across, 0.0) * nine
+            held = unit.quantity("CGG", conditions.corner, swing, across, 0.0) * units
+            # one slope for every condition: the design current flows where the cut gates are largest
+            slope = r["charge"] / np.max(cut_gates)
+            found[polarity] = {"cut_gates": cut_gates, "slope": slope, "charge": cut_gates * slope,
+                               "duration": swing / slope, "shared": swing * cut_gates / (cut_gates + held)}
+        duration = np.maximum(found["p"]["duration"], found["n"]["duration"])
         rows = [(int(k), float(we), float(current)) for k, we, current in
                 zip(conditions.corner, conditions.we, conditions.current)]
         figures = loop.devices(loop.operating(rows))
         index = np.arange(len(rows))
+        below = loop.frequencies[None, :] <= 1 / (2 * np.pi * duration[:, None])
+        below[:, 0] = True
         for name, series, shunt, capacitance in design.loop["loads"]:
             load = loop_sizing.Load(name, series, shunt, capacitance)
             net = loop.build(figures, index, load, counts[name], capacitor, np.ones(len(rows), dtype=int), "WE")
-            solution = net.solve(loop.frequencies, {}, {"GP": charge})
-            gp = np.abs(net.voltage(solution, "GP"))
-            we = np.abs(net.voltage(solution, "WE"))
-            below = loop.frequencies[None, :] <= 1 / (2 * np.pi * duration[:, None])
-            below[:, 0] = True
-            found[name] = {"gp": np.max(np.where(below, gp, 0.0), axis=1),
-                           "we": np.max(np.where(below, we, 0.0), axis=1)}
+            # the P cut line discharges into GP and the N cut line charges from GN
+            solution = net.solve(loop.frequencies, {}, {"GP": found["p"]["charge"], "GN": -found["n"]["charge"]})
+            found[name] = {node.lower(): np.max(np.where(below, np.abs(net.voltage(solution, node)), 0.0), axis=1)
+                           for node in ("GP", "GN", "WE")}
         found["conditions"] = conditions
-        found["slope"] = slope
-        found["charge"] = charge
         found["duration"] = duration
-        found["shared"] = swing * cut_gates / (cut_gates + held)
-        found["cut_gates"] = cut_gates
         return found
 
     def proof(self, amplifiers, stack):
@@ -840,6 +838,37 @@ class Sizer:
         found["mismatch"] = {f"ratio{ratio}_{_current(current).replace(' ', '')}": round(value, 4)
                              for (ratio, current), value in sigma.items()}
         return found
+
+    def regulation(self, amplifiers):
+        """Unity-gain frequency, phase margin and gain margin of both regulation loops for the regulation bench.
+
+        At the first proof corner with the bench's ideal stack and pair currents, and without the drain wiring
+        allowance, which the bench does not hold.
+        """
+        r = self.requirement
+        corners = self.models.corners
+        k = self.models.corner_index(self.named(r["proof_corners"][0]))
+        found = {}
+        for ratio, current, place in REGULATION_CASES:
+            we = {"low": 0.25, "middle": corners[k].vdd / 2, "high": corners[k].vdd - 0.25}[place]
+            row = Conditions(np.array([k]), np.array([we]), np.array([current]))
+            stage, solved, _, _ = self.evaluate(row, amplifiers, 1, mirrored=False)
+            key = f"ratio{ratio}_{_current(current).replace(' ', '')}_{place}"
+            for polarity, amplifier in amplifiers.items():
+                cascode = self.side.cascode(polarity, row.corner, stage[f"x{polarity}"],
+                                            stage[f"i_m{polarity}"] / self.side.sizes.units)
+                wiring = self.side.requirement["wiring"]
+                self.side.requirement = dict(self.side.requirement, wiring=0.0)
+                try:
+                    ugf, phase, gain = regulation_margin(self.side, polarity, amplifier.regulator, solved[polarity],
+                                                         row, stage, cascode, ratio, amplifier.capacitor,
+                                                         np.logspace(4, 8, 161))
+                finally:
+                    self.side.requirement = dict(self.side.requirement, wiring=wiring)
+                found.setdefault(key, {})[polarity] = {"ugf_hz": round(float(ugf[0]), 1),
+                                                       "pm_deg": round(float(phase[0]), 2),
+                                                       "gm_db": round(float(gain[0]), 2)}
+        return {"corner": corners[k].name, "cases": found}
 
     def length(self, points, evaluation, copies, stage):
         """The unit length against the copy error at the least current of 1:1 and the supply it costs.
@@ -885,15 +914,18 @@ class Sizer:
         name = min(least, key=lambda key: least[key][0])
         margin = (least[name][0], f"{name} at {least[name][1]}")
         for capacitor, values in phase:
-            if all(np.isnan(value).all() for value, _ in values):
+            if all(np.isnan(margins).all() for margins, _, _ in values):
                 break
-            margins = []
-            for value, ratio in values:
-                k = _worst(value, conditions, side, "least")
-                margins.append((k[0], f"{k[1]}, {ratio}:1"))
-            worst_phase = min(margins, key=lambda item: item[0] if math.isfinite(item[0]) else -math.inf)
+            phases, gains = [], []
+            for margins, gain_margins, ratio in values:
+                k = _worst(margins, conditions, side, "least")
+                phases.append((k[0], f"{k[1]}, {ratio}:1"))
+                k = _worst(gain_margins, conditions, side, "least")
+                gains.append((k[0], f"{k[1]}, {ratio}:1"))
+            worst_phase = min(phases, key=lambda item: item[0] if math.isfinite(item[0]) else -math.inf)
+            worst_gain = min(gains, key=lambda item: item[0] if not math.isnan(item[0]) else -math.inf)
             chosen_capacitor = capacitor
-            if worst_phase[0] >= r["phase_margin"]:
+            if worst_phase[0] >= r["phase_margin"] and worst_gain[0] >= r["gain_margin"]:
                 break
         capacitor = chosen_capacitor
         failures = []
@@ -901,10 +933,13 @@ class Sizer:
             failures.append(f"offset {offset_at[0] * 1e6:+.0f} uV at {offset_at[1]}")
         if not worst_phase[0] >= r["phase_margin"]:
             failures.append(f"phase margin {worst_phase[0]:.1f} deg at {worst_phase[1]}")
+        if not worst_gain[0] >= r["gain_margin"]:
+            failures.append(f"gain margin {worst_gain[0]:.1f} dB at {worst_gain[1]}")
         if not margin[0] >= 0:
             failures.append(f"{margin[1]}: {margin[0] * 1e3:.0f} mV above VDSAT")
         amplifier = Amplifier(polarity, length, fingers, dict(parts), offset_at, gain[:2], margin, worst_phase,
                               float(np.nanmax(solved["supply"])), failures)
+        amplifier.gain_margin = worst_gain
         amplifier.capacitor = capacitor
         amplifier.solved = solved
         return amplifier
@@ -1119,6 +1154,7 @@ def size(sizer, evaluation, outcome, points, loop=None, counts=None, capacitor=N
         failures.append(f"supply current {supply[key] * 1e6:.2f} uA at {key[0]}, {key[1]}:1")
     jump = step.jump(loop, counts, capacitor) if loop is not None else {}
     proof = step.proof(amplifiers, cut["stack"])
+    proof["regulation"] = step.regulation(amplifiers)
     length = step.length(points, evaluation, copies, stage)
     result = Result(shift_choices, shift, tried, amplifiers, max(each.capacitor for each in amplifiers.values()),
                     cut, conditions, copies, worst, mismatch, {"total": supply, "lines": lines}, regulators, jump,

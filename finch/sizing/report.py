@@ -419,7 +419,7 @@ def replica_section(sizer, outcome, result, capacitor_side):
            "sits on the folding-source line, compensated from the cascode gate line to the first stage's NMOS "
            "cascode source. At 10:1 the nine dumped units of each polarity are cut at their gates by a series "
            "switch from the output gate line and a pull to the rail. Every figure is a prediction from the "
-           f"tables at every corner, WE at 0.25 V, VDD/2 and VDD - 0.25 V, and the sensor currents that each ratio "
+           "tables at every corner, WE at 0.25 V, VDD/2 and VDD - 0.25 V, and the sensor currents that each ratio "
            "serves, both directions, with the bias block's currents at each corner.", ""]
 
     # shift devices
@@ -450,10 +450,11 @@ def replica_section(sizer, outcome, result, capacitor_side):
 
     # regulating amplifiers
     out += ["### Regulating amplifiers", "",
-            f"The systematic offset (replica drain less output drain) must stay within {r['offset'] * 1e6:g} uV and "
-            f"the regulation loop's phase margin at least {r['phase_margin']:g} degrees, with the cascode, the "
-            "replica drain node and the other nine units on the gate line, at both ratios at the largest current "
-            "of each ratio in both directions, where the replica current is least and greatest. Every device must "
+            f"The systematic offset (replica drain less output drain) must stay within {r['offset'] * 1e6:g} uV, "
+            f"and the regulation loop's phase margin must be at least {r['phase_margin']:g} degrees and its gain "
+            f"margin at least {r['gain_margin']:g} dB, with the cascode, the replica drain node with "
+            f"{r['wiring'] * 1e15:g} fF of wiring and the other nine units on the gate line, at both ratios at the "
+            "largest current of each ratio in both directions, where the replica current is least and greatest. Every device must "
             "keep VDS above VDSAT. The compensation capacitors are tried from the least up, and of the amplifiers "
             "that meet everything the one with the least supply current is kept.", ""]
     rows = []
@@ -461,10 +462,11 @@ def replica_section(sizer, outcome, result, capacitor_side):
         for each in result.amplifiers[polarity]:
             rows.append([polarity.upper(), each.label(design), f"{each.offset[0] * 1e6:+.1f} ({each.offset[1]})",
                          f"{20 * math.log10(each.gain[0]):.0f}", f"{each.margin[0] * 1e3:.0f} ({each.margin[1]})",
-                         f"{each.phase_margin[0]:.1f} at {each.capacitor * 1e12:g} pF ({each.phase_margin[1]})",
+                         f"{each.phase_margin[0]:.1f} and {each.gain_margin[0]:.1f} dB at {each.capacitor * 1e12:g} "
+                         f"pF ({each.phase_margin[1]})",
                          f"{each.supply * 1e9:.0f}", "met" if each.feasible else "; ".join(each.failures)])
     out += [_table(["side", "amplifier", "worst offset uV", "least gain dB", "least margin mV",
-                    "least phase margin deg", "supply nA", "verdict"], rows), ""]
+                    "least phase margin deg and gain margin", "supply nA", "verdict"], rows), ""]
     for polarity, each in result.amplifier.items():
         out += [f"Chosen {polarity.upper()}: {each.label(design)}, compensation {each.capacitor * 1e12:g} pF of "
                 f"sky130_fd_pr__cap_mim_m3_1 ({capacitor_side[0]:g} x {capacitor_side[1]:g} um)."]
@@ -530,20 +532,26 @@ def replica_section(sizer, outcome, result, capacitor_side):
             "the logic-width devices comes from their own tables (doc/tables.rst).", ""]
     if jump:
         conditions = jump["conditions"]
-        out += [f"The P switch closes with its gate falling at {jump['slope'] * 1e-6:.4f} V/us, so that the nine cut "
-                f"gates ({np.max(jump['cut_gates']) * 1e12:.2f} pF at most) charge from GP at up to "
-                f"{r['charge'] * 1e9:g} nA while the switch follows its gate. The N switch rises in the same way. "
-                "The loop holds GP against that current. The table gives the greatest move of GP and of WE over "
-                "the corners with 1 uA and 10 uA flowing either way (WE at VDD/2, 1:1 after the change), and the "
-                "move of GP that joining the lines at once would cause by charge sharing.", ""]
+        out += ["The pulls must be released with a fast edge before the series switches close, and the switches "
+                "opened before the pulls close, because a pull and a half-closed switch together pass current from "
+                "an output gate line to the rail. The P switch's gate then falls at "
+                f"{jump['p']['slope'] * 1e-6:.4f} V/us and the N switch's rises at {jump['n']['slope'] * 1e-6:.4f} "
+                f"V/us, so that the nine cut gates of each side ({np.max(jump['p']['cut_gates']) * 1e12:.2f} and "
+                f"{np.max(jump['n']['cut_gates']) * 1e12:.2f} pF at most) charge from GP and GN at up to "
+                f"{r['charge'] * 1e9:g} nA while the switches follow their gates. The loop holds GP and GN against "
+                "those currents. The table gives the greatest moves over the corners with 1 uA and 10 uA flowing "
+                "either way (WE at VDD/2, 1:1 after the change).", ""]
         rows = []
         for name, *_ in design.loop["loads"]:
             k = int(np.argmax(jump[name]["we"]))
-            rows.append([name, f"{np.max(jump[name]['gp']) * 1e3:.1f}", f"{np.max(jump[name]['we']) * 1e3:.2f}",
+            rows.append([name, f"{np.max(jump[name]['gp']) * 1e3:.1f}", f"{np.max(jump[name]['gn']) * 1e3:.1f}",
+                         f"{np.max(jump[name]['we']) * 1e3:.2f}",
                          f"{corners[conditions.corner[k]].name}, {conditions.current[k] * 1e6:+g} uA"])
-        out += [_table(["load", "GP move mV", "WE move mV", "worst WE at"], rows), "",
+        out += [_table(["load", "GP move mV", "GN move mV", "WE move mV", "worst WE at"], rows), "",
                 f"The slow close takes {np.max(jump['duration']) * 1e6:.1f} us at most. Joining at once would move GP "
-                f"by {np.min(jump['shared']) * 1e3:.0f} to {np.max(jump['shared']) * 1e3:.0f} mV.", ""]
+                f"by up to {np.max(jump['p']['shared']) * 1e3:.0f} mV and GN by up to "
+                f"{np.max(jump['n']['shared']) * 1e3:.0f} mV by charge sharing with the output and replica gates "
+                "alone.", ""]
 
     # mismatch
     rows = []
@@ -582,7 +590,7 @@ def replica_section(sizer, outcome, result, capacitor_side):
             "same replica side thirty times on one bias block. Offsets in uV, errors in percent.", ""]
     rows = []
     for corner, figures in result.proof.items():
-        if corner == "mismatch":
+        if corner in ("mismatch", "regulation"):
             continue
         for key, values in figures.items():
             rows.append([corner, key, f"{values['error_pct']:+.4f}", f"{values['offset_p_uv']:+.2f}",
