@@ -289,7 +289,7 @@ build/size/first_stage_tb.spice holds the bias block, eight slices and the outpu
      - 90.29 / 90.30
      - 104.54 / 104.52
 
-Every bias branch and supply current agrees within 2 %. The two shift-device gate rows come from the CI run of REPLICA_RUN, after their chains were redrawn for the replica side. The predicted transconductance reads 6 % to 21 % high, most where the native pair carries the tail (WE of 0.25 V and VDD/2). The predicted gm of the slices uses the mirrored tail current at each corner.
+Every bias branch and supply current agrees within 2 %. The two shift-device gate rows come from the CI run of 3f36c00, after their chains were redrawn for the replica side. The predicted transconductance reads 6 % to 21 % high, most where the native pair carries the tail (WE of 0.25 V and VDD/2). The predicted gm of the slices uses the mirrored tail current at each corner.
 
 Loop
 ~~~~
@@ -393,7 +393,7 @@ The unity-gain frequency agrees within 30 %, the phase margin within 5 degrees a
 Replica side
 ~~~~~~~~~~~~
 
-Each output device reaches WE through a shift device. The replica arrays copy the output units, each replica unit with its own cascode and a pair of steering switches (the replica core below). One regulating amplifier per polarity holds the drain of the centre replica unit (YP, YN) at the output drain (XP, XN) by driving the cascode gate line (CP, CN). At 10:1 the nine dumped units of each polarity are cut at their gates. The step solves the output stage with its shift devices, the regulation and the copy at every corner, WE at 0.25 V, VDD/2 and VDD - 0.25 V, the sensor currents that each ratio serves (100 nA, 1 uA and 10 uA at 1:1, 1 uA, 10 uA and 100 uA at 10:1) in both directions, with the bias block's currents at each corner. The figures below come from `make size` in the CI run of REPLICA_RUN and from the replica benches on that build.
+Each output device reaches WE through a shift device. The replica arrays copy the output units, each replica unit with its own cascode and a pair of steering switches (the replica core below). One regulating amplifier per polarity holds the drain of the centre replica unit (YP, YN) at the output drain (XP, XN) by driving the cascode gate line (CP, CN). At 10:1 the nine dumped units of each polarity are cut at their gates. The step solves the output stage with its shift devices, the regulation and the copy at every corner, WE at 0.25 V, VDD/2 and VDD - 0.25 V, the sensor currents that each ratio serves (100 nA, 1 uA and 10 uA at 1:1, 1 uA, 10 uA and 100 uA at 10:1) in both directions, with the bias block's currents at each corner. The figures below come from `make size` in the CI run of 3f36c00 and from the replica benches on that build.
 
 Shift devices
 ^^^^^^^^^^^^^

@@ -86,12 +86,14 @@ def test_moderate_inversion(device, length, vgs, table_of, tmp_path):
         assert abs(error) < tolerance, f"{quantity}: table {looked_up:.4g}, ngspice {reference[quantity]:.4g}"
 
 
+# one worker takes every point, so that the deck of ff_points runs once
+@pytest.mark.xdist_group("ff points")
 @pytest.mark.parametrize("device, length", LEAKAGE)
-def test_leakage_ff_hot(device, length, table_of, tmp_path):
+def test_leakage_ff_hot(device, length, ff_points, table_of):
     table = table_of(device, "ff", 85)
-    reference = operating_point(tmp_path, device, "ff", 85, length, 0.0, 0.5, 0.0)
+    reference = ff_points[("leakage", device, length)]
     looked_up = table.lookup("ID", length, 0.0, 0.5, 0.0)
-    assert abs(looked_up / reference["ID"] - 1) < 0.10, f"table {looked_up:.4g} A, ngspice {reference['ID']:.4g} A"
+    assert abs(looked_up / reference - 1) < 0.10, f"table {looked_up:.4g} A, ngspice {reference:.4g} A"
 
 
 def test_source_bulk_between_grid_points(table_of, tmp_path):
@@ -106,37 +108,42 @@ def test_source_bulk_between_grid_points(table_of, tmp_path):
 
 
 @pytest.fixture(scope="module")
-def logic_points(tmp_path_factory):
-    """Drain currents of every LOGIC point from one ngspice run at ff and 85 C, each device with its own sources."""
+def ff_points(tmp_path_factory):
+    """Drain currents of every LEAKAGE and LOGIC point from one ngspice run at ff and 85 C, each device with its own
+    sources: the tabled finger at VGS = 0 and VDS = 0.5 V, and the logic-width devices at their points."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     from finch import pdk
 
-    folder = tmp_path_factory.mktemp("logic")
-    lines = ["logic-width operating points", f".lib {pdk_root() / 'sky130A/libs.tech/combined/sky130.lib.spice'} ff",
+    folder = tmp_path_factory.mktemp("ff")
+    points = [(("leakage", device, length), device, pdk.device(device).finger_width, length, 0.0, 0.5)
+              for device, length in LEAKAGE]
+    points += [(k, device, pdk.device(device).logic_width, length, vgs, vds)
+               for k, (device, length, vgs, vds, _) in enumerate(LOGIC)]
+    lines = ["operating points at ff and 85 C", f".lib {pdk_root() / 'sky130A/libs.tech/combined/sky130.lib.spice'} ff",
              ".temp 85"]
-    for k, (device, length, vgs, vds, _) in enumerate(LOGIC):
+    for k, (_, device, width, length, vgs, vds) in enumerate(points):
         dev = pdk.device(device)
         sign = 1 if dev.polarity == "n" else -1
         lines += [f"vg{k} g{k} 0 {sign * vgs}", f"vd{k} d{k} 0 {sign * vds}", f"vm{k} d{k} n{k} 0",
-                  f"x{k} n{k} g{k} 0 0 {dev.subcircuit} w={dev.logic_width} l={length}"]
-    lines += [".control", "op", *(f"print i(vm{k})" for k in range(len(LOGIC))), ".endc", ".end"]
-    (folder / "logic.sp").write_text("\n".join(lines) + "\n")
+                  f"x{k} n{k} g{k} 0 0 {dev.subcircuit} w={width} l={length}"]
+    lines += [".control", "op", *(f"print i(vm{k})" for k in range(len(points))), ".endc", ".end"]
+    (folder / "points.sp").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=folder, capture_output=True, text=True,
+    result = subprocess.run(["ngspice", "-b", "points.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     found = {int(k): float(value) for k, value in re.findall(r"^i\(vm(\d+)\) = (\S+)$", result.stdout, re.MULTILINE)}
-    assert sorted(found) == list(range(len(LOGIC))), result.stdout[-2000:]
-    return {k: (1 if pdk.device(LOGIC[k][0]).polarity == "n" else -1) * found[k] for k in found}
+    assert sorted(found) == list(range(len(points))), result.stdout[-2000:]
+    return {key: (1 if pdk.device(device).polarity == "n" else -1) * found[k]
+            for k, (key, device, *_) in enumerate(points)}
 
 
-# one worker takes every point, so that the deck runs once
-@pytest.mark.xdist_group("logic points")
+@pytest.mark.xdist_group("ff points")
 @pytest.mark.parametrize("index", range(len(LOGIC)), ids=[f"{item[0]}-{item[1]}-{item[2]}-{item[3]}" for item in LOGIC])
-def test_logic_width_ff_hot(index, logic_points, table_of):
+def test_logic_width_ff_hot(index, ff_points, table_of):
     device, length, vgs, vds, tolerance = LOGIC[index]
     table = table_of(device, "ff", 85)
     looked_up = table.logic_current(length, vgs, vds)
-    reference = logic_points[index]
+    reference = ff_points[index]
     assert abs(looked_up / reference - 1) < tolerance, f"table {looked_up:.4g} A, ngspice {reference:.4g} A"

@@ -846,28 +846,35 @@ class Sizer:
         allowance, which the bench does not hold.
         """
         r = self.requirement
+        side = self.side
         corners = self.models.corners
         k = self.models.corner_index(self.named(r["proof_corners"][0]))
+        places = {"low": 0.25, "middle": corners[k].vdd / 2, "high": corners[k].vdd - 0.25}
+        rows = Conditions(np.full(len(REGULATION_CASES), k), np.array([places[case[2]] for case in REGULATION_CASES]),
+                          np.array([case[1] for case in REGULATION_CASES]))
+        stage, solved, _, _ = self.evaluate(rows, amplifiers, 1, mirrored=False)
+        wiring = side.requirement["wiring"]
+        side.requirement = dict(side.requirement, wiring=0.0)
         found = {}
-        for ratio, current, place in REGULATION_CASES:
-            we = {"low": 0.25, "middle": corners[k].vdd / 2, "high": corners[k].vdd - 0.25}[place]
-            row = Conditions(np.array([k]), np.array([we]), np.array([current]))
-            stage, solved, _, _ = self.evaluate(row, amplifiers, 1, mirrored=False)
-            key = f"ratio{ratio}_{_current(current).replace(' ', '')}_{place}"
-            for polarity, amplifier in amplifiers.items():
-                cascode = self.side.cascode(polarity, row.corner, stage[f"x{polarity}"],
-                                            stage[f"i_m{polarity}"] / self.side.sizes.units)
-                wiring = self.side.requirement["wiring"]
-                self.side.requirement = dict(self.side.requirement, wiring=0.0)
-                try:
-                    ugf, phase, gain = regulation_margin(self.side, polarity, amplifier.regulator, solved[polarity],
-                                                         row, stage, cascode, ratio, amplifier.capacitor,
-                                                         np.logspace(4, 8, 161))
-                finally:
-                    self.side.requirement = dict(self.side.requirement, wiring=wiring)
-                found.setdefault(key, {})[polarity] = {"ugf_hz": round(float(ugf[0]), 1),
-                                                       "pm_deg": round(float(phase[0]), 2),
-                                                       "gm_db": round(float(gain[0]), 2)}
+        try:
+            for ratio in RATIOS:
+                keep = np.flatnonzero([case[0] == ratio for case in REGULATION_CASES])
+                subset = rows.take(keep)
+                own = {name: value[keep] for name, value in stage.items()}
+                for polarity, amplifier in amplifiers.items():
+                    cascode = side.cascode(polarity, subset.corner, own[f"x{polarity}"],
+                                           own[f"i_m{polarity}"] / side.sizes.units)
+                    ugf, phase, gain = regulation_margin(side, polarity, amplifier.regulator,
+                                                         _part(solved[polarity], keep), subset, own, cascode, ratio,
+                                                         amplifier.capacitor, np.logspace(4, 8, 161))
+                    for j, row in enumerate(keep):
+                        _, current, place = REGULATION_CASES[row]
+                        key = f"ratio{ratio}_{_current(current).replace(' ', '')}_{place}"
+                        found.setdefault(key, {})[polarity] = {"ugf_hz": round(float(ugf[j]), 1),
+                                                               "pm_deg": round(float(phase[j]), 2),
+                                                               "gm_db": round(float(gain[j]), 2)}
+        finally:
+            side.requirement = dict(side.requirement, wiring=wiring)
         return {"corner": corners[k].name, "cases": found}
 
     def length(self, points, evaluation, copies, stage):
