@@ -673,16 +673,21 @@ class Sizer:
 
     # figures of the chosen parts
 
-    def evaluate(self, conditions, amplifiers, stack, mirrored=True):
-        """Stage, regulator solutions, offsets and copies at other conditions, with the chosen parts."""
+    def evaluate(self, conditions, amplifiers, stack, mirrored=True, stage=None, solved=None):
+        """Stage, regulator solutions, offsets and copies at other conditions, with the chosen parts.
+
+        A stage and regulator solutions already found at these conditions are taken as given.
+        """
         side = self.side
-        stage = side.stage(conditions, mirrored=mirrored)
-        solved = {}
-        for polarity, amplifier in amplifiers.items():
-            drain = stage[f"x{polarity}"]
-            cascode = side.cascode(polarity, conditions.corner, drain, stage[f"i_m{polarity}"] / side.sizes.units)
-            solved[polarity] = amplifier.regulator.solve(conditions.corner, side.vdd[conditions.corner],
-                                                         side.lines, drain, cascode["gate"])
+        stage = side.stage(conditions, mirrored=mirrored) if stage is None else stage
+        if solved is None:
+            solved = {}
+            for polarity, amplifier in amplifiers.items():
+                drain = stage[f"x{polarity}"]
+                cascode = side.cascode(polarity, conditions.corner, drain,
+                                       stage[f"i_m{polarity}"] / side.sizes.units)
+                solved[polarity] = amplifier.regulator.solve(conditions.corner, side.vdd[conditions.corner],
+                                                             side.lines, drain, cascode["gate"])
         offsets = {polarity: values["offset"] for polarity, values in solved.items()}
         cut = gate_cut(side, conditions.corner, stage, stack)
         copies = {ratio: Copy(side, conditions, stage, offsets, cut, ratio) for ratio in RATIOS}
@@ -1137,8 +1142,9 @@ def size(sizer, evaluation, outcome, points, loop=None, counts=None, capacitor=N
     # allowance at every corner
     least = min(abs(value) for value in currents(r, 1))
     rows = _same(np.abs(conditions.current), least)
+    searched = {polarity: amplifier.solved for polarity, amplifier in amplifiers.items()}
     for stack in r["pull_stack"]:
-        stage, solved, offsets, copies = step.evaluate(conditions, amplifiers, stack)
+        stage, solved, offsets, copies = step.evaluate(conditions, amplifiers, stack, stage=stage, solved=searched)
         cut = gate_cut(side, conditions.corner, stage, stack)
         share = np.abs(copies[1].parts["p"]["cut"] - copies[1].parts["n"]["cut"]) / np.abs(conditions.current) * 100
         cut["stack"] = stack
