@@ -59,6 +59,13 @@ def run_sized_bench(bench, corner, folder, timeout=900, header=()):
     return result.stdout
 
 
+def agrees(kind, tolerance, expected, value):
+    """A prediction against a bench figure: within a ratio of it, or within a difference."""
+    if kind == "ratio":
+        return abs(expected / value - 1) <= tolerance
+    return abs(expected - value) <= tolerance
+
+
 def case_variant(case, folder, name, **values):
     """A copy of a designs case with some keys set to new values, each of which must be a line of the case."""
     text = pathlib.Path(case).read_text()
@@ -153,3 +160,42 @@ def table_of(tables_folder):
             folder = folder / f"{corner}_{temp}"
         return tables.load(device, corner, temp, folder)
     return opener
+
+
+# the chosen channel, rebuilt from build/size; each module's own fixture `sized` reads build/size/channel.json
+# and checks that it holds the steps the module needs
+
+@pytest.fixture(scope="module")
+def sizer():
+    from finch.sizing import channel
+    from finch.sizing import design as design_file
+    from finch.sizing import solver
+
+    tables = ROOT / "build/tables"
+    if not (tables / "manifest.json").is_file():
+        pytest.fail(f"no gm/ID tables in {tables}")
+    design = design_file.Design(ROOT / "designs/channel.toml")
+    corners = design_file.corners(ROOT / design.limits)
+    return channel.Sizer(design, corners, solver.Models(design, corners, tables))
+
+
+@pytest.fixture(scope="module")
+def evaluation(sizer, sized):
+    from finch.sizing import channel
+    from finch.sizing import solver
+
+    output, control = sized["output"], sized["control"]
+    sizes = solver.Sizes(output["units"], output["mp"]["length_um"], output["mp"]["fingers_per_unit"],
+                         output["mn"]["length_um"], output["mn"]["fingers_per_unit"])
+    minimum = (control["idle_minimum"]["p"], control["idle_minimum"]["n"])
+    group = channel.Group(sizer.models, [sizes], [minimum])
+    result, = sizer.evaluate(group, [control["mcp_share"]], [output["quiescent_ua"] * 1e-6])
+    assert result.feasible, result.failures
+    return result
+
+
+@pytest.fixture(scope="module")
+def outcome(sizer, evaluation):
+    from finch.sizing import first_stage
+
+    return first_stage.size(sizer, evaluation)

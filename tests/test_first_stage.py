@@ -26,7 +26,7 @@ SIZED = ROOT / "build/size/channel.json"
 FINCH = pathlib.Path(sys.executable).with_name("finch")
 
 
-# the chosen channel, rebuilt from build/size
+# build/size must hold the first stage
 
 @pytest.fixture(scope="module")
 def sized():
@@ -36,27 +36,6 @@ def sized():
     if "supply_sized_ua" not in data:
         pytest.fail(f"{SIZED} has no first stage")
     return data
-
-
-@pytest.fixture(scope="module")
-def sizer():
-    if not (TABLES / "manifest.json").is_file():
-        pytest.fail(f"no gm/ID tables in {TABLES}")
-    design = design_file.Design(DESIGNS)
-    corners = design_file.corners(ROOT / design.limits)
-    return channel.Sizer(design, corners, solver.Models(design, corners, TABLES))
-
-
-@pytest.fixture(scope="module")
-def evaluation(sizer, sized):
-    output, control = sized["output"], sized["control"]
-    sizes = solver.Sizes(output["units"], output["mp"]["length_um"], output["mp"]["fingers_per_unit"],
-                         output["mn"]["length_um"], output["mn"]["fingers_per_unit"])
-    minimum = (control["idle_minimum"]["p"], control["idle_minimum"]["n"])
-    group = channel.Group(sizer.models, [sizes], [minimum])
-    result, = sizer.evaluate(group, [control["mcp_share"]], [output["quiescent_ua"] * 1e-6])
-    assert result.feasible, result.failures
-    return result
 
 
 @pytest.fixture(scope="module")
@@ -77,11 +56,6 @@ def chosen(slice_sizer, choice):
     result, = slice_sizer.evaluate([choice])
     assert result.feasible, result.failures
     return result
-
-
-@pytest.fixture(scope="module")
-def outcome(sizer, evaluation):
-    return first_stage.size(sizer, evaluation)
 
 
 # slice requirements just past and just inside

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import ROOT, run_sized_bench
+from conftest import ROOT, agrees, run_sized_bench
 from finch.sizing import network
 
 # one worker runs every test of this file, so that the module's benches run once
@@ -83,11 +83,7 @@ def test_loop_prediction_against_bench(sizing, benches, corner, load, ratio, fig
     value = benches[corner][f"{load}_ratio{ratio}"][figure]
     expected = predicted[figure]
     assert math.isfinite(value) and math.isfinite(expected), f"{figure}: predicted {expected}, bench {value}"
-    kind, tolerance = FIGURES[figure]
-    if kind == "ratio":
-        assert abs(expected / value - 1) <= tolerance, f"{figure}: predicted {expected:.4g}, bench {value:.4g}"
-    else:
-        assert abs(expected - value) <= tolerance, f"{figure}: predicted {expected:.4g}, bench {value:.4g}"
+    assert agrees(*FIGURES[figure], expected, value), f"{figure}: predicted {expected:.4g}, bench {value:.4g}"
 
 
 def test_settings_give_the_counts(sizing):

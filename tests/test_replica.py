@@ -13,7 +13,6 @@ from finch import mismatch
 from finch.sizing import bias as bias_block
 from finch.sizing import channel
 from finch.sizing import design as design_file
-from finch.sizing import first_stage
 from finch.sizing import network
 from finch.sizing import replica
 from finch.sizing import solver
@@ -23,11 +22,10 @@ from finch.sizing.slice import Device
 pytestmark = pytest.mark.xdist_group("replica step")
 
 DESIGNS = ROOT / "designs/channel.toml"
-TABLES = ROOT / "build/tables"
 SIZED = ROOT / "build/size/channel.json"
 
 
-# the chosen channel, rebuilt from build/size
+# build/size must hold the replica side
 
 @pytest.fixture(scope="module")
 def sized():
@@ -37,32 +35,6 @@ def sized():
     if "replica" not in data:
         pytest.fail(f"{SIZED} has no replica side")
     return data
-
-
-@pytest.fixture(scope="module")
-def sizer():
-    if not (TABLES / "manifest.json").is_file():
-        pytest.fail(f"no gm/ID tables in {TABLES}")
-    design = design_file.Design(DESIGNS)
-    corners = design_file.corners(ROOT / design.limits)
-    return channel.Sizer(design, corners, solver.Models(design, corners, TABLES))
-
-
-@pytest.fixture(scope="module")
-def evaluation(sizer, sized):
-    output, control = sized["output"], sized["control"]
-    sizes = solver.Sizes(output["units"], output["mp"]["length_um"], output["mp"]["fingers_per_unit"],
-                         output["mn"]["length_um"], output["mn"]["fingers_per_unit"])
-    minimum = (control["idle_minimum"]["p"], control["idle_minimum"]["n"])
-    group = channel.Group(sizer.models, [sizes], [minimum])
-    result, = sizer.evaluate(group, [control["mcp_share"]], [output["quiescent_ua"] * 1e-6])
-    assert result.feasible, result.failures
-    return result
-
-
-@pytest.fixture(scope="module")
-def outcome(sizer, evaluation):
-    return first_stage.size(sizer, evaluation)
 
 
 @pytest.fixture(scope="module")

@@ -5,7 +5,7 @@ import statistics
 
 import pytest
 
-from conftest import run_sized_bench
+from conftest import agrees, run_sized_bench
 
 # one worker runs every test of this file, so that the module's benches run once
 pytestmark = pytest.mark.xdist_group("replica bench")
@@ -153,11 +153,7 @@ def test_regulation_loop_against_bench(predictions, loops, case, polarity, figur
     expected = predictions["regulation"]["cases"][case][polarity][figure]
     value = loops[(case, polarity)][figure]
     assert math.isfinite(value) and math.isfinite(expected), f"{figure}: predicted {expected}, bench {value}"
-    kind, tolerance = LOOP_FIGURES[figure]
-    if kind == "ratio":
-        assert abs(expected / value - 1) <= tolerance, f"{figure}: predicted {expected:.4g}, bench {value:.4g}"
-    else:
-        assert abs(expected - value) <= tolerance, f"{figure}: predicted {expected:.4g}, bench {value:.4g}"
+    assert agrees(*LOOP_FIGURES[figure], expected, value), f"{figure}: predicted {expected:.4g}, bench {value:.4g}"
 
 
 def mismatch_samples(output):

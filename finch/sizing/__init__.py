@@ -141,15 +141,6 @@ def loop_json(capacitor, dimensions, picked):
 MISMATCH_COPIES = 30
 
 
-def replica_cases(result):
-    """The replica bench's cases as (key, ratio, sensor current, WE place), in the order of the predictions."""
-    corner = next(iter(name for name in result.proof if name not in ("mismatch", "regulation")))
-    for key in result.proof[corner]:
-        ratio, current, place = key.split("_")
-        value = float(current[:-2]) * {"nA": 1e-9, "uA": 1e-6}[current[-2:]]
-        yield key, (int(ratio[5:]), value, place)
-
-
 def replica_json(design, result, capacitor_side):
     """Replica side sizes, the proof bench's predictions and the supply current with every part sized."""
     r = design.replica
@@ -257,13 +248,12 @@ def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="
                 result = replica_sizing.size(sizer, chosen, outcome, points, loop, counts, capacitor)
                 regulator_side = _snap(math.sqrt(result.compensation / design.loop["mim_density"]))
                 data.update(replica_json(design, result, (regulator_side, regulator_side)))
-                cases = [(key, *case) for key, case in replica_cases(result)]
                 benches["replica_tb.spice"] = testbench.replica_deck(design, chosen, outcome, result,
-                                                                     (regulator_side, regulator_side), cases)
+                                                                     (regulator_side, regulator_side),
+                                                                     replica_sizing.proof_cases())
                 benches["regulation_tb.spice"] = testbench.regulation_deck(
                     design, chosen, outcome, result, (regulator_side, regulator_side),
-                    [(f"ratio{ratio}_{replica_sizing._current(current).replace(' ', '')}_{place}", ratio, current,
-                      place) for ratio, current, place in replica_sizing.REGULATION_CASES])
+                    [(replica_sizing.case_key(*case), *case) for case in replica_sizing.REGULATION_CASES])
                 benches["replica_mismatch_tb.spice"] = testbench.replica_mismatch_deck(
                     design, chosen, outcome, result, (regulator_side, regulator_side), MISMATCH_COPIES,
                     replica_sizing.MISMATCH_CURRENT)

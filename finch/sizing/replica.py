@@ -6,10 +6,12 @@ import math
 import numpy as np
 
 from finch import FinchError
+from finch import mismatch
 from finch.sizing import bias as bias_block
+from finch.sizing import design as design_file
+from finch.sizing import loop as loop_sizing
 from finch.sizing import network
 from finch.sizing import solver
-from finch.sizing.loop import small_signal
 from finch.sizing.slice import Device, rising_root
 
 RATIOS = (1, 10)
@@ -76,6 +78,11 @@ class Amplifier:
     phase_margin: tuple
     supply: float
     failures: list
+    gain_margin: tuple = None
+    capacitor: float = None
+    # the solution at the step's conditions, and the amplifier built for further solves once chosen
+    solved: dict = None
+    regulator: object = None
 
     @property
     def feasible(self):
@@ -402,10 +409,21 @@ class Side:
         k = int(np.argmin(values))
         return float(values[k]), self.models.corners[k].name
 
-    def describe(self, conditions, k, ratio=None):
+    def describe(self, conditions, k):
         corner = self.models.corners[conditions.corner[k]].name
-        text = f"{corner}, WE {conditions.we[k]:.3f} V, {_current(conditions.current[k])}"
-        return text + (f", {ratio}:1" if ratio else "")
+        return f"{corner}, WE {conditions.we[k]:.3f} V, {_current(conditions.current[k])}"
+
+
+def case_key(ratio, current, place=None):
+    """A bench case's name, such as ratio10_-100uA_high, or without the WE place."""
+    key = f"ratio{ratio}_{_current(current).replace(' ', '')}"
+    return f"{key}_{place}" if place else key
+
+
+def proof_cases():
+    """The replica bench's cases as (name, ratio, signed sensor current, WE place)."""
+    return [(case_key(ratio, sign * value, place), ratio, sign * value, place)
+            for (ratio, value), places in PROOF_CASES.items() for sign in DIRECTIONS for place in places]
 
 
 def _same(values, value):
@@ -433,7 +451,8 @@ def pick_shift(choices):
     return max(pool, key=lambda each: (round(score(each), 4), -each.fingers)), bool(feasible)
 
 
-def regulation_network(side, polarity, regulator, solved, conditions, stage, cascode, ratio, compensation):
+def regulation_network(side, polarity, regulator, solved, conditions, stage, cascode, ratio, compensation,
+                       wiring=None):
     """The regulation loop of one polarity at each condition, broken at the gate of the replica-drain input.
 
     The replica drain (Y), the cascode gate line (C), the first stage's output (V) and its inner nodes, the
@@ -455,7 +474,7 @@ def regulation_network(side, polarity, regulator, solved, conditions, stage, cas
     vgs_c = cascode["vgs"]
 
     def ss(device, vgs, vds, vsb, scale=1.0):
-        return small_signal(device, corner, vgs, np.maximum(vds, 0.0), np.maximum(vsb, 0.0), scale)
+        return loop_sizing.small_signal(device, corner, vgs, np.maximum(vds, 0.0), np.maximum(vsb, 0.0), scale)
 
     to_rail = vdd - drain if p else drain
     unit_ss = ss(unit, gate, to_rail, 0.0)
@@ -513,14 +532,16 @@ def regulation_network(side, polarity, regulator, solved, conditions, stage, cas
     # the gate of the replica-drain input still loads Y when the loop is closed through it, and so does the
     # wiring from the centre unit to that gate, which the tables do not hold
     input_ss = ss(regulator.input, common - t, fd - t, t)
-    net.capacitance("Y", "VSS", input_ss["cgs"] + input_ss["cgd"] + input_ss["cgb"] + side.requirement["wiring"])
+    wiring = side.requirement["wiring"] if wiring is None else wiring
+    net.capacitance("Y", "VSS", input_ss["cgs"] + input_ss["cgd"] + input_ss["cgb"] + wiring)
     return net
 
 
 def regulation_margin(side, polarity, regulator, solved, conditions, stage, cascode, ratio, compensation,
-                      frequencies):
+                      frequencies, wiring=None):
     """Unity-gain frequency, phase margin and gain margin (dB) of the regulation loop at each condition."""
-    net = regulation_network(side, polarity, regulator, solved, conditions, stage, cascode, ratio, compensation)
+    net = regulation_network(side, polarity, regulator, solved, conditions, stage, cascode, ratio, compensation,
+                             wiring)
     solution = net.solve(frequencies, {"INJ": 1.0})
     returned = -net.voltage(solution, "Y")
     ugf, margin = network.crossover(frequencies, returned)
@@ -546,6 +567,7 @@ class Result:
     proof: dict
     length: list
     failures: list
+    lines: dict
 
     @property
     def feasible(self):
@@ -770,8 +792,6 @@ class Sizer:
         time. Without the slow close, charge sharing would move the gate lines by the shared figures. Rows:
         every corner, WE at VDD/2, 1 uA and 10 uA each way, each load with its slice count.
         """
-        from finch.sizing import loop as loop_sizing
-
         side = self.side
         r = self.requirement
         design = self.design
@@ -832,7 +852,7 @@ class Sizer:
                     np.array([0.25, corner.vdd / 2, corner.vdd - 0.25]) - conditions.we[k])))]
                 if place not in places:
                     continue
-                key = f"ratio{ratio}_{_current(conditions.current[k]).replace(' ', '')}_{place}"
+                key = case_key(ratio, conditions.current[k], place)
                 found.setdefault(corner.name, {})[key] = {
                     "error_pct": round(float(copies[ratio].error[k]), 5),
                     "offset_p_uv": round(float(offsets["p"][k]) * 1e6, 3),
@@ -840,7 +860,7 @@ class Sizer:
                     "floor_p_uv": round(0.03 / float(slopes["p"][k]) * 1e3, 3),
                     "floor_n_uv": round(0.03 / float(slopes["n"][k]) * 1e3, 3)}
         sigma = self.mismatch(amplifiers, conditions, stage, solved, values=[MISMATCH_CURRENT])
-        found["mismatch"] = {f"ratio{ratio}_{_current(current).replace(' ', '')}": round(value, 4)
+        found["mismatch"] = {case_key(ratio, current): round(value, 4)
                              for (ratio, current), value in sigma.items()}
         return found
 
@@ -858,28 +878,23 @@ class Sizer:
         rows = Conditions(np.full(len(REGULATION_CASES), k), np.array([places[case[2]] for case in REGULATION_CASES]),
                           np.array([case[1] for case in REGULATION_CASES]))
         stage, solved, _, _ = self.evaluate(rows, amplifiers, 1, mirrored=False)
-        wiring = side.requirement["wiring"]
-        side.requirement = dict(side.requirement, wiring=0.0)
         found = {}
-        try:
-            for ratio in RATIOS:
-                keep = np.flatnonzero([case[0] == ratio for case in REGULATION_CASES])
-                subset = rows.take(keep)
-                own = {name: value[keep] for name, value in stage.items()}
-                for polarity, amplifier in amplifiers.items():
-                    cascode = side.cascode(polarity, subset.corner, own[f"x{polarity}"],
-                                           own[f"i_m{polarity}"] / side.sizes.units)
-                    ugf, phase, gain = regulation_margin(side, polarity, amplifier.regulator,
-                                                         _part(solved[polarity], keep), subset, own, cascode, ratio,
-                                                         amplifier.capacitor, np.logspace(4, 8, 161))
-                    for j, row in enumerate(keep):
-                        _, current, place = REGULATION_CASES[row]
-                        key = f"ratio{ratio}_{_current(current).replace(' ', '')}_{place}"
-                        found.setdefault(key, {})[polarity] = {"ugf_hz": round(float(ugf[j]), 1),
-                                                               "pm_deg": round(float(phase[j]), 2),
-                                                               "gm_db": round(float(gain[j]), 2)}
-        finally:
-            side.requirement = dict(side.requirement, wiring=wiring)
+        for ratio in RATIOS:
+            keep = np.flatnonzero([case[0] == ratio for case in REGULATION_CASES])
+            subset = rows.take(keep)
+            own = {name: value[keep] for name, value in stage.items()}
+            for polarity, amplifier in amplifiers.items():
+                cascode = side.cascode(polarity, subset.corner, own[f"x{polarity}"],
+                                       own[f"i_m{polarity}"] / side.sizes.units)
+                ugf, phase, gain = regulation_margin(side, polarity, amplifier.regulator,
+                                                     _part(solved[polarity], keep), subset, own, cascode, ratio,
+                                                     amplifier.capacitor, np.logspace(4, 8, 161), wiring=0.0)
+                for j, row in enumerate(keep):
+                    _, current, place = REGULATION_CASES[row]
+                    key = case_key(ratio, current, place)
+                    found.setdefault(key, {})[polarity] = {"ugf_hz": round(float(ugf[j]), 1),
+                                                           "pm_deg": round(float(phase[j]), 2),
+                                                           "gm_db": round(float(gain[j]), 2)}
         return {"corner": corners[k].name, "cases": found}
 
     def length(self, points, evaluation, copies, stage):
@@ -909,8 +924,6 @@ class Sizer:
                     pool, key=lambda each: each.worst_supply())
                 slope = max(max(values) for values in best.offset_error.values())
                 table.append((length, best.sizes, best.worst_supply(), slope))
-        from finch.sizing import design as design_file
-
         return {"error": chosen_error, "slope": chosen_slope, "table": table, "length": self.side.sizes.mp_length,
                 "limit": design_file.spec_max(self.design.limits, "replica_error")}
 
@@ -949,12 +962,8 @@ class Sizer:
             failures.append(f"gain margin {worst_gain[0]:.1f} dB at {worst_gain[1]}")
         if not margin[0] >= 0:
             failures.append(f"{margin[1]}: {margin[0] * 1e3:.0f} mV above VDSAT")
-        amplifier = Amplifier(polarity, length, fingers, dict(parts), offset_at, gain[:2], margin, worst_phase,
-                              float(np.nanmax(solved["supply"])), failures)
-        amplifier.gain_margin = worst_gain
-        amplifier.capacitor = capacitor
-        amplifier.solved = solved
-        return amplifier
+        return Amplifier(polarity, length, fingers, dict(parts), offset_at, gain[:2], margin, worst_phase,
+                         float(np.nanmax(solved["supply"])), failures, worst_gain, capacitor, solved)
 
 
 def _rows(regulator, keep):
@@ -1052,6 +1061,7 @@ class Copy:
             copies[polarity] = on * current + regulation + gates + switches
             self.parts[polarity] = {"regulation": regulation, "cut": gates, "switches": switches,
                                     "ideal": on * current}
+        self.cut = cut
         self.iout = copies["p"] - copies["n"]
         ideal = conditions.current / ratio
         self.error = (self.iout / ideal - 1) * 100
@@ -1068,8 +1078,6 @@ def mismatch_sigma(side, conditions, stage, amplifiers, solved, ratio):
     (input pair, folding sources and mirror referred to its input) through the unit's output conductance,
     and at 1:1 with the threshold of each of the nine unregulated cascodes against the centre one.
     """
-    from finch import mismatch
-
     design = side.design
     corner = conditions.corner
     vdd = side.vdd[corner]
@@ -1145,7 +1153,7 @@ def size(sizer, evaluation, outcome, points, loop=None, counts=None, capacitor=N
     searched = {polarity: amplifier.solved for polarity, amplifier in amplifiers.items()}
     for stack in r["pull_stack"]:
         stage, solved, offsets, copies = step.evaluate(conditions, amplifiers, stack, stage=stage, solved=searched)
-        cut = gate_cut(side, conditions.corner, stage, stack)
+        cut = copies[1].cut
         share = np.abs(copies[1].parts["p"]["cut"] - copies[1].parts["n"]["cut"]) / np.abs(conditions.current) * 100
         cut["stack"] = stack
         cut["error"] = _worst(np.where(rows, share, -np.inf), conditions, side, "greatest")
@@ -1160,7 +1168,7 @@ def size(sizer, evaluation, outcome, points, loop=None, counts=None, capacitor=N
     for ratio in RATIOS:
         served = np.isin(np.round(conditions.current * 1e12), np.round(np.array(currents(r, ratio)) * 1e12))
         worst[ratio] = _worst(np.where(served, np.abs(copies[ratio].error), -np.inf), conditions, side, "greatest")
-    mismatch = step.mismatch(amplifiers, conditions, stage, solved)
+    sigma = step.mismatch(amplifiers, conditions, stage, solved)
     supply, lines, regulators = step.supply(outcome, cut["stack"], amplifiers)
     key = max(supply, key=supply.get)
     if supply[key] > design.limit:
@@ -1169,11 +1177,9 @@ def size(sizer, evaluation, outcome, points, loop=None, counts=None, capacitor=N
     proof = step.proof(amplifiers, cut["stack"])
     proof["regulation"] = step.regulation(amplifiers)
     length = step.length(points, evaluation, copies, stage)
-    result = Result(shift_choices, shift, tried, amplifiers, max(each.capacitor for each in amplifiers.values()),
-                    cut, conditions, copies, worst, mismatch, {"total": supply, "lines": lines}, regulators, jump,
-                    proof, length, failures)
-    result.lines = side.lines
-    return result
+    return Result(shift_choices, shift, tried, amplifiers, max(each.capacitor for each in amplifiers.values()),
+                  cut, conditions, copies, worst, sigma, {"total": supply, "lines": lines}, regulators, jump, proof,
+                  length, failures, side.lines)
 
 
 def sensitivity(side, stage, conditions):
