@@ -3,6 +3,7 @@
 import dataclasses
 import os
 import pathlib
+import re
 
 from finch import FinchError
 
@@ -120,3 +121,128 @@ def model_library(kit=KIT):
     if not path.is_file():
         raise FinchError(f"model library not found: {path}")
     return path
+
+
+# the resistor and capacitor settings that a limits file's corner may name; a corner that names none is typical
+RESCAP = ("low", "high")
+# the switches and factors that the kit's corner sections set ahead of their files
+HEADER_PARAMETERS = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
+                     "mismatch_factor=1")
+MODEL_SOURCES = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+
+
+def _setting(value, what):
+    if value is None:
+        return None
+    if value not in RESCAP:
+        raise FinchError(f"{what} setting {value!r} is not one of {', '.join(RESCAP)}")
+    return value
+
+
+def model_header(process, res=None, cap=None, mismatch=False, kit=KIT):
+    """The model lines of one corner, in the order of the kit's own corner sections.
+
+    The process sets the fet parameters and the discrete models, res and cap ("low", "high" or None for
+    typical) set the resistor and capacitor parameters, as the sign-off builds its header from a limits file's
+    corner. The kit's process sections (.lib ... tt) always read typical resistors and capacitors. With
+    mismatch, each device draws its own mismatch, as in the kit's _mm sections.
+    """
+    if process not in CORNERS:
+        raise FinchError(f"no process corner {process!r} (known: {', '.join(CORNERS)})")
+    res, cap = _setting(res, "res"), _setting(cap, "cap")
+    combined = kit_root(kit) / "libs.tech/combined"
+    files = [f"continuous/parameters_fet_{process}.spice",
+             f"continuous/parameters_res_{res or 'nom'}.spice",
+             f"continuous/parameters_cap_{cap or 'nom'}.spice",
+             *(f"continuous/models_{name}.spice" for name in MODEL_SOURCES),
+             f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+             f"rescap/res_{res or 'typical'}__cap_{cap or 'typical'}.spice",
+             f"rescap/res_{res or 'typical'}__cap_{cap or 'typical'}__lin.spice"]
+    missing = [name for name in files if not (combined / name).is_file()]
+    if missing:
+        raise FinchError(f"model file not found: {combined / missing[0]}")
+    switches = [each.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1") if mismatch else each for each in HEADER_PARAMETERS]
+    return [f".param {each}" for each in switches] + [f".include {combined / name}" for name in files]
+
+
+@dataclasses.dataclass(frozen=True)
+class Mim:
+    """sky130_fd_pr__cap_mim_m3_1 at one capacitor setting: C = area x (w + grow) x (l + grow) per unit."""
+    setting: str
+    area: float     # F per um2
+    grow: float     # um added to each drawn side
+    smallest: float  # um, the least side that the kit's layout generator draws
+    largest: float   # um, the greatest side that the kit's layout generator draws
+
+    def capacitance(self, side, count=1):
+        return count * self.area * (side + self.grow) ** 2
+
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+_CORNER_PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*"
+                               r"([-+0-9.eE]+)\s*\}")
+
+
+def _corner_parameters(path):
+    """The parameters of a kit parameter file that are a value plus corner_factor times a shift, at factor 1."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = _CORNER_PARAMETER.match(line.strip())
+        if match:
+            try:
+                found[match[1]] = float(match[2]) + float(match[3])
+            except ValueError:
+                pass
+    return found
+
+
+def mim(cap=None, kit=KIT):
+    """The MIM capacitor at one capacitor setting, read from the kit's parameter file and its Magic generator."""
+    cap = _setting(cap, "cap")
+    root = kit_root(kit)
+    path = root / f"libs.tech/combined/continuous/parameters_cap_{cap or 'nom'}.spice"
+    if not path.is_file():
+        raise FinchError(f"capacitor parameter file not found: {path}")
+    values = _corner_parameters(path)
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        if name not in values:
+            raise FinchError(f"{path}: no readable {name} entry (expected '.param {name} = {{A+corner_factor*B}}')")
+    area, grow = values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
+    if not (1e-16 < area < 1e-13 and 0 <= grow < 1):
+        raise FinchError(f"{path}: sw_cap_mim_ca {area:g} F/um2 or sw_cap_mim_dw {grow:g} um is out of range")
+    smallest, largest = mim_sides(kit)
+    return Mim(cap or "typical", area, grow, smallest, largest)
+
+
+def mim_sides(kit=KIT):
+    """The least and greatest side of one MIM unit that the kit's Magic generator draws, from its defaults."""
+    path = kit_root(kit) / f"libs.tech/magic/{kit}.tcl"
+    if not path.is_file():
+        raise FinchError(f"Magic technology script not found: {path}")
+    match = re.search(r"proc sky130::" + MIM + r"_defaults \{\} \{\s*return \{([^}]*)\}", path.read_text())
+    if not match:
+        raise FinchError(f"{path}: no {MIM}_defaults procedure")
+    words = match[1].replace("\\", " ").split()
+    entries = dict(zip(words[0::2], words[1::2]))
+    try:
+        sides = [float(entries[key]) for key in ("wmin", "lmin", "wmax", "lmax")]
+    except (KeyError, ValueError):
+        raise FinchError(f"{path}: {MIM}_defaults lacks a numeric wmin, lmin, wmax or lmax") from None
+    return max(sides[0], sides[1]), min(sides[2], sides[3])
+
+
+def mim_units(capacitance, mim, grid):
+    """The fewest equal square units, none larger than the generator draws, that hold a capacitance.
+
+    Returns the count and the side on the grid (um).
+    """
+    if not capacitance > 0:
+        raise FinchError(f"compensation capacitance {capacitance!r} F is not positive")
+    for count in range(1, 1001):
+        side = round(round(((capacitance / (count * mim.area)) ** 0.5 - mim.grow) / grid) * grid, 3)
+        if side <= mim.largest:
+            if side < mim.smallest:
+                raise FinchError(f"{capacitance * 1e12:g} pF needs a MIM side of {side:g} um, below the "
+                                 f"generator's least {mim.smallest:g} um")
+            return count, side
+    raise FinchError(f"{capacitance * 1e12:g} pF needs more than 1000 MIM units")

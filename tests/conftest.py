@@ -18,17 +18,28 @@ def pdk_root():
     return pathlib.Path(root)
 
 
-def run_deck(deck, cell_netlist, folder, corner="tt", temp=27, vdd=1.5):
+def model_lines(corner):
+    """The model lines of a limits file's corner (a dict with process and, where set, res and cap), built as the
+    sign-off builds its header: the process's fet parameters with the corner's resistor and capacitor files.
+    A true "mismatch" entry draws each device's mismatch, as the kit's _mm sections do."""
+    from finch import pdk
+    pdk_root()
+    return pdk.model_header(corner["process"], corner.get("res"), corner.get("cap"), corner.get("mismatch", False))
+
+
+TT = {"name": "tt", "process": "tt", "vdd": 1.5, "temp": 27}
+
+
+def run_deck(deck, cell_netlist, folder, corner=TT):
     """Run a bench deck on a cell netlist the way the sign-off runs it: models, supply and cell ahead of the deck."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    models = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
     title, *body = pathlib.Path(deck).read_text().splitlines()
-    text = [title, f".lib {models} {corner}", f".temp {temp}", f".param vdd={vdd}",
+    text = [title, *model_lines(corner), f".temp {corner['temp']}", f".param vdd={corner['vdd']}",
             f".include {pathlib.Path(cell_netlist).resolve()}", *body]
     run = pathlib.Path(folder) / "run.sp"
     run.write_text("\n".join(text) + "\n")
-    # the sign-off's start-up settings for sky130; HSPICE mode solves every dc point from a cold start
+    # the sign-off's start-up settings for sky130
     (pathlib.Path(folder) / ".spiceinit").write_text(
         f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
@@ -47,8 +58,7 @@ def run_sized_bench(bench, corner, folder, timeout=900, header=()):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     title, *body = pathlib.Path(bench).read_text().splitlines()
-    models = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-    lines = [title, f".lib {models} {corner['process']}", f".temp {corner['temp']}",
+    lines = [title, *model_lines(corner), f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}", *header, *body]
     folder = pathlib.Path(folder)
     (folder / "bench.sp").write_text("\n".join(lines) + "\n")

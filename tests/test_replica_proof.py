@@ -170,7 +170,7 @@ def mismatch_samples(output):
 # the 30-sample run takes about seven core-minutes, so it runs outside CI with pytest -m mismatch
 @pytest.mark.mismatch
 def test_mismatch_sigma_against_thirty_samples(sizing, predictions, limit_corners, tmp_path):
-    corner = dict(limit_corners["tt"], process="tt_mm")
+    corner = dict(limit_corners["tt"], mismatch=True)
     output = run_sized_bench(sizing / "replica_mismatch_tb.spice", corner, tmp_path, timeout=1800,
                              header=[".option seed=1"])
     samples = mismatch_samples(output)

@@ -19,6 +19,9 @@ class Corner:
     process: str
     vdd: float
     temp: int
+    # resistor and capacitor settings, "low" or "high"; None is typical
+    res: str | None = None
+    cap: str | None = None
 
 
 def _read_toml(path, what):
@@ -44,7 +47,11 @@ def corners(limits_path):
         except (KeyError, TypeError, ValueError):
             raise FinchError(f"limits file {limits_path}: a [[corner]] lacks name, process, vdd or temp") from None
         pdk.check_corner(corner.process, corner.temp)
-        found.append(corner)
+        for key in ("res", "cap"):
+            if key in entry and entry[key] not in pdk.RESCAP:
+                raise FinchError(f"limits file {limits_path}: corner {corner.name} sets {key} to {entry[key]!r}, "
+                                 f"not one of {', '.join(pdk.RESCAP)}")
+        found.append(dataclasses.replace(corner, res=entry.get("res"), cap=entry.get("cap")))
     return found
 
 
