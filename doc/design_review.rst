@@ -254,12 +254,12 @@ The sizing core's loop landed with its amplifier bench. Runs of copies of that b
      - The limits file sets the capacitors low at the ff corners, while the model and the proof benches use the typical MIM, so the bench's margin on 10 kOhm at ff_cold_high falls from 49.8 to 46.5 degrees.
      - serious (phase_margin)
      - Each corner's capacitor setting in the model and the proof benches.
-     - The repairs of the loop review. The loop model still takes the typical MIM (doc/sizing.rst, Loop).
+     - Every proof run builds its model header from the corner's process, resistor and capacitor files (tests/conftest.py), and the loop and regulation models take the MIM at each corner's setting from the kit's parameter files (tests/test_mim.py). The loop model must show the bench's 50 degrees plus the 4.8 degrees by which it has read high, so 10 kOhm runs seven slices, and tests/test_loop_proof.py runs the amplifier bench at each load's worst predicted condition and fails below 50 degrees (doc/sizing.rst, Loop). The generated schematic's loop proof waits for the generator step.
    * - R21
      - The 31.625 um square MIM of the loop exceeds the kit generator's 30 um, which Magic clamps with only a message, and LVS then fails.
      - serious (phase_margin, lvs)
      - The capacitor is a count of units no larger than 30 um on a side.
-     - The repairs of the loop review. The regulating amplifiers' capacitors are 10 x 10 um.
+     - The sizing core draws every compensation capacitor as equal units no larger than the side that the kit's Magic script allows (tests/test_mim.py), writes them to channel.json and settings.spice, and the benches draw the same units (tests/test_loop_proof.py). The generator, the writer and the layout follow in the generator step, where LVS of the channel covers them.
    * - R22
      - A headroom sweep from 0 to VDD and back with both signs is about 604 dc points, and the amplifier bench alone took 94 s of CPU at tt with gmin stepping at 603 of them.
      - moderate (CI time)

@@ -96,7 +96,8 @@ def sizing(tmp_path_factory):
         folder = tmp_path_factory.mktemp("size")
         core.run(ROOT / "designs/channel.toml", ROOT / "build/tables", folder, echo=lambda line: None)
     for name in ("channel.json", "output_stage_tb.spice", "first_stage_tb.spice", "amplifier_tb.spice",
-                 "settings.spice", "replica_tb.spice", "replica_mismatch_tb.spice", "regulation_tb.spice"):
+                 "amplifier_worst_tb.spice", "settings.spice", "replica_tb.spice", "replica_mismatch_tb.spice",
+                 "regulation_tb.spice"):
         assert (folder / name).is_file(), f"finch size wrote no {name}"
     return folder
 

@@ -80,13 +80,14 @@ def test_response_at_a_frequency():
 
 # requirements and worst picks
 
-REQUIREMENT = {"phase_margin": 50.0, "rejection": 43.0}
+REQUIREMENT = {"phase_margin": 50.0, "model_excess": 4.8, "rejection": 43.0}
 
 
 @pytest.mark.parametrize("margin, rejection, missed", [
-    (50.0, 43.0, []),
-    (49.99, 43.0, ["phase"]),
-    (50.0, 42.99, ["rejection"]),
+    (54.8, 43.0, []),
+    (54.79, 43.0, ["phase"]),
+    (50.0, 43.0, ["phase"]),
+    (54.8, 42.99, ["rejection"]),
     (math.nan, 60.0, ["phase"]),
 ])
 def test_requirement_at_its_limit(margin, rejection, missed):
@@ -146,6 +147,8 @@ def variant(folder, old, new):
     ('name = "1M"', 'name = "10k"', "share a name"),
     ("compensation_pf = [0.5, 1.0, 2.0, 4.0]", "compensation_pf = []", "loop.compensation_pf"),
     ("phase_margin_deg = 50", 'phase_margin_deg = "fifty"', "loop.phase_margin_deg"),
+    ("compensation_pf = [0.5, 1.0, 2.0, 4.0]", 'compensation_pf = [0.5, "two"]', "loop.compensation_pf"),
+    ("model_margin_excess_deg = 4.8\n", "", "loop.model_margin_excess_deg"),
     ("cut_switch_length_um = [2.0, 2.0]", "cut_switch_length_um = [2.0, 2.2]", "loop.cut_switch_length_um"),
     ('proof_corners = ["tt"', 'proof_corners = [1', "loop.proof_corners"),
 ])

@@ -86,9 +86,46 @@ def test_loop_prediction_against_bench(sizing, benches, corner, load, ratio, fig
     assert agrees(*FIGURES[figure], expected, value), f"{figure}: predicted {expected:.4g}, bench {value:.4g}"
 
 
+@pytest.fixture(scope="module")
+def worst_benches(sizing, limit_corners, tmp_path_factory):
+    """The amplifier bench at each load's least predicted phase margin, one run per corner among them."""
+    loads = json.loads((sizing / "channel.json").read_text())["loop"]
+    found = {}
+    for corner in sorted({figures["worst_margin_case"]["corner"] for figures in loads.values()}):
+        folder = tmp_path_factory.mktemp(f"worst_{corner}")
+        output = run_sized_bench(sizing / "amplifier_worst_tb.spice", limit_corners[corner], folder)
+        for load, figures in loads.items():
+            if figures["worst_margin_case"]["corner"] != corner:
+                continue
+            path = folder / f"loop_{load}_worst.txt"
+            assert path.is_file(), f"the bench wrote no {path.name}: {output[-1500:]}"
+            data = np.loadtxt(path)
+            _, margin = network.crossover(data[:, 0], data[:, 1] + 1j * data[:, 2])
+            found[load] = float(margin[0])
+    return found
+
+
+@pytest.mark.parametrize("load", LOADS)
+def test_bench_margin_at_the_worst_condition(sizing, worst_benches, load):
+    import tomllib
+    requirement = tomllib.loads((ROOT / "designs/channel.toml").read_text())["loop"]
+    predicted = json.loads((sizing / "channel.json").read_text())["loop"][load]
+    value = worst_benches[load]
+    print(f"{load}: {predicted['slices']} slices at {predicted['worst_margin_at']}: predicted "
+          f"{predicted['worst_margin_deg']:.1f} deg, bench {value:.1f} deg")
+    assert value >= requirement["phase_margin_deg"], f"bench {value:.1f} deg at {predicted['worst_margin_at']}"
+    assert agrees(*FIGURES["margin_deg"], predicted["worst_margin_deg"], value)
+
+
 def test_settings_give_the_counts(sizing):
     data = json.loads((sizing / "channel.json").read_text())
     text = (sizing / "settings.spice").read_text()
     for load, figures in data["loop"].items():
         assert f".param slices_{load.lower()}={figures['slices']}" in text
-    assert f"cc_pf={data['compensation']['pf']:g}" in text
+    capacitor = data["compensation"]
+    assert f"cc_pf={capacitor['pf']:g} cc_units={capacitor['units']} cc_w={capacitor['unit_w_um']:g}" in text
+    deck = (sizing / "amplifier_tb.spice").read_text()
+    units = [line for line in deck.splitlines() if "sky130_fd_pr__cap_mim_m3_1" in line]
+    assert len(units) == capacitor["units"]
+    assert all(f"w={capacitor['unit_w_um']:g} l={capacitor['unit_l_um']:g}" in line for line in units)
+    assert max(capacitor["unit_w_um"], capacitor["unit_l_um"]) <= 30

@@ -100,7 +100,7 @@ def phase_p(step, chosen):
     stage = chosen.stage
     cascode = side.cascode("p", step.conditions.corner, stage["xp"], stage["i_mp"] / side.sizes.units)
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(step, "requirement", dict(step.requirement, compensation=(amplifier.capacitor,)))
+        patch.setattr(step, "requirement", dict(step.requirement, compensation=(amplifier.capacitor.nominal,)))
         return step._phase("p", amplifier.regulator, amplifier.solved, step.conditions, stage, cascode)
 
 
@@ -368,7 +368,7 @@ def test_regulation_crossover_by_hand(polarity, ratio, step, chosen):
     cascode = side.cascode(polarity, row.corner, stage[f"x{polarity}"], stage[f"i_m{polarity}"] / side.sizes.units)
     crossover, margin, _ = replica.regulation_margin(side, polarity, amplifier.regulator, solved[polarity], row,
                                                      stage, cascode, ratio, amplifier.capacitor, step.frequencies)
-    hand = solved[polarity]["gm"][0] / (2 * math.pi * amplifier.capacitor)
+    hand = solved[polarity]["gm"][0] / (2 * math.pi * amplifier.capacitor.at(row.corner)[0])
     assert hand / 2 < crossover[0] < hand * 2
     assert margin[0] >= step.requirement["phase_margin"]
 

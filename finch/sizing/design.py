@@ -173,8 +173,8 @@ class Design:
                  "pad": self._number("loop.pad_pf", 0, 1000) * 1e-12,
                  "rejection_hz": self._number("loop.rejection_hz", 1, 1e7),
                  "phase_margin": self._number("loop.phase_margin_deg", 0, 180),
-                 "rejection": self._number("loop.rejection_db", 0, 200),
-                 "mim_density": self._number("loop.mim_ff_per_um2", 0.1, 100) * 1e-15}
+                 "model_excess": self._number("loop.model_margin_excess_deg", 0, 30),
+                 "rejection": self._number("loop.rejection_db", 0, 200)}
         if found["stop_decade"] <= found["start_decade"] + 1:
             raise FinchError(f"{self.path}: loop.stop_decade must lie a decade or more above loop.start_decade")
         values = self._value("loop.compensation_pf")

@@ -177,10 +177,14 @@ class Loop:
         found["master"] = (small_signal(master, corner, vgs, vgs, 0.0), feed.gds[corner])
         found["feed_gm"] = {node: self.feed(node, corner, "gm") for node in self.FEEDS}
         found["gate"] = gate
+        found["corner"] = corner
         return found
 
-    def build(self, figures, index, load, count, capacitance, ratio, sense):
-        """The network of every row: a condition (index into the figures), slice count, capacitor and ratio."""
+    def build(self, figures, index, load, count, capacitor, ratio, sense):
+        """The network of every row: a condition (index into the figures), slice count, capacitor and ratio.
+
+        The capacitor takes its value at each row's corner.
+        """
         design = self.design
         units = self.evaluation.sizes.units
 
@@ -257,7 +261,7 @@ class Loop:
             net.capacitance("RN", "CE", load.capacitance)
         else:
             net.conductance("WE", "CE", 1 / load.resistance)
-        net.capacitance("WE", "SO", capacitance)
+        net.capacitance("WE", "SO", capacitor.at(figures["corner"][index]))
         if sense == "SENSE":
             # the SENSE gates still load WE when the loop is closed through them
             upper, native = scaled("upper_diode", count), scaled("native", count)
@@ -278,15 +282,15 @@ class Loop:
         branch = next(each for each in self.outcome.branches if each.name == self.FEEDS[node])
         return getattr(branch, figure)[corner]
 
-    def figures(self, load, figures, index, count, capacitance, ratio):
+    def figures(self, load, figures, index, count, capacitor, ratio):
         """Unity-gain frequency, phase margin, loop gain and rejection at the rejection frequency, per row."""
         frequency = self.design.loop["rejection_hz"]
-        net = self.build(figures, index, load, count, capacitance, ratio, "SENSE")
+        net = self.build(figures, index, load, count, capacitor, ratio, "SENSE")
         solution = net.solve(self.frequencies, {"SENSE": 1.0})
         returned = -net.voltage(solution, "WE")
         ugf, margin = network.crossover(self.frequencies, returned)
         gain = np.abs(network.at(self.frequencies, returned, frequency))
-        net = self.build(figures, index, load, count, capacitance, ratio, "WE")
+        net = self.build(figures, index, load, count, capacitor, ratio, "WE")
         supply = net.solve(np.array([frequency]), {"VDD": 1.0, "SWG": np.where(figures["gate"][index] > 0, 1.0, 0.0)})
         rejection = -20 * np.log10(np.abs(net.voltage(supply, "WE")[:, 0]))
         return ugf, margin, 20 * np.log10(gain), rejection
@@ -297,13 +301,15 @@ class Choice:
     """The slice count of one load at one compensation capacitor, with its worst figures."""
     load: Load
     slices: int
-    capacitance: float
+    capacitor: solver.Capacitor
     margin: tuple
     rejection: tuple
     ugf: tuple
     gain: tuple
     failures: list
     table: dict
+    # (corner index, WE, sensor current, ratio) of the least phase margin
+    margin_row: tuple = None
 
     @property
     def feasible(self):
@@ -315,14 +321,18 @@ def describe(row, corners):
     return f"{corners[corner].name}, WE {we:.3f} V, {current * 1e6:+.3g} uA, {ratio}:1"
 
 
-def worst(values, rows, corners, pick):
-    """The least or greatest finite value and the condition it belongs to; NaN counts as the worst."""
+def worst_index(values, pick):
+    """Where the least or greatest finite value lies; NaN counts as the worst."""
     values = np.asarray(values, dtype=float)
     if np.isnan(values).any():
-        k = int(np.flatnonzero(np.isnan(values))[0])
-        return math.nan, describe(rows[k], corners)
-    k = int(np.argmin(values) if pick == "least" else np.argmax(values))
-    return float(values[k]), describe(rows[k], corners)
+        return int(np.flatnonzero(np.isnan(values))[0])
+    return int(np.argmin(values) if pick == "least" else np.argmax(values))
+
+
+def worst(values, rows, corners, pick):
+    """The least or greatest finite value and the condition it belongs to; NaN counts as the worst."""
+    k = worst_index(values, pick)
+    return float(np.asarray(values, dtype=float)[k]), describe(rows[k], corners)
 
 
 def size(loop):
@@ -330,7 +340,7 @@ def size(loop):
 
     A load's count is the one with the most loop gain at 10 kHz at its worst condition among those that keep
     the phase margin and the rejection; the report shows every count tried. The capacitors are tried from the
-    least up.
+    least up, each drawn in MIM units and taken at each corner's capacitor setting.
     """
     design = loop.design
     requirement = design.loop
@@ -343,7 +353,8 @@ def size(loop):
         prepared[name] = (load, rows, loop.devices(op))
 
     choices = {}
-    for capacitor in sorted(requirement["compensation"]):
+    for nominal in sorted(requirement["compensation"]):
+        capacitor = loop.models.capacitor(nominal)
         picked = {}
         for name, (load, rows, figures) in prepared.items():
             grid = [(count, ratio) for count in counts for ratio in RATIOS]
@@ -359,22 +370,24 @@ def size(loop):
                 least_rejection = worst(rejection[k], conditions, loop.corners, "least")
                 failures = judge(least_margin, least_rejection, requirement)
                 table = per_corner(loop.corners, conditions, ugf[k], margin[k], gain[k], rejection[k])
-                tried.append(Choice(load, int(each), float(capacitor), least_margin, least_rejection,
+                tried.append(Choice(load, int(each), capacitor, least_margin, least_rejection,
                                     worst(ugf[k], conditions, loop.corners, "least"),
-                                    worst(gain[k], conditions, loop.corners, "least"), failures, table))
+                                    worst(gain[k], conditions, loop.corners, "least"), failures, table,
+                                    conditions[worst_index(margin[k], "least")]))
             picked[name] = (pick(tried), tried)
-        choices[float(capacitor)] = picked
+        choices[capacitor] = picked
         if all(best.feasible for best, _ in picked.values()):
-            return float(capacitor), picked, choices
+            return capacitor, picked, choices
     # no capacitor serves every load: the one that leaves the fewest loads missed
-    capacitor = min(choices, key=lambda key: (sum(not best.feasible for best, _ in choices[key].values()), key))
+    capacitor = min(choices, key=lambda key: (sum(not best.feasible for best, _ in choices[key].values()),
+                                              key.nominal))
     return capacitor, choices[capacitor], choices
 
 
 def judge(margin, rejection, requirement):
     """The requirements that a worst phase margin and a worst rejection miss, each with its condition."""
     failures = []
-    if not margin[0] >= requirement["phase_margin"]:
+    if not margin[0] >= requirement["phase_margin"] + requirement["model_excess"]:
         failures.append(f"phase margin {margin[0]:.1f} deg at {margin[1]}")
     if not rejection[0] >= requirement["rejection"]:
         failures.append(f"rejection {rejection[0]:.1f} dB at {rejection[1]}")

@@ -79,7 +79,7 @@ class Amplifier:
     supply: float
     failures: list
     gain_margin: tuple = None
-    capacitor: float = None
+    capacitor: solver.Capacitor = None
     # the solution at the step's conditions, and the amplifier built for further solves once chosen
     solved: dict = None
     regulator: object = None
@@ -527,7 +527,7 @@ def regulation_network(side, polarity, regulator, solved, conditions, stage, cas
     output = cascode["gate"]
     net.mosfet("C", "V", "VSS", "VSS", ss(regulator.second, between, output, 0.0))
     net.mosfet("C", "VBFP", "VDD", "VDD", ss(regulator.load, fold_vsg, vdd - output, 0.0))
-    net.capacitance("C", "SO", compensation)
+    net.capacitance("C", "SO", compensation.at(corner))
 
     # the gate of the replica-drain input still loads Y when the loop is closed through it, and so does the
     # wiring from the centre unit to that gate, which the tables do not hold
@@ -555,7 +555,7 @@ class Result:
     shift: dict
     amplifiers: dict
     amplifier: dict
-    compensation: float
+    compensation: solver.Capacitor
     cut: dict
     conditions: Conditions
     copies: dict
@@ -671,7 +671,8 @@ class Sizer:
         size = len(self.conditions)
         open_rows = np.ones(len(rows), dtype=bool)
         found = []
-        for capacitor in r["compensation"]:
+        for nominal in r["compensation"]:
+            capacitor = self.models.capacitor(nominal)
             values = []
             met = np.ones(len(rows), dtype=bool)
             for ratio in RATIOS:
@@ -1177,7 +1178,8 @@ def size(sizer, evaluation, outcome, points, loop=None, counts=None, capacitor=N
     proof = step.proof(amplifiers, cut["stack"])
     proof["regulation"] = step.regulation(amplifiers)
     length = step.length(points, evaluation, copies, stage)
-    return Result(shift_choices, shift, tried, amplifiers, max(each.capacitor for each in amplifiers.values()),
+    return Result(shift_choices, shift, tried, amplifiers,
+                  max((each.capacitor for each in amplifiers.values()), key=lambda each: each.nominal),
                   cut, conditions, copies, worst, sigma, {"total": supply, "lines": lines}, regulators, jump, proof,
                   length, failures, side.lines)
 

@@ -352,11 +352,10 @@ def first_stage(sizer, outcome):
     return "\n".join(out)
 
 
-def loop_section(sizer, capacitor, picked, choices, dimensions):
+def loop_section(sizer, capacitor, picked, choices):
     """The loop: compensation capacitor, slice count per load and the figures at every corner."""
     design = sizer.design
     requirement = design.loop
-    width, length = dimensions
     out = ["## Loop", "",
            "The loop is a linear network built from the tables at each operating point: the slices (lumped, "
            "every conductance and capacitance times the slice count), the gate lines with the output and "
@@ -371,13 +370,15 @@ def loop_section(sizer, capacitor, picked, choices, dimensions):
            f"{requirement['phase_margin']:g} degrees and a rejection of at least {requirement['rejection']:g} dB "
            "in every condition. The shift devices and the regulating amplifiers are not in the model yet.", ""]
     feasible = all(best.feasible for best, _ in picked.values())
-    out += [f"Compensation: {capacitor * 1e12:g} pF of sky130_fd_pr__cap_mim_m3_1, {width:g} x {length:g} um "
-            f"({width * length:.0f} um2). "
+    low, high = min(capacitor.values), max(capacitor.values)
+    out += [f"Compensation: {capacitor.label()} of sky130_fd_pr__cap_mim_m3_1 "
+            f"({capacitor.count * capacitor.side ** 2:.0f} um2), {low * 1e12:.3g} to {high * 1e12:.3g} pF over the "
+            "corners' capacitor settings, which the model takes at each corner. "
             + ("Every load has a slice count that meets both requirements with it." if feasible else
                "No capacitor of the designs file serves every load; this one leaves the fewest loads missed."), ""]
     rows = []
     for value, loads in choices.items():
-        rows.append([f"{value * 1e12:g}"] + [
+        rows.append([f"{value.nominal * 1e12:g}"] + [
             f"{best.slices} ({best.margin[0]:.1f} deg, {best.rejection[0]:.1f} dB)" if best.feasible else "none"
             for best, _ in loads.values()])
     out += ["### Capacitors tried", "", "The chosen slice count of each load, with its worst phase margin and "
@@ -403,7 +404,7 @@ def loop_section(sizer, capacitor, picked, choices, dimensions):
     return "\n".join(out)
 
 
-def replica_section(sizer, outcome, result, capacitor_side):
+def replica_section(sizer, outcome, result):
     """The replica side: shift devices, regulating amplifiers, gate cut, copy error, mismatch and supply."""
     from finch.sizing import replica
 
@@ -462,14 +463,14 @@ def replica_section(sizer, outcome, result, capacitor_side):
         for each in result.amplifiers[polarity]:
             rows.append([polarity.upper(), each.label(design), f"{each.offset[0] * 1e6:+.1f} ({each.offset[1]})",
                          f"{20 * math.log10(each.gain[0]):.0f}", f"{each.margin[0] * 1e3:.0f} ({each.margin[1]})",
-                         f"{each.phase_margin[0]:.1f} and {each.gain_margin[0]:.1f} dB at {each.capacitor * 1e12:g} "
-                         f"pF ({each.phase_margin[1]})",
+                         f"{each.phase_margin[0]:.1f} and {each.gain_margin[0]:.1f} dB at "
+                         f"{each.capacitor.nominal * 1e12:g} pF ({each.phase_margin[1]})",
                          f"{each.supply * 1e9:.0f}", "met" if each.feasible else "; ".join(each.failures)])
     out += [_table(["side", "amplifier", "worst offset uV", "least gain dB", "least margin mV",
                     "least phase margin deg and gain margin", "supply nA", "verdict"], rows), ""]
     for polarity, each in result.amplifier.items():
-        out += [f"Chosen {polarity.upper()}: {each.label(design)}, compensation {each.capacitor * 1e12:g} pF of "
-                f"sky130_fd_pr__cap_mim_m3_1 ({capacitor_side[0]:g} x {capacitor_side[1]:g} um)."]
+        out += [f"Chosen {polarity.upper()}: {each.label(design)}, compensation {each.capacitor.label()} of "
+                "sky130_fd_pr__cap_mim_m3_1."]
     slope = result.length["slope"][0]
     cost = max(abs(each.offset[0]) for each in result.amplifier.values()) * 1e3 * slope
     out += ["", f"At the least current of 1:1 each millivolt of offset moves the copy by up to {slope:.2f} %, so the "

@@ -5,6 +5,7 @@ import dataclasses
 import numpy as np
 
 from finch import FinchError
+from finch import pdk
 from finch import tables
 from finch.sizing.bank import Bank
 from finch.tables import crossing
@@ -16,6 +17,24 @@ TOLERANCE = 1e-9
 # the currents of the diode stack grid, and the false-position steps that refine a current found on it
 STACK_GRID = np.linspace(np.log(1e-13), np.log(1e-3), 801)
 STACK_STEPS = 8
+# layout grid of a drawn size, um
+GRID = 0.005
+
+
+@dataclasses.dataclass(frozen=True)
+class Capacitor:
+    """A capacitor of the designs file drawn as equal square MIM units, with its value at each corner."""
+    nominal: float
+    count: int
+    side: float
+    values: tuple
+
+    def at(self, corner):
+        return np.asarray(self.values)[np.asarray(corner, dtype=int)]
+
+    def label(self):
+        unit = "unit" if self.count == 1 else "units"
+        return f"{self.nominal * 1e12:g} pF as {self.count} {unit} of {self.side:g} x {self.side:g} um"
 
 
 class Curve:
@@ -158,6 +177,15 @@ class Models:
             self.banks[device.name] = Bank(device, found)
 
         self._stacks = {}
+        settings = {corner.cap for corner in self.corners} | {None}
+        mims = {setting: pdk.mim(setting) for setting in settings}
+        self.typical_mim = mims[None]
+        self.mims = [mims[corner.cap] for corner in self.corners]
+
+    def capacitor(self, nominal):
+        """A capacitance of the designs file in the fewest MIM units the kit draws, typical at its nominal value."""
+        count, side = pdk.mim_units(nominal, self.typical_mim, GRID)
+        return Capacitor(float(nominal), count, side, tuple(mim.capacitance(side, count) for mim in self.mims))
 
     def table(self, device, corner):
         return self.tables[(device.name, corner.process, corner.temp)]
