@@ -294,35 +294,65 @@ Every bias branch and supply current agrees within 2 %. The two shift-device gat
 Loop
 ~~~~
 
-The loop is solved as a linear network over frequency (finch/sizing/network.py, nodal analysis with numpy), built from the tables at the operating points that steps 1 and 2 solve. It holds the active slices lumped into one (every conductance and capacitance times the slice count, which is exact for identical slices in parallel), the gate lines GP and GN with the output arrays, the replica arrays (all ten units at 1:1, and at 10:1 the centre unit and the nine cut units behind their open series switches), the control pairs and the diode stacks, the bias lines with their diodes and the mirror outputs that feed them, the PMOS master that those outputs share, the output stage and the load with 5 pF on WE. Each element stands between the nodes it joins, so a device whose source or gate follows VDD carries the supply into the network as it does in the circuit. A closed series switch sits at a few millivolts, so it enters as a conductance with no transconductance. The return ratio is -v(WE) with SENSE driven by 1 V and VSET held. The rejection is VDD over WE at 10 kHz with SENSE joined to WE. The shift devices and the regulating amplifiers are not in the model yet, and the MIM capacitance is taken at its typical 2 fF/um2 at every corner, although the kit's capacitor corners move it by -11 % and +12 %.
+The loop is solved as a linear network over frequency (finch/sizing/network.py, nodal analysis with numpy), built from the tables at the operating points that steps 1 and 2 solve. It holds the active slices lumped into one (every conductance and capacitance times the slice count, which is exact for identical slices in parallel), the gate lines GP and GN with the output arrays, the replica arrays (all ten units at 1:1, and at 10:1 the centre unit and the nine cut units behind their open series switches), the control pairs and the diode stacks, the bias lines with their diodes and the mirror outputs that feed them, the PMOS master that those outputs share, the output stage and the load with 5 pF on WE. Each element stands between the nodes it joins, so a device whose source or gate follows VDD carries the supply into the network as it does in the circuit. A closed series switch sits at a few millivolts, so it enters as a conductance with no transconductance. The return ratio is -v(WE) with SENSE driven by 1 V and VSET held, from 1 kHz to 100 MHz at seven points a decade. A loop that still has gain at 100 MHz, or none at 1 kHz, reads no margin and fails. The rejection is VDD over WE at 10 kHz with SENSE joined to WE. The shift devices and the regulating amplifiers are not in the model yet.
 
-The conditions are the seven corners, WE at 0.25 V, VDD/2 and VDD - 0.25 V, no DC sensor current and the current that 0.5 V across the load drives in either direction (50 uA on 10 kOhm, 0.5 uA on 1 MOhm, 45.5 uA on the Randles cell), and both ratios: 126 conditions per load. The compensation capacitor runs from WE to the NMOS cascode source of the output branch, a node referenced to VSS (review case R14). The capacitors of the designs file are tried from the least up, 0.5, 1, 2 and 4 pF, and every slice count from 1 to 8 at each. A load's count must keep a phase margin of 50 degrees and a rejection of 43 dB in every condition, and of the counts that do, the one with the most loop gain at 10 kHz is chosen. The least capacitor for which every load has a count is kept.
+The compensation capacitor is drawn as equal square units of sky130_fd_pr__cap_mim_m3_1, as few as the kit's Magic generator allows (at most 30 um on a side, read from its sky130_fd_pr__cap_mim_m3_1 defaults), so that the layout draws exactly what is sized (review case R21). A candidate of the designs file is its typical value. Each corner takes the capacitance of the same units at its own capacitor setting of the limits file, C = Ca (w + dw)(l + dw) per unit with Ca and dw read from the kit's parameters_cap_nom, _low and _high files (review case R20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - corners
+     - Ca (fF/um2)
+     - dw (um)
+     - 2 x 22.21 um units (pF)
+   * - typical
+     - tt, sf, fs
+     - 2.00
+     - 0.150
+     - 2.000
+   * - high
+     - ss_cold_low, ss_hot_low
+     - 2.23
+     - 0.245
+     - 2.249
+   * - low
+     - ff_cold_high, ff_hot_high
+     - 1.78
+     - 0.055
+     - 1.765
+
+The conditions are the seven corners, WE at 0.25 V, VDD/2 and VDD - 0.25 V, no DC sensor current and the current that 0.5 V across the load drives in either direction (50 uA on 10 kOhm, 0.5 uA on 1 MOhm, 45.5 uA on the Randles cell), and both ratios: 126 conditions per load. The compensation capacitor runs from WE to the NMOS cascode source of the output branch, a node referenced to VSS (review case R14). The capacitors of the designs file are tried from the least up, 0.5, 1, 2 and 4 pF, and every slice count from 1 to 8 at each. The bench must keep a phase margin of 50 degrees, and the model has read up to 4.8 degrees more than the amplifier bench, so a load's count must show 54.8 degrees in the model in every condition and a rejection of 43 dB. Of the counts that do, the one with the most loop gain at 10 kHz is chosen. The least capacitor for which every load has a count is kept.
 
 .. list-table::
    :header-rows: 1
 
    * - load
      - slices
-     - worst phase margin (deg)
+     - worst phase margin, model (deg)
+     - amplifier bench there (deg)
      - where
      - least rejection at 10 kHz (dB)
    * - 10k
-     - 8
-     - 53.8
+     - 7
+     - 54.9
+     - 50.9
      - ff_cold_high, WE 0.250 V, +0 uA, 10:1
      - 53.4
    * - 1M
      - 2
-     - 55.6
-     - ss_cold_low, WE 0.713 V, +0.5 uA, 1:1
+     - 55.8
+     - 50.9
+     - ff_cold_high, WE 0.787 V, +0.5 uA, 1:1
      - 53.6
    * - randles
      - 8
-     - 64.0
+     - 61.9
+     - 58.9
      - ff_cold_high, WE 0.787 V, -45.5 uA, 1:1
      - 53.4
 
-The compensation capacitor is 2 pF of sky130_fd_pr__cap_mim_m3_1, 31.625 x 31.625 um. With 1 pF or 0.5 pF no count of the 1 MOhm load keeps 50 degrees. On that load the output pole sits low, so three slices already leave 35 degrees at ss_cold_low. build/size/settings.spice gives the slice count of each load and the capacitor as parameters for the benches.
+The compensation capacitor is 2 pF typical, two units of 22.21 x 22.21 um (1.765 pF at the ff corners, 2.249 pF at the ss corners). With 1 pF or 0.5 pF no count of the 1 MOhm load keeps the margin, because the output pole sits low on that load. The bench figures come from build/size/amplifier_worst_tb.spice, which finch size writes with each load at its worst predicted condition, run by tests/test_loop_proof.py with the corner's model header (BENCH_RUN). Eight slices on 10 kOhm show 50.8 degrees in the model there and 46.2 degrees in the bench, below the 50 degrees that the bench must keep, so the margin's excess costs one slice on that load, 0.5 dB of the least loop gain at 10 kHz in the model (34.6 against 34.1 dB) and 1.0 dB in the bench at the worst condition (44.3 against 43.3 dB). build/size/settings.spice gives the slice count of each load and the capacitor's units as parameters for the benches.
 
 Proof of the loop
 ~~~~~~~~~~~~~~~~~

@@ -391,7 +391,8 @@ def loop_section(sizer, capacitor, picked, choices):
         out += [_table(["slices", "worst PM deg", "where", "worst rejection dB", "where", "verdict"], rows), ""]
         if best.feasible:
             out += [f"Chosen: {best.slices} slices, the count with the most loop gain at 10 kHz at its worst "
-                    "condition, as much as the phase margin allows.", ""]
+                    f"condition ({best.gain[0]:.1f} dB), as much as the phase margin allows. "
+                    + _excess_cost(best, tried, requirement), ""]
         else:
             out += [f"No slice count meets both requirements; the nearest is {best.slices} slices: "
                     + "; ".join(best.failures) + ". The levers are the slice current, the compensation capacitor "
@@ -402,6 +403,23 @@ def loop_section(sizer, capacitor, picked, choices):
         out += [_table(["corner", "worst PM deg", "where", "least UGF kHz", "least gain at 10 kHz dB",
                         "least rejection dB"], rows), ""]
     return "\n".join(out)
+
+
+def _excess_cost(best, tried, requirement):
+    """What the model's margin excess costs a load: the count that the bench's margin alone would keep."""
+    bare = [each for each in tried if each.margin[0] >= requirement["phase_margin"]
+            and each.rejection[0] >= requirement["rejection"]]
+    text = (f"The model must show {requirement['phase_margin'] + requirement['model_excess']:g} degrees, the bench's "
+            f"{requirement['phase_margin']:g} plus the {requirement['model_excess']:g} by which it has read high. ")
+    if not bare:
+        return text
+    alone = max(bare, key=lambda each: (round(each.gain[0], 6), -each.slices))
+    if alone.slices == best.slices:
+        return text + "The bench's margin alone would keep the same count."
+    return text + (f"The bench's margin alone would keep {alone.slices} slices with {alone.gain[0]:.1f} dB "
+                   f"({alone.margin[0]:.1f} degrees in the model), so the excess costs "
+                   f"{alone.gain[0] - best.gain[0]:.1f} dB. The amplifier bench at the worst condition of each "
+                   "load is build/size/amplifier_worst_tb.spice.")
 
 
 def replica_section(sizer, outcome, result):
