@@ -103,9 +103,9 @@ First stage
 
 Each slice holds a native nfet_03v3_nvt input pair for the lower part of the WE window, an nfet_01v8_lvt pair (the upper pair) for the upper part, and one tail current source. The upper pair and the tail switch, an nfet_01v8_lvt with as many fingers as the two upper devices together, share the tail node, and the native pair sits on the tail switch's drain. The tail switch gate (VSW) is two stacked diodes at 100 nA, so the tail current moves from the native pair to the upper pair where WE crosses VSW. The native drains reach the folding nodes through pfet_01v8_lvt series switches, which are closed (gate at VSS) while the native pair carries the tail and open (gate at VDD) above the handover, so that the idle native pair is cut from the folding nodes (review case R2). The folding sources carry the branch current (the control pair's 200 nA) plus half the 300 nA tail. The PMOS cascode of the output branch drains into GP, the control pair links GP and GN, and the NMOS cascode mirror closes both branches. The VSET devices drain into the output branch and the SENSE devices into the mirror side.
 
-The slice is solved from the tables with the output gates where the output stage puts them, at WE of 0.25 V, VDD/2 and VDD - 0.25 V, at rest and driving 100 uA either way, at every corner. The tail node is the unknown: the upper pair carries what its gate voltage gives, the native pair carries the rest and sets its own source, and the tail switch must pass that rest at its gate voltage. Every active device must keep VDS at least 50 mV above VDSAT. The transconductance of one slice (one device of each pair) must stay within a factor of 1.5 over the window at each corner, sampled at 21 WE points and at the handover. The leakage of the cut native pair into a folding node at ff_hot_high with WE at VDD - 0.25 V must stay below 1 % of the branch current. The designs file lists native lengths of 0.5 to 0.7 um with two or four fingers, upper pairs of 0.5 or 1 um with one or two fingers, and VSW diode lengths of 0.5, 1 and 2 um, 72 choices in all, which are solved side by side.
+The slice is solved from the tables with the output gates where the output stage puts them, at WE of 0.25 V, VDD/2 and VDD - 0.25 V, at rest and driving 100 uA either way, at every corner. The tail node is the unknown: the upper pair carries what its gate voltage gives, the native pair carries the rest and sets its own source, and the tail switch must pass that rest at its gate voltage. Every active device must keep VDS at least 50 mV above VDSAT. The transconductance of one slice is the current that its two PMOS cascodes pass to GP and GN per volt on VSET, with both gates held. It is the gm of one device of each pair times the share of the signal current that leaves each folding node through the cascode's source, whose admittance (gm + gmb + gds) is about 5 uS at tt. The rest is lost in the folding source, whose VDS of about 0.1 V leaves it at the edge of triode, and in the output conductance of the pair devices on the node. The folding source's gds is read between the tables' VDS points on a log scale, because it falls almost exponentially over the first 100 mV and a linear read overstates it by up to half. The transconductance must stay within a factor of 1.5 over the window at each corner, sampled at 21 WE points and at the handover. The leakage of the cut native pair into a folding node at ff_hot_high with WE at VDD - 0.25 V must stay below 1 % of the branch current. The designs file lists native lengths of 0.5 to 0.7 um with two or four fingers, upper pairs of 0.5 or 1 um with one or two fingers, and VSW diode lengths of 0.5, 1 and 2 um, 72 choices in all, which are solved side by side.
 
-The chosen slice has a native pair of 2 x 5/0.5 um per device, an upper pair and tail switch of 2 x 2/0.5 um per upper device, and VSW from two 2/1 um diodes. Its gm spread is at most 1.19 (ss_cold_low), the handover lies between 0.74 V (ff_hot_high) and 1.06 V (ss_cold_low), and the cut native pair leaks 1.1 pA into each folding node at ff_hot_high (at most 4.9 pA read at VGS = 0), against 2 nA. Longer native pairs keep more margin but spread the gm by up to 1.57.
+The chosen slice has a native pair of 2 x 5/0.5 um per device, an upper pair and tail switch of 2 x 2/0.5 um per upper device, and VSW from two 2/1 um diodes. Its gm spread is at most 1.11 (ss_cold_low), the handover lies between 0.74 V (ff_hot_high) and 1.06 V (ss_cold_low), and the cut native pair leaks 1.1 pA into each folding node at ff_hot_high (at most 4.9 pA read at VGS = 0), against 2 nA. Longer native pairs keep more margin but spread the gm by up to 1.53.
 
 .. list-table::
    :header-rows: 1
@@ -229,17 +229,17 @@ build/size/first_stage_tb.spice holds the bias block, eight slices and the outpu
      - ss_cold_low
      - ff_hot_high
    * - gm of eight slices at WE 0.25 V (uS)
-     - 32.23 / 27.94
-     - 39.36 / 33.18
-     - 28.14 / 24.39
+     - 27.70 / 27.94
+     - 33.46 / 33.18
+     - 23.66 / 24.39
    * - gm at VDD/2 (uS)
-     - 33.33 / 27.71
-     - 40.95 / 33.81
-     - 28.70 / 25.00
+     - 27.59 / 27.71
+     - 34.53 / 33.81
+     - 24.56 / 25.00
    * - gm at VDD - 0.25 V (uS)
-     - 31.90 / 29.86
-     - 35.23 / 32.41
-     - 29.14 / 27.51
+     - 29.74 / 29.86
+     - 31.74 / 32.41
+     - 27.28 / 27.51
    * - supply of one slice (uA)
      - 0.71 / 0.71
      - 0.63 / 0.64
@@ -289,7 +289,53 @@ build/size/first_stage_tb.spice holds the bias block, eight slices and the outpu
      - 90.29 / 90.30
      - 104.54 / 104.52
 
-Every bias branch and supply current agrees within 2 %. The two shift-device gate rows come from the CI run of 3f36c00, after their chains were redrawn for the replica side. The predicted transconductance reads 6 % to 21 % high, most where the native pair carries the tail (WE of 0.25 V and VDD/2). The predicted gm of the slices uses the mirrored tail current at each corner.
+Every bias branch and supply current agrees within 2 %. The two shift-device gate rows come from the CI run of 3f36c00, after their chains were redrawn for the replica side. The gm rows were read from a local run of the bench, whose deck did not change when the folding nodes were modelled. The transconductance agrees within 3.0 %, and tests/test_first_stage_proof.py also holds it to 10 %. At the other four corners, where the bench was run once by hand, it agrees within 1.5 %. It uses the tail current mirrored at each WE potential's own tail node, which at VDD - 0.25 V sits about 0.3 V higher than at VDD/2 and passes 5 % more current.
+
+Before the folding nodes were modelled, the prediction was the gm of the pair devices alone and read 6 % to 21 % high, most where the native pair carries the tail. The bench was taken apart at tt with meters on every device of one slice, per volt on VSET:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, one slice at tt
+     - WE 0.25 V
+     - VDD/2
+     - VDD - 0.25 V
+   * - gm of one pair device, model / bench (uS)
+     - 4.02 / 4.04
+     - 4.17 / 4.14
+     - 4.19 / 4.19
+   * - AC drain current of the VSET devices (uA)
+     - 1.94
+     - 1.93
+     - 2.09
+   * - into the folding source (uA)
+     - 0.21
+     - 0.21
+     - 0.22
+   * - through the cascode to GP, and through the mirror to GN (uA)
+     - 1.74, 1.76
+     - 1.72, 1.74
+     - 1.87, 1.87
+   * - folding source gds, model / bench (uS)
+     - 0.57 / 0.59
+     - 0.57 / 0.59
+     - 0.57 / 0.56
+   * - PMOS cascode gm + gmb + gds, model / bench (uS)
+     - 4.85 / 4.95
+     - 4.85 / 4.94
+     - 4.85 / 4.78
+   * - native device gds, model / bench (uS)
+     - 0.22 / 0.21
+     - 0.44 / 0.39
+     - cut
+   * - share at the folding node, model
+     - 0.860
+     - 0.828
+     - 0.887
+
+The folding nodes are far from virtual grounds. Each swings by 0.35 V to 0.39 V per volt on VSET, so the folding source takes 10 % to 11 % of the signal current on either side. The native device loses about 4 % more at WE 0.25 V and 7 % at VDD/2, where its VDS falls to 0.39 V and its gds doubles. The upper device loses about 1 %. The device gm itself agrees within 1 %, so the native pair's body effect and its current are modelled correctly. A closed series switch has a conductance of 385 uS and 0.4 mV across it, which costs under 0.1 %, so the switches are left out of the model. The old prediction also took the tail current at VDD/2 for all three points, which made the upper pair's gm 5 % low at VDD - 0.25 V and hid part of the loss there.
+
+Small errors remain. The folded cascode is solved at the designed 200 nA branch current, while the bench branch carries 184 nA at ss_cold_low and 220 nA at ff_hot_high, so the cascode's admittance reads 8 % high at ss_cold_low and 7 % low at ff_hot_high. The folding source's gds reads 9 % high and 8 % low at those corners. The mirror side is taken to lose the same share as the output side, although the bench shows about one point less loss there. The gm sweep over the window still uses the designed 300 nA tail at every WE potential, without the tail source's own gds.
 
 Loop
 ~~~~

@@ -4,6 +4,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -438,6 +439,46 @@ def test_crossing_outside_is_nan():
     found = crossing(AXIS, column, np.array([1.5, -1.5, -3.5, -1.5]), np.array([True, False, True, True]))
     assert np.isnan(found[:3]).all()
     assert found[3] == pytest.approx(0.15)
+
+
+# folding node
+
+def test_folding_share_divides_by_the_node_conductances():
+    share = slices.folding_share(np.array([4e-6, 5e-6]), np.array([1e-6, 0.0]))
+    assert share == pytest.approx([0.8, 1.0])
+
+
+@pytest.mark.parametrize("cascode, other", [(0.0, 1e-6), (4e-6, -1e-7)])
+def test_folding_share_refuses_a_garbled_node(cascode, other):
+    with pytest.raises(FinchError, match="folding node"):
+        slices.folding_share(cascode, other)
+
+
+class SteepBank:
+    """A bank stand-in whose quantity falls exponentially with VDS, with a sign to garble it."""
+
+    vgs = np.array([0.0, 1.0])
+    vds = np.array([0.05, 0.1, 0.15, 0.2])
+    device = types.SimpleNamespace(name="stand-in")
+
+    def __init__(self, sign=1.0):
+        self.sign = sign
+
+    def quantity(self, name, corner, length, vgs, vds, vsb):
+        return self.sign * 1e-6 * np.exp(-np.asarray(vds) / 0.02), True
+
+
+def test_falling_read_is_exact_for_an_exponential():
+    device = slices.Device(SteepBank(), None, 2, 0)
+    vds = np.array([0.05, 0.0875, 0.1, 0.19, 0.3])
+    expected = 2e-6 * np.exp(-np.minimum(vds, 0.2) / 0.02)
+    assert device.falling("GDS", 0, 0.5, vds, 0.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_falling_read_refuses_a_negative_quantity():
+    device = slices.Device(SteepBank(-1.0), None, 2, 0)
+    with pytest.raises(FinchError, match="log-scale"):
+        device.falling("GDS", 0, 0.5, np.array([0.09]), 0.0)
 
 
 # supply current with the first stage sized

@@ -63,6 +63,21 @@ def test_prediction_against_bench(sizing, benches, corner, key):
     assert 1 - TOLERANCE <= ratio <= 1 + TOLERANCE, f"{key} at {corner}: predicted {predicted:.4g}, bench {value:.4g}"
 
 
+# gm against the bench at a tighter ratio
+CLOSE = 0.10
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("point", POINTS)
+def test_transconductance_close_to_bench(sizing, benches, corner, point):
+    data = json.loads((sizing / "channel.json").read_text())
+    key = f"gm_{point}_us"
+    predicted = data["first_stage_predictions"][corner][key]
+    value = simulated(data, benches[corner], key)
+    assert value > 0, f"{key} at {corner}: the bench gives {value:.4g}"
+    assert abs(predicted / value - 1) <= CLOSE, f"{key} at {corner}: predicted {predicted:.4g}, bench {value:.4g}"
+
+
 def test_every_prediction_is_compared(sizing):
     data = json.loads((sizing / "channel.json").read_text())
     for corner in CORNERS:

@@ -94,13 +94,17 @@ def size(sizer, evaluation):
     tail = part.mirrored(every, by_name["tail reference"].current, part.tail_reference, part.tail, inputs["t"])
     branch = fold - tail / 2
 
-    # transconductance with the mirrored tail current, for the bench
+    # transconductance for the bench, with the tail current mirrored at each point's own tail node
     points = np.array([(0.25, c.vdd / 2, c.vdd - 0.25) for c in corners]).ravel()
     three = np.repeat(every, 3)
     rows3 = slices.Rows(models, [chosen.choice], 3 * len(corners))
     bias3 = {name: np.repeat(value, 3) for name, value in bias.items()}
-    gm, _ = part.transconductance(three, rows3, bias3, points, np.repeat(slice_sizer.fold["f_out"][rest], 3),
-                                  np.repeat(tail, 3))
+    fold3 = np.repeat(slice_sizer.fold["f_out"][rest], 3)
+    node = part.inputs(three, rows3, bias3, points, fold3, np.repeat(tail, 3))["t"]
+    tail3 = part.mirrored(three, np.repeat(by_name["tail reference"].current, 3), part.tail_reference, part.tail,
+                          node)
+    gm, _ = part.transconductance(three, rows3, bias3, points, fold3, np.repeat(slice_sizer.gates["gp"][rest], 3),
+                                  tail3)
     mirrored_gm = {c.name: tuple(float(value) for value in gm[3 * k:3 * k + 3]) for k, c in enumerate(corners)}
     currents = {c.name: {"fold": float(fold[k]), "tail": float(tail[k]), "branch": float(branch[k])}
                 for k, c in enumerate(corners)}

@@ -278,8 +278,8 @@ def first_stage(sizer, outcome):
                                                                      f"{chosen.ratio[corner]:.2f}"]
             for corner, values in chosen.gm.items()]
     out += ["### Transconductance of one slice", "",
-            "At rest, in uS. The handover is the WE potential where the upper pair and the tail switch share the "
-            "tail current equally.", "",
+            "At rest, in uS, as the current that the PMOS cascodes pass to GP and GN per volt on VSET. The handover "
+            "is the WE potential where the upper pair and the tail switch share the tail current equally.", "",
             _table(["corner", "WE 0.25 V", "VDD/2", "VDD - 0.25 V", "handover", "handover V", "spread"], rows), ""]
     estimate, bound = chosen.leakage
     out += ["### Cut native pair", "",
@@ -297,8 +297,9 @@ def first_stage(sizer, outcome):
             f"In nA, at rest with WE at VDD/2, mirrored from the bias block. The targets are "
             f"{part_s['tail'] * 1e9:.0f} nA of tail, {(design.pair_current + part_s['tail'] / 2) * 1e9:.0f} nA per "
             f"folding source and {design.pair_current * 1e9:.0f} nA per branch. The slice draws twice its folding "
-            "source current. The transconductance of one slice (uS) is given again with the mirrored tail current, "
-            "at WE of 0.25 V, VDD/2 and VDD - 0.25 V, as the first-stage bench is compared with it.", "",
+            "source current. The transconductance of one slice (uS) is given again at WE of 0.25 V, VDD/2 and VDD - "
+            "0.25 V, each with the tail current mirrored at its own tail node, as the first-stage bench is compared "
+            "with it.", "",
             _table(["corner", "tail", "folding source", "branch", "slice supply uA", "gm low", "gm middle",
                     "gm high"], rows), ""]
 

@@ -5,6 +5,7 @@ import math
 
 import numpy as np
 
+from finch import FinchError
 from finch.sizing import solver
 from finch.tables import crossing
 
@@ -49,6 +50,19 @@ def rising_root(function, low, high, steps=32):
     return (low + high) / 2
 
 
+def folding_share(cascode, other):
+    """Share of a signal current into a folding node that leaves through the PMOS cascode's source.
+
+    cascode is the source admittance of the cascode (gm + gmb + gds, drain held), other the sum of every other
+    conductance on the node.
+    """
+    cascode, other = np.asarray(cascode, dtype=float), np.asarray(other, dtype=float)
+    if np.any(cascode <= 0) or np.any(other < 0):
+        raise FinchError("folding node: the cascode admittance must be positive and the other conductances "
+                         "not negative")
+    return cascode / (cascode + other)
+
+
 class Device:
     """One device type of the slice at one length, read from its bank at many operating points."""
 
@@ -69,7 +83,23 @@ class Device:
     def quantity(self, name, corner, vgs, vds, vsb):
         value, _ = self.bank.quantity(name, corner, self.length, np.maximum(vgs, self.bank.vgs[0]),
                                       np.maximum(vds, self.bank.vds[0]), vsb)
-        return value * (self.fingers if name in ("GM", "GDS", "ID") else 1)
+        return value * (self.fingers if name in ("GM", "GDS", "GMB", "ID") else 1)
+
+    def falling(self, name, corner, vgs, vds, vsb):
+        """A quantity that falls steeply with VDS, read between its two VDS grid points on a log scale.
+
+        A linear read overstates the gds of a device near the edge of triode by up to half, because it falls
+        almost exponentially over the first grid steps.
+        """
+        axis = self.bank.vds
+        vds = np.clip(vds, axis[0], axis[-1])
+        index = np.clip(np.searchsorted(axis, vds, side="right") - 1, 0, axis.size - 2)
+        weight = (vds - axis[index]) / (axis[index + 1] - axis[index])
+        below = self.quantity(name, corner, vgs, axis[index], vsb)
+        above = self.quantity(name, corner, vgs, axis[index + 1], vsb)
+        if np.any(below <= 0) or np.any(above <= 0):
+            raise FinchError(f"{self.bank.device.name}: {name} must be positive for a log-scale read")
+        return below * (above / below) ** weight
 
     def leakage(self, corner, vgs, vds, vsb):
         """Current below the table's VGS floor, from the subthreshold slope of its first two grid steps."""
@@ -239,17 +269,37 @@ class Slice:
                gates["i_mcn"] >= IDLE_SHARE * self.branch)
         return rows
 
-    def transconductance(self, corner, rows, bias, we, fold, tail=None):
-        """Transconductance of one slice, both pairs together, at rest."""
+    def transconductance(self, corner, rows, bias, we, fold, gp, tail=None):
+        """Transconductance of one slice at rest, both pairs together, as the current into GP and GN held.
+
+        Each folding node divides the pairs' signal current between the PMOS cascode's source and the node's
+        other conductances, the folding source and the pair devices. gp is the cascode's drain.
+        """
         inputs = self.inputs(corner, rows, bias, we, fold, tail)
+        tail = self.tail_current if tail is None else tail
+        vdd = self.vdd(corner)
         t, sn = inputs["t"], inputs["sn"]
-        # gm/ID at the operating point times the current, so that a pair pressed into triode or cut off adds little
-        upper = inputs["i_upper"] * inputs["upper"].quantity("GM", corner, we - t, fold - t, t) / \
-            inputs["upper"].quantity("ID", corner, we - t, fold - t, t)
-        native = inputs["i_native"] * inputs["native"].quantity("GM", corner, we - sn, inputs["nd"] - sn, sn) / \
-            inputs["native"].quantity("ID", corner, we - sn, inputs["nd"] - sn, sn)
-        # a pair's transconductance is that of one of its two devices
-        return (upper + native) / 2, inputs
+
+        # gm and gds per ID at the operating point times the current, so that a pair pressed into triode or cut
+        # off adds little
+        def small(device, current, vgs, vds, vsb):
+            scale = current / device.quantity("ID", corner, vgs, vds, vsb)
+            return (device.quantity("GM", corner, vgs, vds, vsb) * scale,
+                    device.quantity("GDS", corner, vgs, vds, vsb) * scale)
+
+        upper_gm, upper_gds = small(inputs["upper"], inputs["i_upper"], we - t, fold - t, t)
+        native_gm, native_gds = small(inputs["native"], inputs["i_native"], we - sn, inputs["nd"] - sn, sn)
+        # open series switches cut the native drains from the node
+        native_gds = np.where(inputs["i_switch"] >= OPEN_SHARE * tail, native_gds, 0.0)
+
+        # folding node
+        cascode = sum(self.pcas.quantity(name, corner, fold - bias["vbcp"], fold - gp, vdd - fold)
+                      for name in ("GM", "GMB", "GDS"))
+        source = self.fold.falling("GDS", corner, vdd - bias["vbfp"], vdd - fold, 0.0)
+
+        # a pair's transconductance is that of one of its two devices, and so is its load on a folding node
+        share = folding_share(cascode, source + (upper_gds + native_gds) / 2)
+        return share * (upper_gm + native_gm) / 2, inputs
 
     def handover(self, grid, switch):
         """WE potential where the tail switch and the upper pair share the tail current equally, per row.
@@ -366,7 +416,7 @@ class Sizer:
         sweep_bias["vsw"] = part.biases(sweep_corner, sweep_rows)["vsw"]
         sweep_fold = self.fold["f_out"][rest_index]
         gm, sweep = part.transconductance(sweep_corner, sweep_rows, sweep_bias, np.tile(grid.ravel(), count),
-                                          sweep_fold)
+                                          sweep_fold, self.gates["gp"][rest_index])
         gm = gm.reshape(count, corners, points)
         switch = sweep["i_switch"].reshape(count * corners, points)
         handover = part.handover(np.tile(grid, (count, 1)), switch)
@@ -376,7 +426,8 @@ class Sizer:
         handover_bias["vsw"] = part.biases(handover_corner, handover_rows)["vsw"]
         gm_handover, _ = part.transconductance(handover_corner, handover_rows, handover_bias,
                                                np.nan_to_num(handover, nan=0.75),
-                                               np.tile(self.fold["f_out"][self.rest], count))
+                                               np.tile(self.fold["f_out"][self.rest], count),
+                                               np.tile(self.gates["gp"][self.rest], count))
         handover = handover.reshape(count, corners)
         gm_handover = gm_handover.reshape(count, corners)
 
