@@ -1,4 +1,5 @@
 import math
+import types
 
 import numpy as np
 import pytest
@@ -76,6 +77,61 @@ def test_response_at_a_frequency():
     assert abs(value) == pytest.approx(100 / math.sqrt(101), rel=1e-3)
     with pytest.raises(FinchError):
         network.at(FREQUENCIES, returned, 1e12)
+
+
+# the triode form below the tables' VDS floor
+
+class Exponential:
+    """A bank on the tables' VDS grid whose device follows I_sat (1 - exp(-VDS / V_x)) exactly."""
+
+    def __init__(self, saturated, knee, vds=(0.05, 0.1, 0.15)):
+        self.saturated, self.knee = saturated, knee
+        self.vds = np.array(vds)
+        self.vgs = np.array([-0.5, 1.5])
+        self.vsb = np.array([0.0, 1.2])
+        self.device = types.SimpleNamespace(name="exponential")
+
+    def current(self, corner, length, vgs, vds, vsb):
+        return self.saturated * -np.expm1(-np.asarray(vds) / self.knee), True
+
+    def quantity(self, name, corner, length, vgs, vds, vsb):
+        current, _ = self.current(corner, length, vgs, vds, vsb)
+        scale = {"ID": 1.0, "GM": 25.0, "GMB": 5.0, "GDS": 0.1}
+        return (current * scale[name] if name in scale else np.full_like(current, 1e-15)), True
+
+
+class Finger:
+    def __init__(self, bank, fingers=2):
+        self.bank, self.length, self.fingers = bank, 0, fingers
+
+
+@pytest.mark.parametrize("knee", [0.03, 0.8])
+def test_triode_form_recovers_its_device(knee):
+    # a weakly inverted device (V_x near UT) and a strongly inverted switch (V_x near its overdrive)
+    device = Finger(Exponential(1e-7, knee))
+    vds = np.array([0.0, 0.01, 0.02, 0.05])
+    current, gds, at_floor = loop.triode(device, 0, 0.0, vds, 0.0)
+    assert current == pytest.approx(2e-7 * -np.expm1(-vds / knee), rel=1e-6)
+    assert gds == pytest.approx(2e-7 * np.exp(-vds / knee) / knee, rel=1e-6)
+    assert at_floor == pytest.approx(current[-1], rel=1e-6)
+
+
+def test_triode_form_needs_the_doubled_second_point():
+    with pytest.raises(FinchError, match="second VDS point"):
+        loop.triode(Finger(Exponential(1e-7, 0.03, vds=(0.05, 0.15, 0.25))), 0, 0.0, 0.01, 0.0)
+
+
+def test_small_signal_below_the_floor():
+    device = Finger(Exponential(1e-7, 0.03))
+    vds = np.array([0.01, 0.1])
+    found = loop.small_signal(device, 0, 0.0, vds, 0.0)
+    current, gds, at_floor = loop.triode(device, 0, 0.0, vds, 0.0)
+    # gm and gmb follow the current down from the floor, and gds is the form's own slope
+    assert found["gm"][0] == pytest.approx(25 * current[0], rel=1e-6)
+    assert found["gmb"][0] == pytest.approx(5 * current[0], rel=1e-6)
+    assert found["gds"][0] == pytest.approx(gds[0], rel=1e-6)
+    assert found["gds"][1] == pytest.approx(0.1 * 2e-7 * -np.expm1(-0.1 / 0.03), rel=1e-6)
+    assert loop.drain_current(device, 0, 0.0, vds, 0.0) == pytest.approx(2e-7 * -np.expm1(-vds / 0.03), rel=1e-6)
 
 
 # requirements and worst picks

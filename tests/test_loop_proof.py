@@ -16,22 +16,26 @@ LOADS = ("10k", "1M", "randles")
 RATIOS = (1, 10)
 FIGURES = {"ugf_hz": ("ratio", 0.30), "margin_deg": ("difference", 10.0), "gain_10k_db": ("difference", 3.0),
            "supply_gain_db": ("difference", 6.0)}
-# misses, each with both figures: the loop model predicts 4 to 13 dB more supply coupling than the bench, and
-# these stay listed until it meets the bench within 6 dB
+# misses, each with both figures: at ff_hot_high the loop model predicts 9 to 16 dB less supply coupling than
+# the bench, and these stay listed until it meets the bench within 6 dB
 MISSES = {
-    ("tt", "10k", 1, "supply_gain_db"): "predicted -55.35 dB, bench -67.08 dB",
-    ("tt", "10k", 10, "supply_gain_db"): "predicted -55.36 dB, bench -67.69 dB",
-    ("tt", "1M", 1, "supply_gain_db"): "predicted -55.22 dB, bench -62.19 dB",
-    ("tt", "1M", 10, "supply_gain_db"): "predicted -55.23 dB, bench -66.50 dB",
-    ("tt", "randles", 1, "supply_gain_db"): "predicted -55.17 dB, bench -66.89 dB",
-    ("tt", "randles", 10, "supply_gain_db"): "predicted -55.27 dB, bench -67.60 dB",
-    ("ff_hot_high", "10k", 1, "supply_gain_db"): "predicted -59.22 dB, bench -68.79 dB",
-    ("ff_hot_high", "10k", 10, "supply_gain_db"): "predicted -59.23 dB, bench -68.92 dB",
-    ("ff_hot_high", "1M", 10, "supply_gain_db"): "predicted -58.70 dB, bench -70.37 dB",
-    ("ff_hot_high", "randles", 1, "supply_gain_db"): "predicted -59.22 dB, bench -68.67 dB",
-    ("ff_hot_high", "randles", 10, "supply_gain_db"): "predicted -59.32 dB, bench -68.88 dB",
-    ("ss_hot_low", "1M", 1, "supply_gain_db"): "predicted -53.68 dB, bench -61.31 dB",
-    ("ss_hot_low", "1M", 10, "supply_gain_db"): "predicted -53.69 dB, bench -66.99 dB",
+    ("ff_hot_high", "10k", 1, "supply_gain_db"): "predicted -77.71 dB, bench -68.82 dB",
+    ("ff_hot_high", "10k", 10, "supply_gain_db"): "predicted -77.52 dB, bench -68.92 dB",
+    ("ff_hot_high", "1M", 1, "supply_gain_db"): "predicted -78.33 dB, bench -62.81 dB",
+    ("ff_hot_high", "1M", 10, "supply_gain_db"): "predicted -79.22 dB, bench -70.47 dB",
+    ("ff_hot_high", "randles", 1, "supply_gain_db"): "predicted -77.70 dB, bench -68.70 dB",
+    ("ff_hot_high", "randles", 10, "supply_gain_db"): "predicted -77.60 dB, bench -68.88 dB",
+}
+# the amplifier bench with VSET moved from VDD/2 and the native pair's series switches held closed, as the
+# bench holds them; at ss_hot_low and 0.985 V the pair carries a few percent of the tail in triode
+VSET = ".param vset={vdd/2}"
+CLOSED = (("ss_hot_low", "0.900"), ("ss_hot_low", "0.985"))
+CLOSED_MISSES = {
+    ("ss_hot_low", "0.900", "10k", 1): "predicted -62.18 dB, bench -68.80 dB",
+    ("ss_hot_low", "0.900", "10k", 10): "predicted -62.20 dB, bench -70.14 dB",
+    ("ss_hot_low", "0.900", "1M", 10): "predicted -61.77 dB, bench -67.77 dB",
+    ("ss_hot_low", "0.900", "randles", 1): "predicted -61.93 dB, bench -68.53 dB",
+    ("ss_hot_low", "0.900", "randles", 10): "predicted -62.06 dB, bench -70.01 dB",
 }
 
 
@@ -67,6 +71,21 @@ def benches(sizing, limit_corners, tmp_path_factory):
             for name in CORNERS}
 
 
+@pytest.fixture(scope="module")
+def closed_benches(sizing, limit_corners, tmp_path_factory):
+    import tomllib
+    frequency = tomllib.loads((ROOT / "designs/channel.toml").read_text())["loop"]["rejection_hz"]
+    text = (sizing / "amplifier_tb.spice").read_text()
+    assert text.count(VSET) == 1, f"the amplifier bench has no single line {VSET}"
+    found = {}
+    for corner, we in CLOSED:
+        folder = tmp_path_factory.mktemp(f"{corner}_{we}")
+        bench = folder / "amplifier_tb.spice"
+        bench.write_text(text.replace(VSET, f".param vset={we}"))
+        found[(corner, we)] = run_bench(bench, limit_corners[corner], folder, frequency)
+    return found
+
+
 def cases():
     for corner, loads in CORNERS.items():
         for load in loads or LOADS:
@@ -84,6 +103,65 @@ def test_loop_prediction_against_bench(sizing, benches, corner, load, ratio, fig
     expected = predicted[figure]
     assert math.isfinite(value) and math.isfinite(expected), f"{figure}: predicted {expected}, bench {value}"
     assert agrees(*FIGURES[figure], expected, value), f"{figure}: predicted {expected:.4g}, bench {value:.4g}"
+
+
+def closed_cases():
+    for corner, we in CLOSED:
+        for load in LOADS:
+            for ratio in RATIOS:
+                key = (corner, we, load, ratio)
+                marks = [pytest.mark.xfail(strict=True, reason=CLOSED_MISSES[key])] if key in CLOSED_MISSES else []
+                yield pytest.param(*key, marks=marks, id=f"{corner}-{we}-{load}-{ratio}")
+
+
+@pytest.mark.parametrize("corner, we, load, ratio", list(closed_cases()))
+def test_closed_switch_supply_gain_against_bench(sizing, closed_benches, corner, we, load, ratio):
+    predicted = json.loads((sizing / "channel.json").read_text())["loop_predictions_closed"]
+    expected = predicted[load][corner][we][f"ratio{ratio}"]["supply_gain_db"]
+    value = closed_benches[(corner, we)][f"{load}_ratio{ratio}"]["supply_gain_db"]
+    assert math.isfinite(value) and math.isfinite(expected), f"predicted {expected}, bench {value}"
+    assert agrees(*FIGURES["supply_gain_db"], expected, value), f"predicted {expected:.2f} dB, bench {value:.2f} dB"
+
+
+def test_closed_switch_cases_are_the_predicted_ones(sizing):
+    from finch.sizing import loop
+    predicted = json.loads((sizing / "channel.json").read_text())["loop_predictions_closed"]
+    assert {(corner, f"{we:.3f}") for corner, we in loop.CLOSED_CASES} == set(CLOSED)
+    for load in LOADS:
+        assert {(corner, we) for corner, places in predicted[load].items() for we in places} == set(CLOSED)
+
+
+# the native pair on the amplifier bench at ss_hot_low with WE at 0.985 V: VGS, VSB and the VDS of each device
+TRIODE = {"vgs": -0.319, "vsb": 1.304, "vds": (0.0154, 0.0103)}
+
+
+def test_native_triode_form_against_ngspice(sizing, sizer, limit_corners, tmp_path):
+    # the loop model solves the pair's source for its current, so gds per drain current is the figure it uses
+    from finch.sizing import loop
+    from finch.sizing.slice import Device
+    design = sizer.design
+    length = json.loads((sizing / "channel.json").read_text())["slice"]["native_pair"]["length_um"]
+    vgs, vsb, vds = TRIODE["vgs"], TRIODE["vsb"], TRIODE["vds"]
+    lines = ["native device below the tables' VDS floor", f"vg g 0 {vsb + vgs}", f"vs s 0 {vsb}"]
+    for k, each in enumerate(vds):
+        lines += [f"vd{k} d{k} 0 {vsb + each}",
+                  f"xn{k} d{k} g s 0 sky130_fd_pr__{design.native.name} w={design.native.finger_width} l={length:g}"]
+    lines += [".control", "op"]
+    lines += [f"echo device {k} $&@m.xn{k}.msky130_fd_pr__{design.native.name}[id] "
+              f"$&@m.xn{k}.msky130_fd_pr__{design.native.name}[gds]" for k in range(len(vds))]
+    lines += [".endc", ".end"]
+    (tmp_path / "native.spice").write_text("\n".join(lines) + "\n")
+    output = run_sized_bench(tmp_path / "native.spice", limit_corners["ss_hot_low"], tmp_path)
+    bench = {int(words[1]): float(words[3]) / float(words[2]) for words in map(str.split, output.splitlines())
+             if len(words) == 4 and words[0] == "device"}
+    assert sorted(bench) == list(range(len(vds))), output[-1500:]
+    device = Device(sizer.models.bank(design.native), length, 1)
+    corner = sizer.models.corner_index(sizer.by_name["ss_hot_low"])
+    current, gds, _ = loop.triode(device, corner, vgs, np.array(vds), vsb)
+    for k, each in enumerate(vds):
+        predicted = gds[k] / current[k]
+        assert agrees("ratio", 0.10, predicted, bench[k]), \
+            f"VDS {each * 1e3:.1f} mV: gds/ID {predicted:.1f} /V from the triode form, {bench[k]:.1f} /V in ngspice"
 
 
 def test_settings_give_the_counts(sizing):

@@ -241,6 +241,7 @@ def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="
             data.update(loop_json(capacitor, (side, side), picked))
             proof_corners = [sizer.by_name[name] for name in design.loop["proof_corners"]]
             data["loop_predictions"] = loop_sizing.proof(loop, capacitor, picked, proof_corners)
+            data["loop_predictions_closed"] = loop_sizing.closed_proof(loop, capacitor, picked)
             text += "\n" + report.loop_section(sizer, capacitor, picked, choices, (side, side))
             echo("size: compensation {:g} pF; slices {}".format(
                 capacitor * 1e12, ", ".join(f"{name} {count}" for name, count in counts.items())))

@@ -13,21 +13,70 @@ from finch.sizing import solver
 from finch.sizing.slice import Device
 
 RATIOS = (1, 10)
+# amplifier bench cases with the native pair's series switches held closed at rest (corner, WE); at 0.985 V
+# the pair sits in triode at ss_hot_low with the switches still closed
+CLOSED_CASES = (("ss_hot_low", 0.90), ("ss_hot_low", 0.985))
+
+
+def triode(device, corner, vgs, vds, vsb):
+    """Drain current and gds of all fingers below the tables' VDS floor, and the current at the floor.
+
+    Below the floor the current follows I_sat (1 - exp(-VDS / V_x)), with V_x fitted so that the form meets
+    the table at its first two VDS points. V_x is a few UT for a weakly inverted device and near the overdrive
+    of a strongly inverted switch.
+    """
+    bank = device.bank
+    first, second = bank.vds[0], bank.vds[1]
+    if not math.isclose(second, 2 * first):
+        raise FinchError(f"{bank.device.name}: the triode form needs the second VDS point at twice the first")
+    at_first, _ = bank.current(corner, device.length, vgs, first, vsb)
+    at_second, _ = bank.current(corner, device.length, vgs, second, vsb)
+    # the form gives I(2 V) / I(V) = 1 + exp(-V / V_x)
+    decay = np.clip(at_second / at_first - 1, 1e-6, 1 - 1e-6)
+    knee = -first / np.log(decay)
+    saturated = at_first / (1 - decay) * device.fingers
+    vds = np.clip(vds, 0.0, first)
+    return saturated * -np.expm1(-vds / knee), saturated * np.exp(-vds / knee) / knee, at_first * device.fingers
+
+
+def drain_current(device, corner, vgs, vds, vsb):
+    """Drain current of all fingers, from the triode form below the tables' VDS floor."""
+    bank = device.bank
+    vgs = np.clip(vgs, bank.vgs[0], bank.vgs[-1])
+    vsb = np.clip(vsb, bank.vsb[0], bank.vsb[-1])
+    tabled, _ = bank.current(corner, device.length, vgs, np.clip(vds, bank.vds[0], bank.vds[-1]), vsb)
+    low = vds < bank.vds[0]
+    if not np.any(low):
+        return tabled * device.fingers
+    below, _, _ = triode(device, corner, vgs, vds, vsb)
+    return np.where(low, below, tabled * device.fingers)
 
 
 def small_signal(device, corner, vgs, vds, vsb, scale=1.0):
-    """gm, gds, gmb and the capacitances of a device at its operating point, as magnitudes, times scale."""
+    """gm, gds, gmb and the capacitances of a device at its operating point, as magnitudes, times scale.
+
+    Below the tables' VDS floor, gm and gmb scale with the drain current of the triode form, and gds is its
+    slope; the capacitances stay those at the floor.
+    """
     bank = device.bank
     vgs = np.clip(vgs, bank.vgs[0], bank.vgs[-1])
-    vds = np.clip(vds, bank.vds[0], bank.vds[-1])
+    low = np.asarray(vds) < bank.vds[0]
     vsb = np.clip(vsb, bank.vsb[0], bank.vsb[-1])
 
     def read(name):
-        return bank.quantity(name, corner, device.length, vgs, vds, vsb)[0] * device.fingers * scale
+        return bank.quantity(name, corner, device.length, vgs, np.clip(vds, bank.vds[0], bank.vds[-1]),
+                             vsb)[0] * device.fingers * scale
 
     cgg, cgs, cgd, cdd = read("CGG"), read("CGS"), read("CGD"), read("CDD")
-    return {"gm": read("GM"), "gds": read("GDS"), "gmb": read("GMB"), "cgs": cgs, "cgd": cgd,
-            "cgb": np.maximum(cgg - cgs - cgd, 0.0), "cdb": np.maximum(cdd - cgd, 0.0)}
+    found = {"gm": read("GM"), "gds": read("GDS"), "gmb": read("GMB"), "cgs": cgs, "cgd": cgd,
+             "cgb": np.maximum(cgg - cgs - cgd, 0.0), "cdb": np.maximum(cdd - cgd, 0.0)}
+    if np.any(low):
+        current, gds, at_floor = triode(device, corner, vgs, vds, vsb)
+        share = current / at_floor
+        found["gm"] = np.where(low, found["gm"] * share, found["gm"])
+        found["gmb"] = np.where(low, found["gmb"] * share, found["gmb"])
+        found["gds"] = np.where(low, gds * scale, found["gds"])
+    return found
 
 
 @dataclasses.dataclass
@@ -90,8 +139,12 @@ class Loop:
                 "i_mcn": solution.i_mcn / design.slices, "vbp": vbp, "vbn": vbn, "bias": bias, "fold": fold,
                 "inputs": inputs}
 
-    def devices(self, op):
-        """Small-signal figures of every device at each condition, per finger count of one slice or the stage."""
+    def devices(self, op, closed=None):
+        """Small-signal figures of every device at each condition, per finger count of one slice or the stage.
+
+        closed holds the native pair's series switches closed (True) or open (False) at every condition; by
+        default the tail share decides, as the switch control would.
+        """
         design = self.design
         part = self.part
         sizes = self.evaluation.sizes
@@ -103,7 +156,8 @@ class Loop:
         choice = self.choice
         fo, fd, d, so, sd = fold["f_out"], fold["f_diode"], fold["d"], fold["s_out"], fold["s_diode"]
         t, sn, nd = inputs["t"], inputs["sn"], inputs["nd"]
-        gate = np.where(self.closed(inputs), 0.0, vdd)
+        closed = self.closed(inputs) if closed is None else np.broadcast_to(closed, we.shape)
+        gate = np.where(closed, 0.0, vdd)
         found = {
             "mp": small_signal(Device(p, sizes.mp_length, sizes.mp_total), corner, vdd - gp, vdd - we, 0.0),
             "mn": small_signal(Device(n, sizes.mn_length, sizes.mn_total), corner, gn, we, 0.0),
@@ -132,19 +186,18 @@ class Loop:
         native = Device(nat, choice.native_length, choice.native_fingers)
         found["upper_out"] = small_signal(upper, corner, we - t, fo - t, t)
         found["upper_diode"] = small_signal(upper, corner, we - t, fd - t, t)
-        found["switch"] = small_signal(Device(n, choice.upper_length, 2 * choice.upper_fingers), corner,
-                                       bias["vsw"] - t, sn - t, t)
-        found["tail"] = small_signal(part.tail, corner, bias["vbt"], t, 0.0)
-        found["native"] = small_signal(native, corner, we - sn, nd - sn, sn)
         series = Device(p, s["series_length"], s["series_fingers"])
-        closed = self.closed(inputs)
-        for name, level in (("series_out", fo), ("series_diode", fd)):
-            figures = small_signal(series, corner, level - gate, level - nd, vdd - level)
-            # a closed switch sits at a few millivolts, where its channel is a conductance with no gm; the
-            # tables start at 50 mV, where gm would be that of a strongly inverted device
+        source, drains = self.native_pair(op, native, series, closed)
+        found["switch"] = small_signal(Device(n, choice.upper_length, 2 * choice.upper_fingers), corner,
+                                       bias["vsw"] - t, source - t, t)
+        found["tail"] = small_signal(part.tail, corner, bias["vbt"], t, 0.0)
+        for name, level, drain in (("out", fo, drains[0]), ("diode", fd, drains[1])):
+            found[f"native_{name}"] = small_signal(native, corner, we - source, drain - source, source)
+            figures = small_signal(series, corner, level - gate, level - drain, vdd - level)
+            # a closed switch sits at a few microvolts and enters as a conductance with no gm
             figures["gm"] = np.where(closed, 0.0, figures["gm"])
             figures["gmb"] = np.where(closed, 0.0, figures["gmb"])
-            found[name] = figures
+            found[f"series_{name}"] = figures
 
         # gate lines with their diodes and feeds; a stacked diode's source is a node of its own
         diodes = {}
@@ -225,8 +278,8 @@ class Loop:
         net.mosfet("FD", sense, "T", "VSS", scaled("upper_diode", count))
         net.mosfet("SN", "VSW", "T", "VSS", scaled("switch", count))
         net.mosfet("T", "VBT", "VSS", "VSS", scaled("tail", count))
-        net.mosfet("NA", "VSET", "SN", "VSS", scaled("native", count))
-        net.mosfet("NB", sense, "SN", "VSS", scaled("native", count))
+        net.mosfet("NA", "VSET", "SN", "VSS", scaled("native_out", count))
+        net.mosfet("NB", sense, "SN", "VSS", scaled("native_diode", count))
         net.mosfet("NA", "SWG", "FO", "VDD", scaled("series_out", count))
         net.mosfet("NB", "SWG", "FD", "VDD", scaled("series_diode", count))
 
@@ -260,13 +313,46 @@ class Loop:
         net.capacitance("WE", "SO", capacitance)
         if sense == "SENSE":
             # the SENSE gates still load WE when the loop is closed through them
-            upper, native = scaled("upper_diode", count), scaled("native", count)
+            upper, native = scaled("upper_diode", count), scaled("native_diode", count)
             net.capacitance("WE", "VSS", sum(upper[key] + native[key] for key in ("cgs", "cgd", "cgb")))
         return net
 
     def closed(self, inputs):
         """The series switches are closed while the native pair carries a share of the tail."""
         return inputs["i_switch"] >= slices.OPEN_SHARE * self.part.tail_current
+
+    def native_pair(self, op, native, series, closed):
+        """Source and the two drains of the native pair, at each condition.
+
+        Slice.inputs bounds the drains by the switch drop at the table floor and reads the pair in saturation,
+        which puts the source above the folding nodes once the pair reaches triode near the top of the window.
+        Behind closed switches each drain is here its folding node less the drop of half the pair current
+        across the switch, and the source is solved so that the two devices, each at its own VDS, carry what
+        the tail switch passes. Behind open switches the pair keeps the bounds of Slice.inputs.
+        """
+        inputs = op["inputs"]
+        source = np.array(inputs["sn"], dtype=float)
+        drains = [np.array(inputs["nd"], dtype=float) for _ in range(2)]
+        rows = np.flatnonzero(closed)
+        if rows.size == 0:
+            return source, drains
+        corner, we, vdd = op["corner"][rows], op["we"][rows], op["vdd"][rows]
+        current = inputs["i_switch"][rows]
+        levels = []
+        for drain, level in zip(drains, (op["fold"]["f_out"][rows], op["fold"]["f_diode"][rows])):
+            _, conductance, _ = triode(series, corner, level, 0.0, vdd - level)
+            drain[rows] = level - current / 2 / conductance
+            levels.append(drain[rows])
+        top = np.minimum(*levels)
+        bottom = np.minimum(np.nan_to_num(source[rows], nan=0.0), top) - 0.3
+
+        def excess(lowered):
+            return sum(drain_current(native, corner, we + lowered, level + lowered, -lowered)
+                       for level in levels) - current
+
+        low, high = solver.bisect(excess, -top, -bottom, 16)
+        source[rows] = -(low + high) / 2
+        return source, drains
 
     # the lines that the slices and the control pairs hang on, by the branch that feeds each
     FEEDS = {LINES[name].upper(): name for name in ("P diode stack", "N diode stack", "folding source reference",
@@ -423,6 +509,32 @@ def proof(loop, capacitor, picked, corners):
             for j, each in enumerate(RATIOS):
                 at = j * len(rows) + k
                 found.setdefault(name, {}).setdefault(corner.name, {})[f"ratio{each}"] = {
+                    "ugf_hz": round(float(ugf[at]), 1), "margin_deg": round(float(margin[at]), 2),
+                    "gain_10k_db": round(float(gain[at]), 2), "supply_gain_db": round(float(-rejection[at]), 2)}
+    return found
+
+
+def closed_proof(loop, capacitor, picked):
+    """Predicted bench figures at rest with the native pair's series switches held closed, per load, corner,
+    WE potential of CLOSED_CASES and ratio, for the amplifier bench with its VSET moved there."""
+    requirement = loop.design.loop
+    rows = []
+    for name, we in CLOSED_CASES:
+        if name not in loop.sizer.by_name:
+            raise FinchError(f"closed-switch proof: no corner {name} in the limits file")
+        rows.append((loop.models.corner_index(loop.sizer.by_name[name]), we, 0.0))
+    figures = loop.devices(loop.operating(rows), closed=True)
+    grid = np.tile(np.arange(len(rows)), len(RATIOS))
+    ratio = np.repeat(RATIOS, len(rows))
+    found = {}
+    for name, series, shunt, capacitance in requirement["loads"]:
+        load = Load(name, series, shunt, capacitance)
+        best, _ = picked[name]
+        ugf, margin, gain, rejection = loop.figures(load, figures, grid, best.slices, capacitor, ratio)
+        for k, (corner, we) in enumerate(CLOSED_CASES):
+            for j, each in enumerate(RATIOS):
+                at = j * len(rows) + k
+                found.setdefault(name, {}).setdefault(corner, {}).setdefault(f"{we:.3f}", {})[f"ratio{each}"] = {
                     "ugf_hz": round(float(ugf[at]), 1), "margin_deg": round(float(margin[at]), 2),
                     "gain_10k_db": round(float(gain[at]), 2), "supply_gain_db": round(float(-rejection[at]), 2)}
     return found
