@@ -15,7 +15,7 @@ The report also gives the copy error per millivolt of regulation offset at 100 n
 Results
 ~~~~~~~
 
-The figures below and those of the output stage come from `make size` in the .ci/run of commit d17aa1b on a clean clone. Those of the first stage, the bias block, the supply current and the loop come from the .ci/run of 5c5be32, whose output stage figures are the same.
+The figures below and those of the output stage come from `make size` in the .ci/run of commit d17aa1b on a clean clone. Those of the first stage, the bias block and the supply current come from the .ci/run of 5c5be32, whose output stage figures are the same. Those of the loop and its proof come from `finch size` at commit 5c80828 and the amplifier bench on that build, run outside CI with ngspice-45 on one thread.
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +294,7 @@ Every bias branch and supply current agrees within 2 %. The two shift-device gat
 Loop
 ~~~~
 
-The loop is solved as a linear network over frequency (finch/sizing/network.py, nodal analysis with numpy), built from the tables at the operating points that steps 1 and 2 solve. It holds the active slices lumped into one (every conductance and capacitance times the slice count, which is exact for identical slices in parallel), the gate lines GP and GN with the output arrays, the replica arrays (all ten units at 1:1, and at 10:1 the centre unit and the nine cut units behind their open series switches), the control pairs and the diode stacks, the bias lines with their diodes and the mirror outputs that feed them, the PMOS master that those outputs share, the output stage and the load with 5 pF on WE. Each element stands between the nodes it joins, so a device whose source or gate follows VDD carries the supply into the network as it does in the circuit. A closed series switch sits at a few millivolts, so it enters as a conductance with no transconductance. The return ratio is -v(WE) with SENSE driven by 1 V and VSET held. The rejection is VDD over WE at 10 kHz with SENSE joined to WE. The shift devices and the regulating amplifiers are not in the model yet, and the MIM capacitance is taken at its typical 2 fF/um2 at every corner, although the kit's capacitor corners move it by -11 % and +12 %.
+The loop is solved as a linear network over frequency (finch/sizing/network.py, nodal analysis with numpy), built from the tables at the operating points that steps 1 and 2 solve. It holds the active slices lumped into one (every conductance and capacitance times the slice count, which is exact for identical slices in parallel), the gate lines GP and GN with the output arrays, the replica arrays (all ten units at 1:1, and at 10:1 the centre unit and the nine cut units behind their open series switches), the control pairs and the diode stacks, the bias lines with their diodes and the mirror outputs that feed them, the PMOS master that those outputs share, the output stage and the load with 5 pF on WE. Each element stands between the nodes it joins, so a device whose source or gate follows VDD carries the supply into the network as it does in the circuit. A closed series switch drops a few microvolts, so it enters as a conductance with no transconductance, and the native drains sit at the folding nodes. The native pair's source is solved so that both devices, each at its own drain potential, carry what the tail switch passes. Near the top of the window this leaves the pair a few millivolts, below the 50 mV floor of the tables' VDS axis. There the drain current is taken as I_sat (1 - exp(-VDS / V_x)), with V_x fitted to the table's first two VDS points (64 mV for the native pair at ss_hot_low), and gm and gmb scale with that current. At ss_hot_low with 15.4 and 10.3 mV across a native device, this form reads gds per drain current 3.9 % and 2.2 % above ngspice. The return ratio is -v(WE) with SENSE driven by 1 V and VSET held. The rejection is VDD over WE at 10 kHz with SENSE joined to WE. The shift devices and the regulating amplifiers are not in the model yet, and the MIM capacitance is taken at its typical 2 fF/um2 at every corner, although the kit's capacitor corners move it by -11 % and +12 %.
 
 The conditions are the seven corners, WE at 0.25 V, VDD/2 and VDD - 0.25 V, no DC sensor current and the current that 0.5 V across the load drives in either direction (50 uA on 10 kOhm, 0.5 uA on 1 MOhm, 45.5 uA on the Randles cell), and both ratios: 126 conditions per load. The compensation capacitor runs from WE to the NMOS cascode source of the output branch, a node referenced to VSS (review case R14). The capacitors of the designs file are tried from the least up, 0.5, 1, 2 and 4 pF, and every slice count from 1 to 8 at each. A load's count must keep a phase margin of 50 degrees and a rejection of 43 dB in every condition, and of the counts that do, the one with the most loop gain at 10 kHz is chosen. The least capacitor for which every load has a count is kept.
 
@@ -310,17 +310,17 @@ The conditions are the seven corners, WE at 0.25 V, VDD/2 and VDD - 0.25 V, no D
      - 8
      - 53.8
      - ff_cold_high, WE 0.250 V, +0 uA, 10:1
-     - 53.4
+     - 55.4
    * - 1M
      - 2
-     - 55.6
+     - 57.0
      - ss_cold_low, WE 0.713 V, +0.5 uA, 1:1
-     - 53.6
+     - 56.4
    * - randles
      - 8
-     - 64.0
+     - 64.1
      - ff_cold_high, WE 0.787 V, -45.5 uA, 1:1
-     - 53.4
+     - 55.4
 
 The compensation capacitor is 2 pF of sky130_fd_pr__cap_mim_m3_1, 31.625 x 31.625 um. With 1 pF or 0.5 pF no count of the 1 MOhm load keeps 50 degrees. On that load the output pole sits low, so three slices already leave 35 degrees at ss_cold_low. build/size/settings.spice gives the slice count of each load and the capacitor as parameters for the benches.
 
@@ -339,56 +339,85 @@ build/size/amplifier_tb.spice holds the bias block, the slices (one instance wit
      - supply gain at 10 kHz (dB)
    * - tt, 10 kOhm
      - 861 / 829
-     - 61.7 / 60.9
+     - 61.6 / 60.9
      - 38.6 / 38.2
-     - -55.4 / -67.1
+     - -63.0 / -67.1
    * - tt, 1 MOhm
      - 625 / 621
      - 72.8 / 71.0
      - 34.6 / 34.6
-     - -55.2 / -62.2
+     - -62.6 / -62.2
    * - tt, Randles cell
      - 138 / 128
      - 81.8 / 81.2
-     - 27.7 / 27.2
-     - -55.2 / -66.9
+     - 27.8 / 27.3
+     - -62.8 / -66.9
    * - ss_cold_low, 10 kOhm
-     - 1035 / 858
-     - 57.4 / 59.7
-     - 40.1 / 38.4
-     - -55.8 / -60.0
+     - 1018 / 828
+     - 58.0 / 60.8
+     - 40.0 / 38.1
+     - -57.0 / -60.1
    * - ss_cold_low, 1 MOhm
-     - 840 / 755
-     - 59.4 / 57.8
-     - 36.9 / 36.3
-     - -55.7 / -59.9
+     - 818 / 686
+     - 60.6 / 65.6
+     - 36.7 / 35.3
+     - -56.9 / -59.9
    * - ss_cold_low, Randles cell
-     - 160 / 123
-     - 82.5 / 81.7
-     - 28.9 / 26.9
-     - -55.6 / -59.9
+     - 157 / 122
+     - 82.5 / 81.5
+     - 28.8 / 26.8
+     - -56.9 / -59.9
    * - ff_hot_high, 10 kOhm
-     - 731 / 795
-     - 64.9 / 61.5
-     - 34.5 / 36.1
-     - -59.2 / -68.8
+     - 741 / 831
+     - 64.4 / 59.9
+     - 34.7 / 36.4
+     - -77.7 / -68.8
    * - ff_hot_high, 1 MOhm
-     - 499 / 549
-     - 78.4 / 75.9
-     - 32.9 / 33.7
-     - -58.7 / -62.7
+     - 508 / 627
+     - 78.1 / 69.6
+     - 33.0 / 34.7
+     - -78.3 / -62.8
    * - ff_hot_high, Randles cell
-     - 118 / 127
-     - 86.6 / 84.6
-     - 21.7 / 23.9
-     - -59.2 / -68.7
+     - 119 / 128
+     - 86.4 / 84.7
+     - 21.9 / 23.9
+     - -77.7 / -68.7
    * - ss_hot_low, 1 MOhm
-     - 498 / 492
-     - 76.0 / 74.3
-     - 32.8 / 32.7
-     - -53.7 / -61.3
+     - 503 / 438
+     - 75.8 / 79.0
+     - 32.9 / 31.8
+     - -61.0 / -61.2
 
-The unity-gain frequency agrees within 30 %, the phase margin within 5 degrees and the gain within 2.6 dB in every case, both ratios included. The model reads the unity-gain frequency up to 29.8 % high at ss_cold_low on the Randles cell, close to the allowance. The supply gain of the model is 4 to 13 dB above the bench's, so the predicted rejection is the lower of the two, and 13 of the 20 cases miss the 6 dB allowance. They stay in tests/test_loop_proof.py as listed misses with both figures. The small-signal figures of the folded cascode, the control pair and the output stage, read at the bench's operating point (tt, 10 kOhm, eight slices) and swapped into the model one by one, moved its open-loop supply gain at 10 kHz by at most 2 dB, and so did bias lines held ideal in both. With WE at VDD - 0.25 V, where the native pair is cut, the open-loop supply gain of the model is within 2 dB of the bench's, so the difference comes with the native pair and its series switches carrying the tail. The native drains follow the folding nodes, which follow VDD, while the pair's source does not, so the pair's drain conductance draws a common-mode current from the folding nodes with the supply. In the model, setting that conductance to zero takes the open-loop supply gain at 10 kHz from 0.145 to 0.090, its value with the native pair cut, so the model turns more of that common-mode current into output current than the bench does. Why is not found yet. A longer native pair or a cascode on its drains would shrink the current in both.
+The unity-gain frequency agrees within 30 %, the phase margin within 8.6 degrees and the gain within 2.5 dB in every case, both ratios included. The model reads the unity-gain frequency up to 28.5 % high at ss_cold_low on the Randles cell, close to the allowance. The supply gain agrees within 6 dB at tt, ss_cold_low and ss_hot_low, where the model reads between 0.4 dB less and 5.8 dB more coupling than the bench. At ff_hot_high the model reads 8.6 to 15.5 dB less, and those six cases stay in tests/test_loop_proof.py as listed misses with both figures. There the supply gain is the small difference of currents of tens of nanoamperes per volt of ripple that the two sides of the folded cascode draw, and it moves by up to 16 dB when the figures of any one slice device are taken from the bench's operating point. With every slice device's gm, gds and gmb from the bench, the model reads -66.8 dB against -68.8 dB (10 kOhm, 1:1), so the rest of the miss is in the operating point. The model puts FO 0.104 V above GP against 0.114 V in the bench, which raises the gds of the output-side PMOS cascode by 22 %.
+
+The bench holds the series switches closed at every potential. With VSET at 0.90 V and 0.985 V at ss_hot_low, the same bench measures the supply gain where the native pair reaches triode (review case R18). At 0.985 V the pair still carries 3.2 % of the tail with 15.4 and 10.3 mV across its two devices, and the 5 mV between FO and FD gives them different gm and gds, which turns the folding nodes' ripple into a differential current. `finch size` predicts both potentials with the switches held closed (loop_predictions_closed in channel.json), and tests/test_loop_proof.py compares them with the bench within 6 dB. Each cell gives the prediction and the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - WE and load
+     - supply gain at 10 kHz, 1:1 (dB)
+     - supply gain at 10 kHz, 10:1 (dB)
+   * - 0.900 V, 10 kOhm
+     - -62.2 / -68.8
+     - -62.2 / -70.1
+   * - 0.900 V, 1 MOhm
+     - -61.7 / -61.6
+     - -61.8 / -67.8
+   * - 0.900 V, Randles cell
+     - -61.9 / -68.5
+     - -62.1 / -70.0
+   * - 0.985 V, 10 kOhm
+     - -38.2 / -39.4
+     - -38.2 / -39.4
+   * - 0.985 V, 1 MOhm
+     - -38.2 / -39.4
+     - -38.2 / -39.4
+   * - 0.985 V, Randles cell
+     - -38.0 / -39.1
+     - -38.1 / -39.3
+
+The bench's supply gain rises by 22 to 31 dB from 0.90 V to 0.985 V, and the model meets it within 1.2 dB at 0.985 V. At 0.90 V the model misses five of the six cases by 6.0 to 8.0 dB (the 1 MOhm load at 10:1 by 6.0 dB, at the allowance), and they are listed misses with both figures.
 
 Replica side
 ~~~~~~~~~~~~
