@@ -261,6 +261,7 @@ def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="
             data.update(loop_json(capacitor, corners, picked))
             proof_corners = [sizer.by_name[name] for name in design.loop["proof_corners"]]
             data["loop_predictions"] = loop_sizing.proof(loop, capacitor, picked, proof_corners)
+            data["loop_predictions_closed"] = loop_sizing.closed_proof(loop, capacitor, picked)
             text += "\n" + report.loop_section(sizer, capacitor, picked, choices)
             echo("size: compensation {}; slices {}".format(
                 capacitor.label(), ", ".join(f"{name} {count}" for name, count in counts.items())))
