@@ -193,11 +193,16 @@ class Slice:
                 "native": native, "upper": upper, "switch": switch}
 
     def series_drop(self, corner, fold, current):
-        """Source-drain voltage of a closed series switch (gate at VSS); the table floor bounds a smaller drop."""
+        """Source-drain voltage of a closed series switch (gate at VSS).
+
+        Below the table's first VDS the switch is a resistor, as Device.current reads it there. The drop at the
+        native pair's few hundred nanoamperes is well under a millivolt, and taking the first VDS instead would
+        put the native drains 50 mV low.
+        """
         vdd = self.vdd(corner)
         floor = self.p.vds[0]
         at_floor = self.series.current(corner, fold, np.full_like(fold, floor), vdd - fold)
-        return np.where(current <= at_floor, floor, rising_root(
+        return np.where(current <= at_floor, floor * current / at_floor, rising_root(
             lambda drop: self.series.current(corner, fold, drop, vdd - fold) - current, np.full_like(fold, floor),
             np.full_like(fold, 0.6)))
 
