@@ -61,7 +61,8 @@ def chosen(slice_sizer, choice):
 # slice requirements just past and just inside
 
 def least_input_margin(result):
-    margins = {name: result.least[name][0] for name in slices.INPUT_DEVICES}
+    # the native pair counts only up to its switch limit, so a higher requirement moves that limit instead
+    margins = {name: result.least[name][0] for name in slices.INPUT_DEVICES if name != "native input pair"}
     name = min(margins, key=margins.get)
     return name, margins[name]
 
@@ -135,8 +136,14 @@ def test_choose_breaks_a_spread_tie_by_fingers(reverse):
     assert slices.choose(ordered((small, large), reverse)) == (small, True)
 
 
+def conditions_of(slice_sizer):
+    """The corner, WE and state of each of the three-point conditions of the slice sizer."""
+    state = np.broadcast_to(np.arange(len(slices.STATES)), slice_sizer.shape).ravel()
+    return slice_sizer.corner, slice_sizer.we, state
+
+
 def figures(slice_sizer, margins=None, gm=None, gm_handover=None):
-    """Sizer._result on flat synthetic figures, with the given ones put in."""
+    """Sizer._result on flat synthetic figures over the three-point conditions, with the given ones put in."""
     corners = len(slice_sizer.corners)
     points = slice_sizer.design.slice["window_points"]
     size = slice_sizer.corner.size
@@ -144,8 +151,8 @@ def figures(slice_sizer, margins=None, gm=None, gm_handover=None):
     gm = np.full((corners, points), 1e-6) if gm is None else gm
     gm_handover = np.full(corners, 1e-6) if gm_handover is None else gm_handover
     grid = np.tile(np.linspace(0.25, 1.25, points), (corners, 1))
-    return slice_sizer._result(choice_of(2, 2), margins, gm, grid, gm_handover, np.full(corners, 0.7), (0.0, 0.0),
-                               np.full(corners, 0.35e-6), np.full(corners, 0.3e-6))
+    return slice_sizer._result(choice_of(2, 2), margins, conditions_of(slice_sizer), gm, grid, gm_handover,
+                               np.full(corners, 0.7), (0.0, 0.0), np.full(corners, 0.35e-6), np.full(corners, 0.3e-6))
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reverse"])
@@ -173,6 +180,16 @@ def test_least_margin_per_device(slice_sizer, reverse):
     assert result.failures == [f"native input pair: 40 mV above VDSAT at {corner}, WE {we:.3f} V, {state}"]
 
 
+@pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reverse"])
+def test_least_margins_pick(reverse):
+    # unequal margins at two conditions, and an idle device
+    corner, we, state = np.array([0, 1, 1]), np.array([0.25, 0.7, 1.1]), np.array([0, 2, 1])
+    low, high = ordered((0.031, 0.032), reverse)
+    margins = {"a": np.array([0.3, low, high]), "idle": np.full(3, np.nan)}
+    least = slices.least_margins(margins, corner, we, state, ["tt", "ff_hot_high"])
+    assert least == {"a": (0.031, "ff_hot_high", 1.1 if reverse else 0.7, "source" if reverse else "sink")}
+
+
 def test_idle_device_has_no_margin(slice_sizer):
     margins = {name: np.full(slice_sizer.corner.size, 0.3) for name in slices.INPUT_DEVICES}
     margins["upper input pair"] = np.full(slice_sizer.corner.size, np.nan)
@@ -194,6 +211,149 @@ def test_worst_gm_spread(slice_sizer, reverse):
     assert result.ratio[corners[steep].name] == pytest.approx(1.6)
     assert result.ratio[corners[mild].name] == pytest.approx(1.3)
     assert result.failures == [f"gm spread over the window: 1.60 at {corners[steep].name}"]
+
+
+# switch limit of the native pair
+
+WINDOW = np.array([0.2, 0.4, 0.6, 0.8])
+SHARE = np.array([1.0, 0.8, 0.4, 0.1])
+
+
+def test_switch_limit_found_between_points():
+    limit, share, where = slices.switch_limit(WINDOW, [0.3, 0.2, 0.1, 0.0], SHARE, 0.05)
+    assert where.tolist() == ["inside"]
+    assert limit == pytest.approx([0.7]) and share == pytest.approx([0.25])
+
+
+@pytest.mark.parametrize("first, expected", [(0.0499, "below"), (0.0501, "inside")])
+def test_switch_limit_at_the_first_point(first, expected):
+    limit, share, where = slices.switch_limit(WINDOW, [first, 0.0, -0.1, -0.2], SHARE, 0.05)
+    assert where.tolist() == [expected]
+    if expected == "inside":
+        assert limit == pytest.approx([0.2 + 0.2 * 0.0001 / 0.0501])
+    else:
+        assert np.isnan(limit).all() and np.isnan(share).all()
+
+
+@pytest.mark.parametrize("last, expected", [(0.0501, "above"), (0.0499, "inside")])
+def test_switch_limit_at_the_last_point(last, expected):
+    # a margin that never falls below the floor leaves no limit inside the window, and says so
+    limit, _, where = slices.switch_limit(WINDOW, [0.3, 0.2, 0.1, last], SHARE, 0.05)
+    assert where.tolist() == [expected]
+    if expected == "inside":
+        assert limit == pytest.approx([0.6 + 0.2 * 0.05 / 0.0501])
+    else:
+        assert np.isnan(limit).all()
+
+
+def test_switch_limit_rows_apart():
+    rows = np.array([[0.3, 0.2, 0.1, 0.0], [0.3, 0.2, 0.1, 0.06], [0.04, 0.0, -0.1, -0.2]])
+    limit, _, where = slices.switch_limit(np.tile(WINDOW, (3, 1)), rows, np.tile(SHARE, (3, 1)), 0.05)
+    assert where.tolist() == ["inside", "above", "below"]
+    assert limit[0] == pytest.approx(0.7)
+    counted = slices.counted_up_to(np.tile(WINDOW, (3, 1)), limit, where)
+    assert counted.tolist() == [pytest.approx(0.7), np.inf, 0.2]
+
+
+@pytest.mark.parametrize("fault", ["missing margin", "missing share", "unequal rows", "one point", "falling window"])
+def test_switch_limit_refuses(fault):
+    we, margin, share = WINDOW, np.array([0.3, 0.2, 0.1, 0.0]), SHARE
+    if fault == "missing margin":
+        margin = np.array([0.3, np.nan, 0.1, 0.0])
+    elif fault == "missing share":
+        share = np.array([1.0, 0.8, np.nan, 0.1])
+    elif fault == "unequal rows":
+        margin = margin[:3]
+    elif fault == "one point":
+        we, margin, share = we[:1], margin[:1], share[:1]
+    else:
+        we = we[::-1]
+    with pytest.raises(FinchError, match="^switch limit: "):
+        slices.switch_limit(we, margin, share, 0.05)
+
+
+@pytest.mark.parametrize("where", ["above", "below"])
+def test_switch_limit_outside_the_window_is_written(where):
+    assert sizing.switch_limit(float("nan"), float("nan"), where) == {
+        "we_v": None, "tail_share": None, "crossing": f"{where} the window"}
+    assert sizing.switch_limit(0.90049, 0.22929, "inside") == {
+        "we_v": 0.9, "tail_share": 0.2293, "crossing": "inside the window"}
+
+
+def test_no_switch_limit_inside_the_window(slice_sizer, choice, monkeypatch):
+    # a requirement that the native pair meets over the whole window
+    monkeypatch.setitem(slice_sizer.design.slice, "margin", -1.0)
+    result, = slice_sizer.evaluate([choice])
+    assert {where for _, _, where in result.limit.values()} == {"above"}
+    assert all(np.isnan(potential) for potential, _, _ in result.limit.values())
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+def test_native_margin_at_the_window_floor(slice_sizer, choice, monkeypatch, past):
+    # the native pair fails only where its margin is short already at the first WE point of the window
+    screened, = slice_sizer.evaluate([choice])
+    points = slice_sizer.design.slice["window_points"]
+    first = screened.margins["native input pair"].reshape(len(slice_sizer.corners), points + 1)[:, 0]
+    corner = int(np.argmin(first))
+    monkeypatch.setitem(slice_sizer.design.slice, "margin", first[corner] * (1.001 if past else 0.999))
+    result, = slice_sizer.evaluate([choice])
+
+    named = [text for text in result.failures if text.startswith("native input pair: ")]
+    assert result.limit[slice_sizer.names[corner]][2] == ("below" if past else "inside")
+    if past:
+        assert named == [f"native input pair: {first[corner] * 1e3:.0f} mV above VDSAT at "
+                         f"{slice_sizer.names[corner]}, WE 0.250 V, rest"]
+    else:
+        assert named == []
+
+
+@pytest.mark.parametrize("fault", ["missing potential", "one row"])
+def test_output_gates_refuse_garbled_potentials(sizer, evaluation, fault):
+    we = np.tile([0.25, 0.75], (len(sizer.corners), 1))
+    if fault == "missing potential":
+        we[3, 1] = np.nan
+    else:
+        we = we[:1]
+    with pytest.raises(FinchError, match="^output stage for the slice check: WE potentials"):
+        first_stage.output_gates(sizer, evaluation, we)
+
+
+@pytest.fixture(scope="module")
+def window(sizer, evaluation, slice_sizer, chosen, outcome):
+    gates_at = lambda we: first_stage.output_gates(sizer, evaluation, we)
+    tail = np.array([outcome.currents[name]["tail"] for name in slice_sizer.names])
+    return slice_sizer.window(chosen, gates_at, tail), gates_at, tail
+
+
+def test_window_limit_sits_on_the_margin(slice_sizer, choice, window):
+    result, gates_at, tail = window
+    limit = np.array([result.limit[name][0] for name in slice_sizer.names])
+    assert all(result.limit[name][2] == "inside" for name in slice_sizer.names), result.limit
+    margin, share = slice_sizer._native(slice_sizer._operating(choice, limit[:, None], gates_at(limit[:, None]), tail))
+    assert margin[:, 0] == pytest.approx(slice_sizer.design.slice["margin"], abs=0.5e-3)
+    assert share[:, 0] == pytest.approx([result.limit[name][1] for name in slice_sizer.names], abs=2e-3)
+
+
+def test_window_covers_every_device_and_corner(slice_sizer, window):
+    result, _, _ = window
+    assert set(result.least) == set(result.by_corner) and len(result.least) == 13
+    for name, corners in result.by_corner.items():
+        least = min(corners.values())
+        assert result.least[name][0] == least[0], name
+        # the native pair counts only up to its limit
+        if name == "native input pair":
+            assert all(we <= result.limit[corner][0] for corner, (_, we, _) in corners.items())
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+def test_window_margin_at_its_limit(slice_sizer, chosen, window, monkeypatch, past):
+    result, gates_at, tail = window
+    figure, corner, we, state = result.least["tail source"]
+    monkeypatch.setitem(slice_sizer.design.slice, "margin", figure * (1.001 if past else 0.999))
+    checked = slice_sizer.window(chosen, gates_at, tail)
+    named = [text for text in checked.failures if text.startswith("tail source: ")]
+    assert named == ([f"tail source: {figure * 1e3:.0f} mV above VDSAT at {corner}, WE {we:.3f} V, {state}"]
+                     if past else [])
 
 
 # bias master search

@@ -1,8 +1,9 @@
 import json
+import pathlib
 
 import pytest
 
-from conftest import run_sized_bench
+from conftest import ROOT, run_sized_bench
 
 # one worker runs every test of this file, so that the module's benches run once
 pytestmark = pytest.mark.xdist_group("first-stage bench")
@@ -75,3 +76,46 @@ def test_bench_output_at_rest(benches):
     for corner, points in benches.items():
         for name, point in points.items():
             assert abs(point["i_we"]) < 1e-6, f"{corner} {name}: {point['i_we']:.3g} A into WE"
+
+
+# the native pair at its switch limit, with the series switches closed
+
+LIMIT_CORNER = "ss_hot_low"
+# VDS less VDSAT of the native pair there, against the designs file's margin
+LIMIT_TOLERANCE = 0.020
+
+
+def limit_deck(bench, folder, we, native, nfet):
+    """The first-stage bench with WE held at one potential, printing both native devices and the tail source."""
+    text = pathlib.Path(bench).read_text()
+    reads = [f"{key}{k} $&@m.xs1.xn{k}.m{native}[{key}]" for k in (1, 2) for key in ("vds", "vdsat", "id")]
+    control = [".control", f"alter vwe dc = {we}", "alter vswg dc = 0", "op",
+               f"echo native {' '.join(reads)} tail $&@m.xs1.xt.m{nfet}[id]", ".endc", ".end"]
+    path = pathlib.Path(folder) / "limit_tb.spice"
+    path.write_text(text[:text.index("\n.control\n")] + "\n" + "\n".join(control) + "\n")
+    return path
+
+
+def test_native_pair_at_its_switch_limit(sizing, limit_corners, tmp_path):
+    from finch import pdk
+    from finch.sizing import design as design_file
+
+    data = json.loads((sizing / "channel.json").read_text())
+    limit = data["slice"]["native_switch_limit"][LIMIT_CORNER]
+    assert limit["crossing"] == "inside the window", limit
+    native = pdk.device(data["slice"]["native_pair"]["device"]).subcircuit
+    nfet = pdk.device(data["slice"]["upper_pair"]["device"]).subcircuit
+    deck = limit_deck(sizing / "first_stage_tb.spice", tmp_path, limit["we_v"], native, nfet)
+    output = run_sized_bench(deck, limit_corners[LIMIT_CORNER], tmp_path, timeout=600)
+    lines = [line.split() for line in output.splitlines() if line.startswith("native ")]
+    assert len(lines) == 1, output[-2000:]
+    figures = {key: float(value) for key, value in zip(lines[0][1::2], lines[0][2::2])}
+    assert len(figures) == 7, lines[0]
+
+    required = design_file.Design(ROOT / "designs/channel.toml").slice["margin"]
+    margin = min(figures[f"vds{k}"] - figures[f"vdsat{k}"] for k in (1, 2))
+    assert abs(margin - required) <= LIMIT_TOLERANCE, (
+        f"WE {limit['we_v']} V: the bench reads {margin * 1e3:.1f} mV above VDSAT, predicted {required * 1e3:g} mV")
+    share = (figures["id1"] + figures["id2"]) / figures["tail"]
+    ratio = limit["tail_share"] / share
+    assert 1 - TOLERANCE <= ratio <= 1 + TOLERANCE, f"tail share predicted {limit['tail_share']:.4f}, bench {share:.4f}"

@@ -73,6 +73,13 @@ def sizes_json(sizer, chosen, fault, predicted, tables_folder):
     }
 
 
+def switch_limit(potential, share, where):
+    """The native pair's switch limit of one corner to 1 mV, with its share of the tail there."""
+    if where != "inside":
+        return {"we_v": None, "tail_share": None, "crossing": f"{where} the window"}
+    return {"we_v": round(potential, 3), "tail_share": round(share, 4), "crossing": "inside the window"}
+
+
 def first_stage_json(design, outcome, part, meters):
     """Slice and bias sizes, and the predictions that the first-stage bench is compared with."""
     choice = outcome.chosen.choice
@@ -103,6 +110,8 @@ def first_stage_json(design, outcome, part, meters):
             "folding_source": {"fingers": part.fold.fingers, "length_um": _snap(s["fold_length"])},
             **{name: {"fingers": s[f"{name}_fingers"], "length_um": _snap(s[f"{name}_length"])}
                for name in ("pcascode", "ncascode", "mirror", "series")},
+            "native_switch_limit": {corner: switch_limit(*figures)
+                                    for corner, figures in outcome.chosen.limit.items()},
         },
         "bias": {
             "n_master": {"fingers": outcome.masters[0], "length_um": _snap(b["n_length"])},

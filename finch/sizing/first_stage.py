@@ -34,16 +34,25 @@ class Outcome:
     mirrored_gm: dict
 
 
-def output_gates(sizer, evaluation):
-    """Output gate voltages and control currents at every corner, WE potential and drive state, per slice."""
+def output_gates(sizer, evaluation, we=None):
+    """Output gate voltages and control currents at every corner, WE potential and drive state, per slice.
+
+    we holds one row of WE potentials per corner, by default 0.25 V, VDD/2 and VDD - 0.25 V.
+    """
     design = sizer.design
     models = sizer.models
     corners = sizer.corners
-    shape = (len(corners), 3, len(slices.STATES))
+    if we is None:
+        we = [(0.25, c.vdd / 2, c.vdd - 0.25) for c in corners]
+    we = np.asarray(we, dtype=float)
+    if we.ndim != 2 or we.shape[0] != len(corners) or not np.all(np.isfinite(we)):
+        raise FinchError(f"output stage for the slice check: WE potentials of shape {we.shape} for "
+                         f"{len(corners)} corners")
+    shape = (*we.shape, len(slices.STATES))
     index = np.broadcast_to(np.arange(len(corners))[:, None, None], shape).ravel()
-    we = np.broadcast_to(np.array([(0.25, c.vdd / 2, c.vdd - 0.25) for c in corners])[:, :, None], shape).ravel()
+    potential = np.broadcast_to(we[:, :, None], shape).ravel()
     load = np.broadcast_to(np.array([0.0, design.drive, -design.drive])[None, None, :], shape).ravel()
-    case = solver.Case.of(models, evaluation.sizes, evaluation.control, index, we, load)
+    case = solver.Case.of(models, evaluation.sizes, evaluation.control, index, potential, load)
     solution = sizer.stage.solve(case)
     failed = [reason for reason in solution.failure if reason]
     if failed:
@@ -93,6 +102,10 @@ def size(sizer, evaluation):
                          vdd - slice_sizer.fold["f_out"][rest])
     tail = part.mirrored(every, by_name["tail reference"].current, part.tail_reference, part.tail, inputs["t"])
     branch = fold - tail / 2
+
+    # the chosen slice over the whole window with the mirrored tail current
+    chosen = slice_sizer.window(chosen, lambda we: output_gates(sizer, evaluation, we), tail)
+    feasible = feasible and chosen.feasible
 
     # transconductance with the mirrored tail current, for the bench
     points = np.array([(0.25, c.vdd / 2, c.vdd - 0.25) for c in corners]).ravel()

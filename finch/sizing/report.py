@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from finch.sizing import channel
+from finch.sizing import slice as slices
 
 
 def _ua(value):
@@ -241,21 +242,54 @@ def first_stage(sizer, outcome):
                      _mv(each.least["upper input pair"][0]) if "upper input pair" in each.least else "n/a",
                      "met" if each.feasible else "; ".join(each.failures)])
     out += ["### Choices tried", "",
-            f"Saturation margins are the least VDS above VDSAT over the corners, WE at 0.25 V, VDD/2 and VDD - "
-            f"0.25 V, and the output at rest or driving {design.drive * 1e6:g} uA either way; at least "
-            f"{part_s['margin'] * 1e3:g} mV is required. The gm spread is the greatest ratio of the slice's "
-            f"transconductance over the window at one corner, at most {part_s['gm_ratio']:g}.", "",
+            "Every choice is screened at rest over the corners, the WE points of the gm sweep and the handover, "
+            "with the drains of both pairs at the lower folding node of any output state. The margins are the "
+            f"least VDS above VDSAT of each pair, at least {part_s['margin'] * 1e3:g} mV, the native pair's up to "
+            "its switch limit. The gm spread is the greatest ratio of the slice's transconductance over the window "
+            f"at one corner, at most {part_s['gm_ratio']:g}.", "",
             _table(["native pair", "upper pair", "switch diode L", "gm spread", "native margin mV",
                     "upper margin mV", "verdict"], rows), ""]
-    verdict = ("It meets every requirement of the input side." if outcome.feasible else
-               "No choice meets every requirement of the input side; this one misses the fewest: "
-               + "; ".join(chosen.failures) + ".")
+    if outcome.feasible:
+        verdict = "It meets every requirement of the input side."
+    elif any(each.feasible for each in outcome.results):
+        verdict = ("It passes the screen, but the check over the whole window below finds: "
+                   + "; ".join(chosen.failures) + ".")
+    else:
+        verdict = ("No choice meets every requirement of the input side; this one misses the fewest: "
+                   + "; ".join(chosen.failures) + ".")
     out += [f"Chosen: {choice.label(design)}. {verdict}", ""]
 
-    rows = [[name, _mv(value[0]), value[1], f"{value[2]:.3f}", value[3],
-             "met" if value[0] >= part_s["margin"] else "missed"] for name, value in chosen.least.items()]
+    def cell(name, corner):
+        figures = chosen.by_corner[name].get(corner)
+        return f"{_mv(figures[0])} at {figures[1]:.3f}, {figures[2]}" if figures else "idle"
+
+    names = [corner.name for corner in sizer.corners]
+    rows = [[name, *(cell(name, corner) for corner in names), "met" if value[0] >= part_s["margin"] else "missed"]
+            for name, value in chosen.least.items()]
     out += ["### Saturation margins", "",
-            _table(["device", "least margin mV", "corner", "WE V", "output", "verdict"], rows), ""]
+            f"Every device of the chosen slice that carries more than {slices.IDLE_SHARE * 100:g} % of its branch "
+            f"current must keep VDS at least {part_s['margin'] * 1e3:g} mV above VDSAT at every corner, at the "
+            f"{part_s['window_points']} WE points of the window and at the handover, with the output at rest or "
+            f"driving {design.drive * 1e6:g} uA either way (source, sink). The output gates come from the output "
+            "stage solved at each of these points, and the tail current is the one that the bias block mirrors. "
+            "The native pair counts up to its switch limit, above which its series switches are open. The tail "
+            "switch and the series switches conduct in triode when closed and have no margin. Each cell gives the "
+            "least margin in mV at that corner, with the WE potential in V and the output state where it lies.", "",
+            _table(["device", *names, "verdict"], rows), ""]
+    rows = []
+    for corner in names:
+        potential, share, where = chosen.limit[corner]
+        if where == "inside":
+            rows.append([corner, f"{potential:.3f}", f"{share * 100:.1f}", f"{chosen.handover[corner]:.3f}"])
+        else:
+            rows.append([corner, f"none, {where} the window", "", f"{chosen.handover[corner]:.3f}"])
+    out += ["### Switch limit of the native pair", "",
+            "With its series switches closed, the native pair's VDS falls to VDSAT plus "
+            f"{part_s['margin'] * 1e3:g} mV at the limit potential, so the switch-control comparator must open the "
+            "switches before WE reaches it. The share is the native pair's part of the mirrored tail current there. "
+            "The limit is taken in the output state where the native margin is least, found between the grid "
+            "points and refined in its bracket. It lies inside the tables' VDS axis, which starts at 50 mV.", "",
+            _table(["corner", "limit V", "tail share %", "handover V"], rows), ""]
     for failure in chosen.folded_failures:
         out += [f"Missed: {failure}."]
     squeezed = [name for name in ("folding source, output side", "PMOS cascode, output side")

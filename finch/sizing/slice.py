@@ -5,12 +5,13 @@ import math
 
 import numpy as np
 
+from finch import FinchError
 from finch.sizing import solver
 from finch.tables import crossing
 
 STATES = ("rest", "source", "sink")
-# a device that carries less than this share of its full current is idle, and has no saturation margin
-IDLE_SHARE = 0.05
+# a device that carries less than this share of its branch current is idle, and has no saturation margin
+IDLE_SHARE = 0.01
 # the series switches are open where the native pair carries less than this share of the tail
 OPEN_SHARE = 0.01
 
@@ -47,6 +48,59 @@ def rising_root(function, low, high, steps=32):
     """Where rising functions cross zero, one per element; the bracket ends where none does."""
     low, high = solver.bisect(function, low, high, steps)
     return (low + high) / 2
+
+
+def switch_limit(we, margin, share, floor):
+    """WE potential where the native pair's margin falls to floor, per row, with its share of the tail there.
+
+    Each row runs up the window. Between the two points around the first fall below floor both are taken as
+    linear. Returns the potentials, the shares and where each crossing lies: "inside" the row, "above" it (the
+    margin never falls below floor) or "below" it (the first point is already under floor), with NaN for the
+    last two.
+    """
+    we, margin, share = (np.atleast_2d(np.asarray(each, dtype=float)) for each in (we, margin, share))
+    if not we.shape == margin.shape == share.shape or we.shape[1] < 2:
+        raise FinchError(f"switch limit: WE {we.shape}, margin {margin.shape} and share {share.shape} must be rows "
+                         "of two or more points each")
+    if not (np.all(np.isfinite(we)) and np.all(np.isfinite(margin)) and np.all(np.isfinite(share))):
+        raise FinchError("switch limit: a WE potential, margin or share is missing")
+    if np.any(np.diff(we, axis=1) <= 0):
+        raise FinchError("switch limit: the WE potentials of a row must rise")
+    below = margin < floor
+    first = np.argmax(below, axis=1)
+    status = np.where(~below.any(axis=1), "above", np.where(first == 0, "below", "inside"))
+    rows = np.arange(we.shape[0])
+    k = np.maximum(first, 1)
+    high, low = margin[rows, k - 1], margin[rows, k]
+    fraction = (high - floor) / np.where(high > low, high - low, 1.0)
+    potential = we[rows, k - 1] + fraction * (we[rows, k] - we[rows, k - 1])
+    at = share[rows, k - 1] + fraction * (share[rows, k] - share[rows, k - 1])
+    inside = status == "inside"
+    return np.where(inside, potential, np.nan), np.where(inside, at, np.nan), status
+
+
+def counted_up_to(we, limit, status):
+    """The highest WE potential of each row at which the native pair counts.
+
+    That is its limit, or the row's first point where the limit lies below the window, and no bound where it
+    lies above.
+    """
+    return np.where(status == "inside", limit, np.where(status == "below", np.asarray(we)[:, 0], np.inf))
+
+
+def least_margins(margins, corner, we, state, names):
+    """The least margin of each device and where it lies, as (margin, corner, WE, state).
+
+    corner and state are indices into names and STATES, one per condition. The first of equal margins is
+    taken, and a device that is idle everywhere is left out.
+    """
+    least = {}
+    for device, values in margins.items():
+        if np.all(np.isnan(values)):
+            continue
+        index = int(np.nanargmin(values))
+        least[device] = (float(values[index]), names[corner[index]], float(we[index]), STATES[state[index]])
+    return least
 
 
 class Device:
@@ -208,10 +262,9 @@ class Slice:
 
     # figures of one choice
 
-    def margins(self, corner, bias, fold, inputs, we, gates):
-        """VDS above VDSAT of every active device, each as an array over the conditions, NaN where idle."""
+    def folded_margins(self, corner, bias, fold, gates):
+        """VDS above VDSAT of the folded cascode and the control pair, NaN where a control device idles."""
         vdd = self.vdd(corner)
-        tail = self.tail_current
         rows = {}
 
         def margin(name, device, vgs, vds, vsb, active=True):
@@ -230,18 +283,50 @@ class Slice:
                fold["s_diode"])
         margin("NMOS mirror, output side", self.mirror, fold["d"], fold["s_out"], 0.0)
         margin("NMOS mirror, diode side", self.mirror, fold["d"], fold["s_diode"], 0.0)
-        margin("tail source", self.tail, bias["vbt"], inputs["t"], 0.0)
-        t, sn = inputs["t"], inputs["sn"]
-        margin("upper input pair", inputs["upper"], we - t, fold["f_out"] - t, t,
-               inputs["i_upper"] >= IDLE_SHARE * tail)
-        margin("native input pair", inputs["native"], we - sn, inputs["nd"] - sn, sn,
-               inputs["i_native"] >= IDLE_SHARE * tail)
         control = Device(self.p, self.design.control_length, self.design.mcp_fingers)
         margin("control PMOS", control, gates["gp"] - gates["vbp"], gates["gp"] - gates["gn"], vdd - gates["gp"],
                gates["i_mcp"] >= IDLE_SHARE * self.branch)
         control = Device(self.n, self.design.control_length, self.design.mcn_fingers)
         margin("control NMOS", control, gates["vbn"] - gates["gn"], gates["gp"] - gates["gn"], gates["gn"],
                gates["i_mcn"] >= IDLE_SHARE * self.branch)
+        return rows
+
+    def native_margin(self, corner, inputs, we, drain, fold):
+        """VDS above VDSAT of the native pair with its series switches closed, whatever its share of the tail.
+
+        inputs were solved with the folding node at fold, and the pair's drains sit the switch drop below drain.
+        """
+        sn = inputs["sn"]
+        native_drain = inputs["nd"] - (fold - drain)
+        return native_drain - sn - inputs["native"].quantity("VDSAT", corner, we - sn, native_drain - sn, sn)
+
+    def input_margins(self, corner, bias, inputs, we, drain, fold, limit=np.inf, tail=None):
+        """VDS above VDSAT of the tail source and both pairs, NaN where idle.
+
+        drain is the lower of the two folding nodes, where one device of each pair ends, and inputs were solved
+        with the folding node at fold. Above limit the series switches are open and the native pair idles. The
+        tail switch and the series switches conduct in triode when closed, so they have no margin.
+        """
+        tail = self.tail_current if tail is None else tail
+        t, sn = inputs["t"], inputs["sn"]
+        closed = we <= limit
+        rows = {}
+
+        def margin(name, device, vgs, vds, vsb, active=True):
+            vdsat = device.quantity("VDSAT", corner, vgs, vds, vsb)
+            rows[name] = np.where(active, vds - vdsat, np.nan)
+
+        margin("tail source", self.tail, bias["vbt"], t, 0.0)
+        margin("upper input pair", inputs["upper"], we - t, drain - t, t, inputs["i_upper"] >= IDLE_SHARE * tail)
+        rows["native input pair"] = np.where(closed & (inputs["i_native"] >= IDLE_SHARE * tail),
+                                             self.native_margin(corner, inputs, we, drain, fold), np.nan)
+        return rows
+
+    def margins(self, corner, bias, fold, inputs, we, gates, limit=np.inf, tail=None):
+        """VDS above VDSAT of every device, each as an array over the conditions, NaN where idle."""
+        rows = self.folded_margins(corner, bias, fold, gates)
+        drain = np.minimum(fold["f_out"], fold["f_diode"])
+        rows.update(self.input_margins(corner, bias, inputs, we, drain, fold["f_out"], limit, tail))
         return rows
 
     def transconductance(self, corner, rows, bias, we, fold, tail=None):
@@ -304,6 +389,10 @@ class Result:
     currents: dict
     failures: list
     folded_failures: list
+    # per corner, the native pair's switch limit as (WE, share of the tail, where the crossing lies)
+    limit: dict = dataclasses.field(default_factory=dict)
+    # per device and corner, the least margin as (margin, WE, state), once the whole window is checked
+    by_corner: dict = dataclasses.field(default_factory=dict)
 
     @property
     def feasible(self):
@@ -311,12 +400,18 @@ class Result:
 
 
 class Sizer:
-    """Every slice choice of the designs file against the saturation margins, the gm spread and the leakage."""
+    """Every slice choice of the designs file against the saturation margins, the gm spread and the leakage.
+
+    Every choice is screened at rest over the window grid, with the pairs' drains at the least folding node of
+    any drive state, because a drive state reaches the input side only through that node. The chosen slice is
+    then checked in every drive state by window().
+    """
 
     def __init__(self, models, corners, gates):
         self.models = models
         self.design = models.design
         self.corners = corners
+        self.names = [each.name for each in corners]
         self.slice = Slice(models, corners)
         self.shape = (len(corners), 3, len(STATES))
         self.corner = np.broadcast_to(np.arange(len(corners))[:, None, None], self.shape).ravel()
@@ -328,6 +423,7 @@ class Sizer:
         self.fold = self.slice.folded(self.corner, self.bias, self.gates["gp"], self.gates["gn"])
         self.rest = np.ravel_multi_index((np.arange(len(corners)), np.ones(len(corners), dtype=int),
                                           np.zeros(len(corners), dtype=int)), self.shape)
+        self.drain = np.minimum(self.fold["f_out"], self.fold["f_diode"]).reshape(self.shape).min(axis=(1, 2))
 
     def candidates(self):
         s = self.design.slice
@@ -336,42 +432,29 @@ class Sizer:
                 for upper_length in s["upper_lengths"] for upper_fingers in s["upper_fingers"]
                 for switch_length in s["switch_lengths"]]
 
-    def where(self, index):
-        c, w, state = np.unravel_index(index, self.shape)
-        corner = self.corners[c]
-        we = (0.25, corner.vdd / 2, corner.vdd - 0.25)[w]
-        return corner.name, we, STATES[state]
+    def grid(self):
+        """The WE points of the gm sweep, one row per corner."""
+        points = self.design.slice["window_points"]
+        return np.array([np.linspace(0.25, each.vdd - 0.25, points) for each in self.corners])
 
     def evaluate(self, choices):
         design = self.design
         s = design.slice
         part = self.slice
         count = len(choices)
-        size = self.corner.size
         corners = len(self.corners)
-
-        # every operating condition of every choice
-        rows = Rows(self.models, choices, size)
-        corner = np.tile(self.corner, count)
-        bias = {name: np.tile(value, count) for name, value in self.bias.items()}
-        bias.update(part.biases(corner, rows))
-        fold = {name: np.tile(value, count) for name, value in self.fold.items()}
-        we = np.tile(self.we, count)
-        gates = {name: np.tile(value, count) for name, value in self.gates.items()}
-        inputs = part.inputs(corner, rows, bias, we, fold["f_out"])
-        margins = part.margins(corner, bias, fold, inputs, we, gates)
 
         # transconductance over the window at rest
         points = s["window_points"]
-        grid = np.array([np.linspace(0.25, each.vdd - 0.25, points) for each in self.corners])
+        grid = self.grid()
         sweep_rows = Rows(self.models, choices, corners * points)
         sweep_corner = np.tile(np.repeat(np.arange(corners), points), count)
         rest_index = np.tile(np.repeat(self.rest, points), count)
         sweep_bias = {name: value[rest_index] for name, value in self.bias.items()}
         sweep_bias["vsw"] = part.biases(sweep_corner, sweep_rows)["vsw"]
         sweep_fold = self.fold["f_out"][rest_index]
-        gm, sweep = part.transconductance(sweep_corner, sweep_rows, sweep_bias, np.tile(grid.ravel(), count),
-                                          sweep_fold)
+        sweep_we = np.tile(grid.ravel(), count)
+        gm, sweep = part.transconductance(sweep_corner, sweep_rows, sweep_bias, sweep_we, sweep_fold)
         gm = gm.reshape(count, corners, points)
         switch = sweep["i_switch"].reshape(count * corners, points)
         handover = part.handover(np.tile(grid, (count, 1)), switch)
@@ -379,14 +462,30 @@ class Sizer:
         handover_corner = np.tile(np.arange(corners), count)
         handover_bias = {name: np.tile(value[self.rest], count) for name, value in self.bias.items()}
         handover_bias["vsw"] = part.biases(handover_corner, handover_rows)["vsw"]
-        gm_handover, _ = part.transconductance(handover_corner, handover_rows, handover_bias,
-                                               np.nan_to_num(handover, nan=0.75),
-                                               np.tile(self.fold["f_out"][self.rest], count))
+        handover_we = np.nan_to_num(handover, nan=0.75)
+        handover_fold = np.tile(self.fold["f_out"][self.rest], count)
+        gm_handover, at_handover = part.transconductance(handover_corner, handover_rows, handover_bias, handover_we,
+                                                         handover_fold)
         handover = handover.reshape(count, corners)
         gm_handover = gm_handover.reshape(count, corners)
 
+        # saturation of the input side over the window and at the handover, the native pair up to its limit
+        native = part.native_margin(sweep_corner, sweep, sweep_we, self.drain[sweep_corner], sweep_fold)
+        windows = np.tile(grid, (count, 1))
+        limit, share, status = switch_limit(windows, native.reshape(count * corners, points),
+                                            sweep["i_native"].reshape(count * corners, points) / part.tail_current,
+                                            s["margin"])
+        counted = counted_up_to(windows, limit, status)
+        screen = part.input_margins(sweep_corner, sweep_bias, sweep, sweep_we, self.drain[sweep_corner], sweep_fold,
+                                    np.repeat(counted, points))
+        screen_handover = part.input_margins(handover_corner, handover_bias, at_handover, handover_we,
+                                             self.drain[handover_corner], handover_fold, counted)
+        condition_corner = np.repeat(np.arange(corners), points + 1)
+        condition_state = np.zeros(condition_corner.size, dtype=int)
+        limit, share, status = (each.reshape(count, corners) for each in (limit, share, status))
+
         # the cut native pair at the idle corner and the top of the window
-        k = [each.name for each in self.corners].index(design.idle_corner)
+        k = self.names.index(design.idle_corner)
         leak_rows = Rows(self.models, choices, 1)
         leak_corner = np.full(count, k)
         leak_bias = {name: np.full(count, value[self.rest][k]) for name, value in self.bias.items()}
@@ -402,32 +501,38 @@ class Sizer:
 
         results = []
         for row, choice in enumerate(choices):
-            span = slice(row * size, (row + 1) * size)
-            own = {name: values[span] for name, values in margins.items()}
+            own = {name: np.column_stack([values.reshape(count, corners, points)[row],
+                                          screen_handover[name].reshape(count, corners)[row]]).ravel()
+                   for name, values in screen.items()}
+            we = np.column_stack([grid, handover_we.reshape(count, corners)[row]]).ravel()
             tail_current = part.mirrored(every, part.reference_current, part.tail_reference, part.tail,
-                                         inputs["t"][span][self.rest])
-            results.append(self._result(choice, own, gm[row], grid, gm_handover[row], handover[row],
-                                        (float(estimate[row]), float(bound[row])), fold_current, tail_current))
+                                         sweep["t"].reshape(count, corners, points)[row, :, points // 2])
+            result = self._result(choice, own, (condition_corner, we, condition_state), gm[row], grid,
+                                  gm_handover[row], handover[row], (float(estimate[row]), float(bound[row])),
+                                  fold_current, tail_current)
+            result.limit = {name: (float(limit[row, k]), float(share[row, k]), str(status[row, k]))
+                            for k, name in enumerate(self.names)}
+            results.append(result)
         return results
 
-    def _result(self, choice, margins, gm, grid, gm_handover, handover, leakage, fold_current, tail_current):
-        s = self.design.slice
-        part = self.slice
+    def _missed(self, least):
+        """Margin failures of the input side, and those of the folded cascode and control pair."""
         failures, folded = [], []
-        least = {}
-        for name, values in margins.items():
-            if np.all(np.isnan(values)):
-                continue
-            index = int(np.nanargmin(values))
-            least[name] = (float(values[index]), *self.where(index))
-            if values[index] < s["margin"]:
-                where = least[name]
-                text = (f"{name}: {where[0] * 1e3:.0f} mV above VDSAT at {where[1]}, WE {where[2]:.3f} V, "
-                        f"{where[3]}")
+        for name, (value, corner, we, state) in least.items():
+            if value < self.design.slice["margin"]:
+                text = f"{name}: {value * 1e3:.0f} mV above VDSAT at {corner}, WE {we:.3f} V, {state}"
                 (failures if name in INPUT_DEVICES else folded).append(text)
         for name in ("upper input pair", "native input pair"):
             if name not in least:
                 failures.append(f"{name}: never active")
+        return failures, folded
+
+    def _result(self, choice, margins, conditions, gm, grid, gm_handover, handover, leakage, fold_current,
+                tail_current):
+        s = self.design.slice
+        part = self.slice
+        least = least_margins(margins, *conditions, self.names)
+        failures, folded = self._missed(least)
         named, ratio = {}, {}
         middle = grid.shape[1] // 2
         for k, each in enumerate(self.corners):
@@ -453,6 +558,91 @@ class Sizer:
 
     def size(self):
         return self.evaluate(self.candidates())
+
+    # the chosen slice over the whole window
+
+    def _operating(self, choice, we, gates, tail):
+        """One choice at WE potentials (a row per corner) in every drive state, flattened over the conditions."""
+        part = self.slice
+        shape = (*we.shape, len(STATES))
+        corner = np.broadcast_to(np.arange(we.shape[0])[:, None, None], shape).ravel()
+        point = {"shape": shape, "corner": corner, "we": np.broadcast_to(we[:, :, None], shape).ravel(),
+                 "state": np.broadcast_to(np.arange(len(STATES)), shape).ravel(),
+                 "gates": {name: np.asarray(value, dtype=float).reshape(shape).ravel()
+                           for name, value in gates.items()},
+                 "tail": part.tail_current if tail is None else np.asarray(tail, dtype=float)[corner]}
+        rows = Rows(self.models, [choice], corner.size)
+        point["bias"] = part.biases(corner, rows)
+        point["fold"] = part.folded(corner, point["bias"], point["gates"]["gp"], point["gates"]["gn"])
+        point["inputs"] = part.inputs(corner, rows, point["bias"], point["we"], point["fold"]["f_out"],
+                                      None if tail is None else point["tail"])
+        return point
+
+    def _native(self, point):
+        """The native pair's margin and tail share in the drive state where its margin is least, per WE point."""
+        fold = point["fold"]
+        margin = self.slice.native_margin(point["corner"], point["inputs"], point["we"],
+                                          np.minimum(fold["f_out"], fold["f_diode"]), fold["f_out"])
+        share = point["inputs"]["i_native"] / point["tail"]
+        margin, share = margin.reshape(point["shape"]), share.reshape(point["shape"])
+        state = np.argmin(margin, axis=2)[..., None]
+        return np.take_along_axis(margin, state, 2)[..., 0], np.take_along_axis(share, state, 2)[..., 0]
+
+    def window(self, result, gates_at, tail=None):
+        """The chosen slice over the window grid and at its handover, in every drive state.
+
+        gates_at gives the output gates at WE potentials with one row per corner, and tail is the tail current
+        per corner, the designed one by default. The native pair's switch limit is found on the grid and its
+        bracket is cut into eight twice. Returns the result with the margins, failures and limits of this check
+        in place of the screen's.
+        """
+        s = self.design.slice
+        floor = s["margin"]
+        grid = self.grid()
+        points = grid.shape[1]
+        handover = np.array([result.handover[name] for name in self.names])
+        we = np.column_stack([grid, np.where(np.isnan(handover), grid[:, points // 2], handover)])
+        point = self._operating(result.choice, we, gates_at(we), tail)
+        native, share = self._native(point)
+        limit, at, status = switch_limit(grid, native[:, :points], share[:, :points], floor)
+
+        # refine inside the bracket around each crossing
+        inside = status == "inside"
+        k = np.where(inside, np.argmax(native[:, :points] < floor, axis=1), 1)
+        rows = np.arange(grid.shape[0])
+        ends = [(grid[rows, k - 1], grid[rows, k]), (native[rows, k - 1], native[rows, k]),
+                (share[rows, k - 1], share[rows, k])]
+        for _ in range(2):
+            (low, high), (margin_low, margin_high), (share_low, share_high) = ends
+            inner = low[:, None] + (high - low)[:, None] * np.linspace(0, 1, 9)[1:-1]
+            margin, part_share = self._native(self._operating(result.choice, inner, gates_at(inner), tail))
+            sequence = [np.column_stack([low, inner, high]), np.column_stack([margin_low, margin, margin_high]),
+                        np.column_stack([share_low, part_share, share_high])]
+            j = np.clip(np.argmax(sequence[1] < floor, axis=1), 1, inner.shape[1] + 1)
+            ends = [(each[rows, j - 1], each[rows, j]) for each in sequence]
+        fine, fine_share, _ = switch_limit(*(np.column_stack(pair) for pair in ends), floor)
+        limit, at = np.where(inside, fine, limit), np.where(inside, fine_share, at)
+
+        # every device with the native pair counted up to its limit
+        bound = counted_up_to(grid, limit, status)
+        margins = self.slice.margins(point["corner"], point["bias"], point["fold"], point["inputs"], point["we"],
+                                     point["gates"], bound[point["corner"]],
+                                     None if tail is None else point["tail"])
+        conditions = (point["corner"], point["we"], point["state"])
+        least = least_margins(margins, *conditions, self.names)
+        by_corner = {name: {} for name in margins}
+        for k, corner in enumerate(self.names):
+            own = point["corner"] == k
+            found = least_margins({name: values[own] for name, values in margins.items()},
+                                  *(each[own] for each in conditions), self.names)
+            for name, (value, _, potential, state) in found.items():
+                by_corner[name][corner] = (value, potential, state)
+        failures, folded = self._missed(least)
+        screened = tuple(f"{name}: " for name in INPUT_DEVICES)
+        failures += [text for text in result.failures if not text.startswith(screened)]
+        return dataclasses.replace(
+            result, margins=margins, least=least, failures=failures, folded_failures=folded, by_corner=by_corner,
+            limit={name: (float(limit[k]), float(at[k]), str(status[k])) for k, name in enumerate(self.names)})
 
 
 # devices whose margin depends on the slice choice; the folded cascode's depend on its bias
