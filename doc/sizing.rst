@@ -101,11 +101,13 @@ The first output stage solver scanned the control PMOS share on a grid and found
 First stage
 ~~~~~~~~~~~
 
-Each slice holds a native nfet_03v3_nvt input pair for the lower part of the WE window, an nfet_01v8_lvt pair (the upper pair) for the upper part, and one tail current source. The upper pair and the tail switch, an nfet_01v8_lvt with as many fingers as the two upper devices together, share the tail node, and the native pair sits on the tail switch's drain. The tail switch gate (VSW) is two stacked diodes at 100 nA, so the tail current moves from the native pair to the upper pair where WE crosses VSW. The native drains reach the folding nodes through pfet_01v8_lvt series switches, which are closed (gate at VSS) while the native pair carries the tail and open (gate at VDD) above the handover, so that the idle native pair is cut from the folding nodes (review case R2). The folding sources carry the branch current (the control pair's 200 nA) plus half the 300 nA tail. The PMOS cascode of the output branch drains into GP, the control pair links GP and GN, and the NMOS cascode mirror closes both branches. The VSET devices drain into the output branch and the SENSE devices into the mirror side.
+Each slice holds a native nfet_03v3_nvt input pair for the lower part of the WE window, an nfet_01v8_lvt pair (the upper pair) for the upper part, and one tail current source. The upper pair and the tail switch, an nfet_01v8_lvt with as many fingers as the two upper devices together, share the tail node, and the native pair sits on the tail switch's drain. The tail switch gate (VSW) is two stacked diodes at 100 nA, so the tail current moves from the native pair to the upper pair where WE crosses VSW. The native drains reach the folding nodes through pfet_01v8_lvt series switches, which are closed (gate at VSS) in the lower part of the window and open (gate at VDD) in the upper part, so that the idle native pair is cut from the folding nodes (review case R2). The switch-control comparator must open them before WE reaches the native pair's switch limit below (review case R18). The folding sources carry the branch current (the control pair's 200 nA) plus half the 300 nA tail. The PMOS cascode of the output branch drains into GP, the control pair links GP and GN, and the NMOS cascode mirror closes both branches. The VSET devices drain into the output branch and the SENSE devices into the mirror side.
 
-The slice is solved from the tables with the output gates where the output stage puts them, at WE of 0.25 V, VDD/2 and VDD - 0.25 V, at rest and driving 100 uA either way, at every corner. The tail node is the unknown: the upper pair carries what its gate voltage gives, the native pair carries the rest and sets its own source, and the tail switch must pass that rest at its gate voltage. Every active device must keep VDS at least 50 mV above VDSAT. The transconductance of one slice (one device of each pair) must stay within a factor of 1.5 over the window at each corner, sampled at 21 WE points and at the handover. The leakage of the cut native pair into a folding node at ff_hot_high with WE at VDD - 0.25 V must stay below 1 % of the branch current. The designs file lists native lengths of 0.5 to 0.7 um with two or four fingers, upper pairs of 0.5 or 1 um with one or two fingers, and VSW diode lengths of 0.5, 1 and 2 um, 72 choices in all, which are solved side by side.
+The slice is solved from the tables at every corner. The tail node is the unknown: the upper pair carries what its gate voltage gives, the native pair carries the rest and sets its own source, and the tail switch must pass that rest at its gate voltage. A closed series switch is taken as a resistor below the tables' first VDS of 50 mV, because its drop at a few hundred nanoamperes is well under a millivolt. The transconductance of one slice (one device of each pair) must stay within a factor of 1.5 over the window at each corner, sampled at 21 WE points and at the handover. The leakage of the cut native pair into a folding node at ff_hot_high with WE at VDD - 0.25 V must stay below 1 % of the branch current. The designs file lists native lengths of 0.5 to 0.7 um with two or four fingers, upper pairs of 0.5 or 1 um with one or two fingers, and VSW diode lengths of 0.5, 1 and 2 um, 72 choices in all, which are solved side by side.
 
-The chosen slice has a native pair of 2 x 5/0.5 um per device, an upper pair and tail switch of 2 x 2/0.5 um per upper device, and VSW from two 2/1 um diodes. Its gm spread is at most 1.19 (ss_cold_low), the handover lies between 0.74 V (ff_hot_high) and 1.06 V (ss_cold_low), and the cut native pair leaks 1.1 pA into each folding node at ff_hot_high (at most 4.9 pA read at VGS = 0), against 2 nA. Longer native pairs keep more margin but spread the gm by up to 1.57.
+Every device that carries more than 1 % of its branch current must keep VDS at least 50 mV above VDSAT at every corner, at the 21 WE points and at the handover, with the output at rest and driving 100 uA either way. The output gates at each of these points come from the output stage solved there. The native pair counts only up to its switch limit, because its series switches are open above it. The tail switch and the series switches conduct in triode when closed and are not checked. The choices are screened at rest, with the drains of both pairs at the lower folding node of any output state, because an output state reaches the input side only through the folding nodes. At rest the mirror-side folding node sits 3 to 12 mV below the output side. The chosen slice is then checked in every output state with the bias block's tail current, and a device that misses only there is still reported as a miss.
+
+The chosen slice has a native pair of 2 x 5/0.5 um per device, an upper pair and tail switch of 2 x 2/0.5 um per upper device, and VSW from two 2/0.5 um diodes. Its gm spread is at most 1.16 (ss_cold_low), the handover lies between 0.73 V (ff_hot_high) and 1.08 V (ss_cold_low), and the cut native pair leaks 1.1 pA into each folding node at ff_hot_high (at most 4.9 pA read at VGS = 0), against 2 nA. Longer native pairs spread the gm by up to 1.56. While the closed series switch was taken at the tables' first VDS, the native drains sat 50 mV low and VSW from 2/1 um diodes gave the least spread (1.19).
 
 .. list-table::
    :header-rows: 1
@@ -129,14 +131,59 @@ The chosen slice has a native pair of 2 x 5/0.5 um per device, an upper pair and
      - 56 and 57
      - ss_cold_low
    * - tail source
-     - 290
-     - ff_hot_high, WE 0.25 V
-   * - upper pair and native pair
-     - 532 and 134
-     - ff_hot_high
+     - 282
+     - ff_hot_high, WE 0.25 V, sourcing
+   * - upper pair
+     - 530
+     - ff_hot_high, WE 1.325 V
+   * - native pair
+     - 54
+     - ss_hot_low, WE 0.897 V, below its switch limit
    * - control PMOS and NMOS
      - 117 and 66
      - ss_cold_low
+
+Apart from the native pair's, every least margin lies at WE of 0.25 V or VDD - 0.25 V, so the wider window finds no miss that the three points of the earlier check did not.
+
+The switch limit is the WE potential at which the native pair's VDS, with its series switches closed, falls to VDSAT plus 50 mV, in the output state where that margin is least. It is found between the 21 grid points, where the margin falls as WE rises, and refined by cutting that interval into eight twice, with the output stage solved at the new points. Above the limit the native VDS falls below 50 mV, the tables' first VDS, where the look-up reads VDSAT at 50 mV and the current falls linearly to zero. Those points lie on the failing side whatever their VDSAT, and the crossing itself, at VDSAT plus 50 mV, lies inside the tables. The share is the native pair's part of the bias block's tail current at the limit. The limits below come from finch size on commit 6cf7d94 (build/size/report.md), and channel.json holds them under slice.native_switch_limit for the comparator's design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - switch limit (V)
+     - native share of the tail (%)
+     - handover (V)
+   * - tt
+     - 0.997
+     - 6.2
+     - 0.898
+   * - ss_cold_low
+     - 1.143
+     - 10.9
+     - 1.083
+   * - ss_hot_low
+     - 0.900
+     - 22.9
+     - 0.849
+   * - ff_cold_high
+     - 1.112
+     - 0.6
+     - 0.968
+   * - ff_hot_high
+     - 0.864
+     - 4.6
+     - 0.731
+   * - sf
+     - 0.928
+     - 4.6
+     - 0.818
+   * - fs
+     - 1.065
+     - 8.4
+     - 0.978
+
+tests/test_first_stage_proof.py holds WE of the first-stage bench at the ss_hot_low limit with the switches closed. The lesser VDS - VDSAT of the two native devices must be within 20 mV of 50 mV. On the build/size of that run the bench reads 55.4 mV on the mirror side and 60.6 mV on the output side, and the pair carries 22.9 % of the tail.
 
 The folding source and the PMOS cascode of the output branch share VSG of MP, which falls to 0.2 V at ff_hot_high while the output sinks (review case R3). Each needs VDSAT plus 50 mV, and together they lack 27 mV. A least VSG of MP of 0.227 V would restore them, but MP then needs 1.54 times its idle current there, which raises the supply current at ff_hot_high and 1:1 by about 2.5 uA, to about 15.2 uA. This miss stands on signoff/pending under channel:spec:quiescent_current, whose row it would break. The NMOS cascode gate diode runs at 300 nA, three times the other references, because at 100 nA its gate clears the mirror's VDSAT by too little at ss_cold_low.
 
