@@ -15,6 +15,7 @@ from finch.sizing import bias as bias_block
 from finch.sizing import channel
 from finch.sizing import design as design_file
 from finch.sizing import first_stage
+from finch.sizing import report
 from finch.sizing import slice as slices
 from finch.sizing import solver
 from finch.tables import crossing
@@ -305,6 +306,17 @@ def test_native_margin_at_the_window_floor(slice_sizer, choice, monkeypatch, pas
                          f"{slice_sizer.names[corner]}, WE 0.250 V, rest"]
     else:
         assert named == []
+
+
+def test_report_names_a_limit_outside_the_window(sizer, outcome):
+    chosen = outcome.chosen
+    limit = dict(chosen.limit, tt=(float("nan"), float("nan"), "above"), fs=(float("nan"), float("nan"), "below"))
+    text = report.first_stage(sizer, dataclasses.replace(outcome, chosen=dataclasses.replace(chosen, limit=limit)))
+    section = text.split("### Switch limit of the native pair", 1)[1].split("\n\n###", 1)[0]
+    assert f"| tt | none, above the window |  | {chosen.handover['tt']:.3f} |" in section
+    assert f"| fs | none, below the window |  | {chosen.handover['fs']:.3f} |" in section
+    potential, share, _ = chosen.limit["ss_hot_low"]
+    assert f"| ss_hot_low | {potential:.3f} | {share * 100:.1f} |" in section
 
 
 @pytest.mark.parametrize("fault", ["missing potential", "one row"])
