@@ -16,26 +16,23 @@ LOADS = ("10k", "1M", "randles")
 RATIOS = (1, 10)
 FIGURES = {"ugf_hz": ("ratio", 0.30), "margin_deg": ("difference", 10.0), "gain_10k_db": ("difference", 3.0),
            "supply_gain_db": ("difference", 6.0)}
-# misses, each with both figures: at ff_hot_high the loop model predicts 9 to 16 dB less supply coupling than
+# misses, each with both figures: at ff_hot_high the loop model predicts 8 to 14 dB less supply coupling than
 # the bench, and these stay listed until it meets the bench within 6 dB
 MISSES = {
-    ("ff_hot_high", "10k", 1, "supply_gain_db"): "predicted -77.71 dB, bench -68.82 dB",
-    ("ff_hot_high", "10k", 10, "supply_gain_db"): "predicted -77.52 dB, bench -68.92 dB",
-    ("ff_hot_high", "1M", 1, "supply_gain_db"): "predicted -78.33 dB, bench -62.81 dB",
-    ("ff_hot_high", "1M", 10, "supply_gain_db"): "predicted -79.22 dB, bench -70.47 dB",
-    ("ff_hot_high", "randles", 1, "supply_gain_db"): "predicted -77.70 dB, bench -68.70 dB",
-    ("ff_hot_high", "randles", 10, "supply_gain_db"): "predicted -77.60 dB, bench -68.88 dB",
+    ("ff_hot_high", "10k", 1, "supply_gain_db"): "predicted -80.68 dB, bench -70.84 dB",
+    ("ff_hot_high", "10k", 10, "supply_gain_db"): "predicted -80.46 dB, bench -71.61 dB",
+    ("ff_hot_high", "1M", 1, "supply_gain_db"): "predicted -77.47 dB, bench -63.14 dB",
+    ("ff_hot_high", "randles", 1, "supply_gain_db"): "predicted -79.23 dB, bench -70.76 dB",
+    ("ff_hot_high", "randles", 10, "supply_gain_db"): "predicted -79.14 dB, bench -71.00 dB",
 }
 # the amplifier bench with VSET moved from VDD/2 and the native pair's series switches held closed, as the
 # bench holds them; at ss_hot_low and 0.985 V the pair carries a few percent of the tail in triode
 VSET = ".param vset={vdd/2}"
 CLOSED = (("ss_hot_low", "0.900"), ("ss_hot_low", "0.985"))
 CLOSED_MISSES = {
-    ("ss_hot_low", "0.900", "10k", 1): "predicted -62.18 dB, bench -68.80 dB",
-    ("ss_hot_low", "0.900", "10k", 10): "predicted -62.20 dB, bench -70.14 dB",
-    ("ss_hot_low", "0.900", "1M", 10): "predicted -61.77 dB, bench -67.77 dB",
-    ("ss_hot_low", "0.900", "randles", 1): "predicted -61.93 dB, bench -68.53 dB",
-    ("ss_hot_low", "0.900", "randles", 10): "predicted -62.06 dB, bench -70.01 dB",
+    ("ss_hot_low", "0.900", "10k", 10): "predicted -63.01 dB, bench -70.52 dB",
+    ("ss_hot_low", "0.900", "randles", 1): "predicted -62.80 dB, bench -69.00 dB",
+    ("ss_hot_low", "0.900", "randles", 10): "predicted -62.93 dB, bench -70.67 dB",
 }
 
 
