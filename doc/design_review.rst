@@ -224,7 +224,7 @@ After the output stage was sized, the plan gained the sized budget, hand estimat
 Review of the sized loop and the generator plan
 -----------------------------------------------
 
-The sizing core's loop landed with its amplifier bench. Runs of copies of that bench found R17, and a reader who had no part in the changes that followed found R18 to R22. The fixes stand in the plan and wait for the repairs of the loop review and for the generator step.
+The sizing core's loop landed with its amplifier bench. Runs of copies of that bench found R17, and a reader who had no part in the changes that followed found R18 to R22. The fixes stand in the plan. The sizing core's part of R18, R20 and R21 is built, and the rest waits for the generator step and the channel's benches.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,7 @@ The sizing core's loop landed with its amplifier bench. Runs of copies of that b
      - At ss_hot_low a trip 0.15 to 0.2 V above VSW comes after the native pair reaches triode, and the supply-to-WE gain reads -39.4 dB at WE 0.985 V.
      - serious (psrr)
      - The trip is taken from a native replica under a copy of the folding source, saturation is checked across the whole window, and psrr reads both sides of the trip.
-     - The saturation check across the window comes with the repairs of the loop review, the comparator with the generator step, and psrr with the channel (channel:spec:psrr). The loop model predicts the supply gain with the switches held closed at 0.90 V and 0.985 V, and tests/test_loop_proof.py compares it with the amplifier bench (doc/sizing.rst, Proof of the loop).
+     - The sizing core checks every device above 1 % of its branch current at the 21 WE points and the handover in all three output states, and gives the native pair's switch limit at each corner in the report and channel.json (tests/test_first_stage.py; tests/test_first_stage_proof.py reads the pair's margin on the first-stage bench at the ss_hot_low limit). The loop model predicts the supply gain with the switches held closed at 0.90 V and 0.985 V, and tests/test_loop_proof.py compares it with the amplifier bench, three cases at 0.90 V listed as misses (doc/sizing.rst, Proof of the loop). The comparator comes with the generator step, and psrr on both sides of the trip with the channel (channel:spec:psrr).
    * - R19
      - A switch event with the cut pair's tail left to fall moves WE by 74 mV with a 50 ns edge and 6.9 mV with a 5 us edge on 10 kOhm.
      - serious (replica_error)
