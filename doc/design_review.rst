@@ -208,7 +208,7 @@ After the output stage was sized, the plan gained the sized budget, hand estimat
      - On the 1 MOhm load at tt with two slices (Gm1 of 7.4 uS) and 2 pF per compensation capacitor, the P-side capacitor returns to a PMOS cascode source that follows VDD and injects 2 pi f Cc times the ripple into the gate lines, so the rejection at 10 kHz reads 35.4 dB. With that node referenced to VSS it reads 57.4 dB.
      - serious (psrr)
      - Every compensation capacitor returns to a node referenced to VSS, and the loop model holds each capacitor with its reference rail.
-     - The compensation capacitor returns to the NMOS cascode source of the output branch, and the loop model holds it there. The model predicts at least 55.4 dB at 10 kHz on every load, with 2 slices on 1 MOhm. The amplifier bench reads up to 5.8 dB more at tt, ss_cold_low and ss_hot_low and 8.6 to 15.5 dB less at ff_hot_high (doc/sizing.rst, Loop; tests/test_loop_proof.py, where the ff_hot_high cases are listed misses of the model). The psrr bench with the aggressor is not built yet (channel:spec:psrr).
+     - The compensation capacitor returns to the NMOS cascode source of the output branch, and the loop model holds it there. The model predicts at least 55.3 dB at 10 kHz on every load, with 2 slices on 1 MOhm. The amplifier bench reads up to 5.9 dB more at tt, ss_cold_low and ss_hot_low and 5.4 to 14.3 dB less at ff_hot_high (doc/sizing.rst, Loop; tests/test_loop_proof.py, where the ff_hot_high cases are listed misses of the model). The psrr bench with the aggressor is not built yet (channel:spec:psrr).
    * - R15
      - The aggressor alone of the psrr bench takes 127 s of CPU against 90 core-seconds for a whole psrr run, and tables, tests and sizing were outside the CI budget.
      - serious (CI time)

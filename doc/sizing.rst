@@ -276,25 +276,25 @@ build/size/first_stage_tb.spice holds the bias block, eight slices and the outpu
      - ss_cold_low
      - ff_hot_high
    * - gm of eight slices at WE 0.25 V (uS)
-     - 27.70 / 27.94
-     - 33.46 / 33.18
-     - 23.66 / 24.39
+     - 27.82 / 27.97
+     - 33.54 / 33.19
+     - 23.75 / 24.37
    * - gm at VDD/2 (uS)
-     - 27.59 / 27.71
-     - 34.53 / 33.81
-     - 24.56 / 25.00
+     - 27.82 / 27.72
+     - 34.76 / 33.93
+     - 24.73 / 25.02
    * - gm at VDD - 0.25 V (uS)
      - 29.74 / 29.86
-     - 31.74 / 32.41
+     - 32.06 / 32.41
      - 27.28 / 27.51
    * - supply of one slice (uA)
      - 0.71 / 0.71
      - 0.63 / 0.64
      - 0.75 / 0.76
    * - eight slices and bias block (uA)
-     - 6.91 / 6.92
+     - 6.92 / 6.92
      - 6.22 / 6.31
-     - 7.32 / 7.37
+     - 7.33 / 7.37
    * - PMOS master feed (nA)
      - 97.59 / 97.59
      - 92.00 / 92.00
@@ -328,15 +328,15 @@ build/size/first_stage_tb.spice holds the bias block, eight slices and the outpu
      - 280.55 / 280.55
      - 318.41 / 318.34
    * - tail switch gate (nA)
-     - 98.70 / 98.70
-     - 90.51 / 90.52
-     - 104.87 / 104.84
+     - 98.66 / 98.66
+     - 90.38 / 90.38
+     - 104.89 / 104.87
    * - N shift device gate (nA)
      - 98.43 / 98.43
      - 90.29 / 90.30
      - 104.54 / 104.52
 
-Every bias branch and supply current agrees within 2 %. The two shift-device gate rows come from the CI run of 3f36c00, after their chains were redrawn for the replica side. The gm rows were read from a local run of the bench, whose deck did not change when the folding nodes were modelled. The transconductance agrees within 3.0 %, and tests/test_first_stage_proof.py also holds it to 10 %. At the other four corners, where the bench was run once by hand, it agrees within 1.5 %. It uses the tail current mirrored at each WE potential's own tail node, which at VDD - 0.25 V sits about 0.3 V higher than at VDD/2 and passes 5 % more current.
+Every bias branch and supply current agrees within 2 %. The transconductance agrees within 2.5 %, and tests/test_first_stage_proof.py also holds it to 10 %. The table comes from the first-stage bench of the build of REG_RUN, with VSW from 2/0.5 um diodes. At the other four corners, where the bench was run once by hand on the build with 2/1 um diodes, it agreed within 1.5 %. It uses the tail current mirrored at each WE potential's own tail node, which at VDD - 0.25 V sits about 0.3 V higher than at VDD/2 and passes 5 % more current.
 
 Before the folding nodes were modelled, the prediction was the gm of the pair devices alone and read 6 % to 21 % high, most where the native pair carries the tail. The bench was taken apart at tt with meters on every device of one slice, per volt on VSET:
 
@@ -429,23 +429,23 @@ The conditions are the seven corners, WE at 0.25 V, VDD/2 and VDD - 0.25 V, no D
    * - 10k
      - 7
      - 54.9
-     - 50.9
+     - 50.8
      - ff_cold_high, WE 0.250 V, +0 uA, 10:1
-     - 55.4
+     - 55.3
    * - 1M
      - 2
-     - 55.8
+     - 56.0
      - 50.9
      - ff_cold_high, WE 0.787 V, +0.5 uA, 1:1
-     - 53.6
+     - 56.4
    * - randles
      - 8
-     - 61.9
+     - 62.0
      - 58.9
      - ff_cold_high, WE 0.787 V, -45.5 uA, 1:1
      - 55.4
 
-The compensation capacitor is 2 pF typical, two units of 22.21 x 22.21 um (1.765 pF at the ff corners, 2.249 pF at the ss corners). With 1 pF or 0.5 pF no count of the 1 MOhm load keeps the margin, because the output pole sits low on that load. The bench figures come from build/size/amplifier_worst_tb.spice, which finch size writes with each load at its worst predicted condition, run by tests/test_loop_proof.py with the corner's model header (BENCH_RUN). Eight slices on 10 kOhm show 50.8 degrees in the model there and 46.2 degrees in the bench, below the 50 degrees that the bench must keep, so the margin's excess costs one slice on that load, 0.5 dB of the least loop gain at 10 kHz in the model (34.6 against 34.1 dB) and 1.0 dB in the bench at the worst condition (44.3 against 43.3 dB). build/size/settings.spice gives the slice count of each load and the capacitor's units as parameters for the benches.
+The compensation capacitor is 2 pF typical, two units of 22.21 x 22.21 um (1.765 pF at the ff corners, 2.249 pF at the ss corners). With 1 pF or 0.5 pF no count of the 1 MOhm load keeps the margin, because the output pole sits low on that load. The bench figures come from build/size/amplifier_worst_tb.spice, which finch size writes with each load at its worst predicted condition, run by tests/test_loop_proof.py with the corner's model header, on the build of REG_RUN. On 1 MOhm the model reads 5.1 degrees above the bench there, slightly more than the 4.8 degrees allowed for, and the bench still keeps 50.9 degrees. Eight slices on 10 kOhm show 50.8 degrees in the model there and 46.2 degrees in the bench, below the 50 degrees that the bench must keep, so the margin's excess costs one slice on that load, 0.5 dB of the least loop gain at 10 kHz in the model (34.6 against 34.1 dB) and 1.0 dB in the bench at the worst condition (44.3 against 43.3 dB). build/size/settings.spice gives the slice count of each load and the capacitor's units as parameters for the benches.
 
 Proof of the loop
 ~~~~~~~~~~~~~~~~~
@@ -461,57 +461,57 @@ build/size/amplifier_tb.spice holds the bias block, the slices (one instance wit
      - gain at 10 kHz (dB)
      - supply gain at 10 kHz (dB)
    * - tt, 10 kOhm
-     - 861 / 829
-     - 61.6 / 60.9
-     - 38.6 / 38.2
-     - -63.0 / -67.1
+     - 768 / 741
+     - 65.0 / 64.4
+     - 37.5 / 37.2
+     - -63.0 / -66.8
    * - tt, 1 MOhm
-     - 625 / 621
-     - 72.8 / 71.0
+     - 624 / 628
+     - 72.8 / 70.5
      - 34.6 / 34.6
      - -62.6 / -62.2
    * - tt, Randles cell
      - 138 / 128
      - 81.8 / 81.2
-     - 27.8 / 27.3
-     - -62.8 / -66.9
+     - 27.7 / 27.3
+     - -62.8 / -67.0
    * - ss_cold_low, 10 kOhm
-     - 1018 / 828
-     - 58.0 / 60.8
-     - 40.0 / 38.1
+     - 872 / 742
+     - 62.7 / 64.4
+     - 38.6 / 37.1
      - -57.0 / -60.1
    * - ss_cold_low, 1 MOhm
-     - 818 / 686
-     - 60.6 / 65.6
-     - 36.7 / 35.3
+     - 727 / 694
+     - 69.5 / 65.1
+     - 35.7 / 35.4
      - -56.9 / -59.9
    * - ss_cold_low, Randles cell
-     - 157 / 122
-     - 82.5 / 81.5
-     - 28.8 / 26.8
+     - 156 / 123
+     - 82.3 / 81.5
+     - 28.7 / 26.8
      - -56.9 / -59.9
    * - ff_hot_high, 10 kOhm
-     - 741 / 831
-     - 64.4 / 59.9
-     - 34.7 / 36.4
-     - -77.7 / -68.8
+     - 693 / 745
+     - 65.9 / 63.3
+     - 34.4 / 35.8
+     - -80.7 / -70.8
    * - ff_hot_high, 1 MOhm
-     - 508 / 627
-     - 78.1 / 69.6
-     - 33.0 / 34.7
-     - -78.3 / -62.8
+     - 585 / 635
+     - 71.5 / 68.9
+     - 34.1 / 34.8
+     - -77.5 / -63.1
    * - ff_hot_high, Randles cell
-     - 119 / 128
-     - 86.4 / 84.7
-     - 21.9 / 23.9
-     - -77.7 / -68.7
+     - 121 / 128
+     - 86.5 / 84.7
+     - 22.1 / 24.0
+     - -79.2 / -70.8
    * - ss_hot_low, 1 MOhm
-     - 503 / 438
-     - 75.8 / 79.0
-     - 32.9 / 31.8
+     - 446 / 441
+     - 80.5 / 78.8
+     - 31.9 / 31.8
      - -61.0 / -61.2
 
-The unity-gain frequency agrees within 30 %, the phase margin within 8.6 degrees and the gain within 2.5 dB in every case, both ratios included. The model reads the unity-gain frequency up to 28.5 % high at ss_cold_low on the Randles cell, close to the allowance. The supply gain agrees within 6 dB at tt, ss_cold_low and ss_hot_low, where the model reads between 0.4 dB less and 5.8 dB more coupling than the bench. At ff_hot_high the model reads 8.6 to 15.5 dB less, and those six cases stay in tests/test_loop_proof.py as listed misses with both figures. There the supply gain is the small difference of currents of tens of nanoamperes per volt of ripple that the two sides of the folded cascode draw, and it moves by up to 16 dB when the figures of any one slice device are taken from the bench's operating point. With every slice device's gm, gds and gmb from the bench, the model reads -66.8 dB against -68.8 dB (10 kOhm, 1:1), so the rest of the miss is in the operating point. The model puts FO 0.104 V above GP against 0.114 V in the bench, which raises the gds of the output-side PMOS cascode by 22 %.
+The unity-gain frequency agrees within 27 %, the phase margin within 4.4 degrees and the gain within 2.4 dB in every case, both ratios included. The model reads the unity-gain frequency up to 26.6 % high at ss_cold_low on the Randles cell. The supply gain agrees within 6 dB at tt, ss_cold_low and ss_hot_low, where the model reads between 0.4 dB less and 5.9 dB more coupling than the bench. At ff_hot_high the model reads 5.4 to 14.3 dB less, and the five cases beyond 6 dB stay in tests/test_loop_proof.py as listed misses with both figures. There the supply gain is the small difference of currents of tens of nanoamperes per volt of ripple that the two sides of the folded cascode draw, and it moves by up to 16 dB when the figures of any one slice device are taken from the bench's operating point. With every slice device's gm, gds and gmb from the bench, the model read -66.8 dB against -68.8 dB (10 kOhm, 1:1, eight slices on the build of 5c80828), so the rest of the miss is in the operating point. The model puts FO 0.104 V above GP against 0.114 V in the bench, which raises the gds of the output-side PMOS cascode by 22 %.
 
 The bench holds the series switches closed at every potential. With VSET at 0.90 V and 0.985 V at ss_hot_low, the same bench measures the supply gain where the native pair reaches triode (review case R18). At 0.985 V the pair still carries 3.2 % of the tail with 15.4 and 10.3 mV across its two devices, and the 5 mV between FO and FD gives them different gm and gds, which turns the folding nodes' ripple into a differential current. `finch size` predicts both potentials with the switches held closed (loop_predictions_closed in channel.json), and tests/test_loop_proof.py compares them with the bench within 6 dB. Each cell gives the prediction and the bench.
 
@@ -522,25 +522,25 @@ The bench holds the series switches closed at every potential. With VSET at 0.90
      - supply gain at 10 kHz, 1:1 (dB)
      - supply gain at 10 kHz, 10:1 (dB)
    * - 0.900 V, 10 kOhm
-     - -62.2 / -68.8
-     - -62.2 / -70.1
+     - -63.0 / -68.7
+     - -63.0 / -70.5
    * - 0.900 V, 1 MOhm
-     - -61.7 / -61.6
-     - -61.8 / -67.8
+     - -62.5 / -61.7
+     - -62.5 / -68.2
    * - 0.900 V, Randles cell
-     - -61.9 / -68.5
-     - -62.1 / -70.0
+     - -62.8 / -69.0
+     - -62.9 / -70.7
    * - 0.985 V, 10 kOhm
      - -38.2 / -39.4
      - -38.2 / -39.4
    * - 0.985 V, 1 MOhm
-     - -38.2 / -39.4
-     - -38.2 / -39.4
+     - -38.2 / -39.3
+     - -38.2 / -39.3
    * - 0.985 V, Randles cell
-     - -38.0 / -39.1
-     - -38.1 / -39.3
+     - -38.0 / -39.0
+     - -38.1 / -39.2
 
-The bench's supply gain rises by 22 to 31 dB from 0.90 V to 0.985 V, and the model meets it within 1.2 dB at 0.985 V. At 0.90 V the model misses five of the six cases by 6.0 to 8.0 dB (the 1 MOhm load at 10:1 by 6.0 dB, at the allowance), and they are listed misses with both figures.
+The bench's supply gain rises by 22 to 31 dB from 0.90 V to 0.985 V, and the model meets it within 1.1 dB at 0.985 V. At 0.90 V the model misses three of the six cases by 6.2 to 7.7 dB, and they are listed misses with both figures. Both tables come from the amplifier bench of the build of REG_RUN, with the corner's model header, seven slices on 10 kOhm and 2 pF as two 22.21 um units.
 
 Replica side
 ~~~~~~~~~~~~
@@ -677,7 +677,7 @@ build/size/replica_tb.spice holds the bias block fed from IBIAS, the output stag
 
 The largest difference in the copy error is 0.025 percentage points (tt, 1:1, 100 nA, WE at 0.25 V), near the 0.03 allowance. Most of it is ngspice's gmin: with the default 1e-12 S across every device the bench reads -0.0179 % at +100 nA there, and with gmin at 1e-15 S -0.0038 %. At ss_cold_low the P offset reads up to 65 % above the prediction, 3.6 uV, which is far inside the floor of about 60 uV.
 
-build/size/regulation_tb.spice breaks both regulation loops at their cascode gate lines and takes the return ratio by double injection (a voltage in series with the gate line, then a current into the amplifier's output) at the largest current each way of each ratio. tests/test_replica_proof.py runs it at tt and compares the unity-gain frequency (within 30 %), the phase margin (within 10 degrees) and the gain margin (within 3 dB) with the model at the same points, without the wiring allowance. The unity-gain frequency agrees within 3 % and the phase margin within 1 degree, with the bench at 806 to 837 kHz and 86 to 88 degrees (P) and 976 kHz to 1.01 MHz and 85 to 88 degrees (N). The gain margin misses: the model reads 18.9 to 28.2 dB (P) and 20.0 to 30.6 dB (N), the bench 8.4 to 9.8 dB and 11.6 to 14.6 dB. All eight stay in the test as listed misses with both figures. Near 4 MHz the bench's loop has a resonance on the first stage's cascode sources (50 fF added to the NMOS cascode source of the P amplifier takes its gain margin from 8.4 to 3.0 dB, at the folding node to 4.0 dB), while the tables hold no source-side or transcapacitance of a device, so the model damps it. The P loop therefore keeps less than the 10 dB that the designs file asks for. The levers are the source capacitances in the tables and, in the circuit, three folding fingers in place of two, which gives 10.4 dB in the bench at tt for 60 nA more per amplifier; a larger capacitor does not help (0.5 pF gives 9.6 dB). The figures with added capacitance, three folding fingers and 0.5 pF come from copies of the regulation bench at tt on the build of this change.
+build/size/regulation_tb.spice breaks both regulation loops at their cascode gate lines and takes the return ratio by double injection (a voltage in series with the gate line, then a current into the amplifier's output) at the largest current each way of each ratio. tests/test_replica_proof.py runs it at tt and compares the unity-gain frequency (within 30 %), the phase margin (within 10 degrees) and the gain margin (within 3 dB) with the model at the same points, without the wiring allowance. The unity-gain frequency agrees within 6 % and the phase margin within 3 degrees, with the bench at 832 to 862 kHz and 85 to 87 degrees (P) and 1.00 to 1.05 MHz and 84 to 88 degrees (N). The gain margin misses: the model reads 18.9 to 28.2 dB (P) and 20.0 to 30.6 dB (N), the bench 8.3 to 9.7 dB and 11.5 to 14.5 dB. All eight stay in the test as listed misses with both figures. Near 4 MHz the bench's loop has a resonance on the first stage's cascode sources (on the build of 3f36c00, with its 10 x 10 um capacitor, 50 fF added to the NMOS cascode source of the P amplifier took its gain margin from 8.4 to 3.0 dB, at the folding node to 4.0 dB), while the tables hold no source-side or transcapacitance of a device, so the model damps it. The P loop therefore keeps less than the 10 dB that the designs file asks for. The levers are the source capacitances in the tables and, in the circuit, three folding fingers in place of two, which gives 10.4 dB in the bench at tt for 60 nA more per amplifier; a larger capacitor does not help (0.5 pF gives 9.6 dB). The figures with added capacitance, three folding fingers and 0.5 pF come from copies of the regulation bench at tt on the build of 3f36c00. The bench figures above come from the regulation bench at tt on the build of REG_RUN, whose capacitor is one 9.85 um unit (0.2 pF typical).
 
 build/size/replica_mismatch_tb.spice draws the same replica side thirty times on one bias block. At tt with the kit's mismatch switch on (tt_mm) and ngspice's seed fixed at 1, the sigma of the thirty copies at 100 nA and 1:1 is compared with the prediction made with the bench's stand-ins, within 30 %. The run of `make proof-mismatch` on the build of commit fc3448e read 40.84 % at +100 nA against 41.35 % predicted, and 42.83 % at -100 nA against 42.72 %, with means of -2.67 % and +2.33 %. The run takes about seven core-minutes, more than the tests may take in CI, so it runs outside CI with `make proof-mismatch` (pytest -m mismatch), and this comparison is the one on record.
 
@@ -690,8 +690,8 @@ Area
    * - part
      - um2
      - state
-   * - compensation capacitor, 2 pF of sky130_fd_pr__cap_mim_m3_1
-     - 1000
+   * - compensation capacitor, 2 pF of sky130_fd_pr__cap_mim_m3_1 as two 22.21 um units
+     - 987
      - sized
    * - eight slices
      - 4800
@@ -699,8 +699,8 @@ Area
    * - output and replica arrays with dummies
      - 3000
      - plan
-   * - regulating amplifiers' compensation, 2 x 0.2 pF of sky130_fd_pr__cap_mim_m3_1
-     - 200
+   * - regulating amplifiers' compensation, 2 x 0.2 pF of sky130_fd_pr__cap_mim_m3_1, one 9.85 um unit each
+     - 194
      - sized
    * - bias, regulating amplifiers, switches
      - 2000
@@ -712,7 +712,7 @@ Area
      - 16000
      -
 
-The plan budgeted two 2 pF capacitors (2500 um2); the loop needs one.
+The plan budgeted two 2 pF capacitors (2500 um2); the loop needs one. The areas are the drawn units without their spacing.
 
 Replica core
 ------------

@@ -113,14 +113,14 @@ LOOP_FIGURES = {"ugf_hz": ("ratio", 0.30), "pm_deg": ("difference", 10.0), "gm_d
 # the model's gain margin misses the bench's by 7 to 17 dB: the tables hold no source-side or transcapacitance
 # of a device, and the regulation loop's resonance near 4 MHz forms on the first stage's cascode sources
 LOOP_MISSES = {
-    ("ratio10_-100uA_high", "p", "gm_db"): "predicted 18.85 dB, bench 8.45 dB",
-    ("ratio10_-100uA_high", "n", "gm_db"): "predicted 30.59 dB, bench 13.99 dB",
-    ("ratio10_+100uA_low", "p", "gm_db"): "predicted 28.15 dB, bench 9.79 dB",
-    ("ratio10_+100uA_low", "n", "gm_db"): "predicted 19.95 dB, bench 11.59 dB",
-    ("ratio1_-10uA_high", "p", "gm_db"): "predicted 19.94 dB, bench 8.54 dB",
-    ("ratio1_-10uA_high", "n", "gm_db"): "predicted 29.64 dB, bench 14.62 dB",
-    ("ratio1_+10uA_low", "p", "gm_db"): "predicted 28.10 dB, bench 9.67 dB",
-    ("ratio1_+10uA_low", "n", "gm_db"): "predicted 20.28 dB, bench 11.69 dB",
+    ("ratio10_-100uA_high", "p", "gm_db"): "predicted 18.85 dB, bench 8.35 dB",
+    ("ratio10_-100uA_high", "n", "gm_db"): "predicted 30.59 dB, bench 13.87 dB",
+    ("ratio10_+100uA_low", "p", "gm_db"): "predicted 28.15 dB, bench 9.72 dB",
+    ("ratio10_+100uA_low", "n", "gm_db"): "predicted 19.95 dB, bench 11.48 dB",
+    ("ratio1_-10uA_high", "p", "gm_db"): "predicted 19.93 dB, bench 8.44 dB",
+    ("ratio1_-10uA_high", "n", "gm_db"): "predicted 29.64 dB, bench 14.50 dB",
+    ("ratio1_+10uA_low", "p", "gm_db"): "predicted 28.10 dB, bench 9.60 dB",
+    ("ratio1_+10uA_low", "n", "gm_db"): "predicted 20.28 dB, bench 11.57 dB",
 }
 
 
