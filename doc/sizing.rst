@@ -616,7 +616,7 @@ Gate cut
 
 The series switches are one finger each, 5.6/2 um (P) and 2/2 um (N) (review case R10). The pulls to the rail are single 0.42/2 um devices, whose off current comes from the logic-width data of the tables (doc/tables.rst). At 1:1 the P pull leaks into the nine gates through the closed switch and moves the copy at 100 nA by 0.093 % at ff_hot_high, within the 0.1 % that the designs file allows before it stacks the pulls.
 
-The cut lines charge from GP and GN when the switches close (review case R12). The pulls must be released with a fast edge before the series switches start to close, and the switches opened before the pulls close, because a pull and a half-closed switch together pass current straight from an output gate line to the rail (review case R23). The switches then close slowly: the P switch's gate falls at 0.41 V/us and the N switch's rises at 1.14 V/us, and each switch follows its gate as a source follower, so its nine gates (0.24 pF on the P side and 0.09 pF on the N side at most) draw at most 100 nA from the gate line for about 1.7 us. The loop holds GP and GN against those currents. With 1 uA and 10 uA flowing either way, the loop model moves GP by at most 2.9, 11.5 and 8.9 mV, GN by 4.2, 12.1 and 13.4 mV and WE by 0.73, 3.96 and 0.71 mV on 10 kOhm, 1 MOhm and the Randles cell (ff_hot_high, -10 uA). The two lines pull WE in opposite directions, so WE moves less than either gate line would move it alone. Joining the lines at once would move GP by up to 305 mV and GN by up to 136 mV. The gate drive that gives the slopes and the order is part of the control logic of the generator step.
+The cut lines charge from GP and GN when the switches close (review case R12). The pulls must be released with a fast edge before the series switches start to close, and the switches opened before the pulls close, because a pull and a half-closed switch together pass current straight from an output gate line to the rail (review case R23). The switches then close slowly: the P switch's gate falls at 0.41 V/us and the N switch's rises at 1.14 V/us, and each switch follows its gate as a source follower, so its nine gates (0.24 pF on the P side and 0.09 pF on the N side at most) draw at most 100 nA from the gate line for about 1.7 us. The loop holds GP and GN against those currents. With 1 uA and 10 uA flowing either way, the loop model moves GP by at most 3.3, 11.5 and 9.0 mV, GN by 4.8, 12.1 and 13.3 mV and WE by 0.83, 4.03 and 0.69 mV on 10 kOhm (seven slices), 1 MOhm and the Randles cell (ff_hot_high, -10 uA). The two lines pull WE in opposite directions, so WE moves less than either gate line would move it alone. Joining the lines at once would move GP by up to 305 mV and GN by up to 136 mV. The gate drive that gives the slopes and the order is part of the control logic of the generator step.
 
 Copy error
 ^^^^^^^^^^
