@@ -336,7 +336,7 @@ build/size/first_stage_tb.spice holds the bias block, eight slices and the outpu
      - 90.29 / 90.30
      - 104.54 / 104.52
 
-Every bias branch and supply current agrees within 2 %. The transconductance agrees within 2.5 %, and tests/test_first_stage_proof.py also holds it to 10 %. The table comes from the first-stage bench of the build of REG_RUN, with VSW from 2/0.5 um diodes. At the other four corners, where the bench was run once by hand on the build with 2/1 um diodes, it agreed within 1.5 %. It uses the tail current mirrored at each WE potential's own tail node, which at VDD - 0.25 V sits about 0.3 V higher than at VDD/2 and passes 5 % more current.
+Every bias branch and supply current agrees within 2 %. The transconductance agrees within 2.5 %, and tests/test_first_stage_proof.py also holds it to 10 %. The table comes from the first-stage bench of the build of 1c74d7e, with VSW from 2/0.5 um diodes. At the other four corners, where the bench was run once by hand on the build with 2/1 um diodes, it agreed within 1.5 %. It uses the tail current mirrored at each WE potential's own tail node, which at VDD - 0.25 V sits about 0.3 V higher than at VDD/2 and passes 5 % more current.
 
 Before the folding nodes were modelled, the prediction was the gm of the pair devices alone and read 6 % to 21 % high, most where the native pair carries the tail. The bench was taken apart at tt with meters on every device of one slice, per volt on VSET:
 
@@ -445,7 +445,7 @@ The conditions are the seven corners, WE at 0.25 V, VDD/2 and VDD - 0.25 V, no D
      - ff_cold_high, WE 0.787 V, -45.5 uA, 1:1
      - 55.4
 
-The compensation capacitor is 2 pF typical, two units of 22.21 x 22.21 um (1.765 pF at the ff corners, 2.249 pF at the ss corners). With 1 pF or 0.5 pF no count of the 1 MOhm load keeps the margin, because the output pole sits low on that load. The bench figures come from build/size/amplifier_worst_tb.spice, which finch size writes with each load at its worst predicted condition, run by tests/test_loop_proof.py with the corner's model header, on the build of REG_RUN. On 1 MOhm the model reads 5.1 degrees above the bench there, slightly more than the 4.8 degrees allowed for, and the bench still keeps 50.9 degrees. Eight slices on 10 kOhm show 50.8 degrees in the model there and 46.2 degrees in the bench, below the 50 degrees that the bench must keep, so the margin's excess costs one slice on that load, 0.5 dB of the least loop gain at 10 kHz in the model (34.6 against 34.1 dB) and 1.0 dB in the bench at the worst condition (44.3 against 43.3 dB). build/size/settings.spice gives the slice count of each load and the capacitor's units as parameters for the benches.
+The compensation capacitor is 2 pF typical, two units of 22.21 x 22.21 um (1.765 pF at the ff corners, 2.249 pF at the ss corners). With 1 pF or 0.5 pF no count of the 1 MOhm load keeps the margin, because the output pole sits low on that load. The bench figures come from build/size/amplifier_worst_tb.spice, which finch size writes with each load at its worst predicted condition, run by tests/test_loop_proof.py with the corner's model header, on the build of 1c74d7e. On 1 MOhm the model reads 5.1 degrees above the bench there, slightly more than the 4.8 degrees allowed for, and the bench still keeps 50.9 degrees. Eight slices on 10 kOhm show 50.8 degrees in the model there and 46.2 degrees in the bench, below the 50 degrees that the bench must keep, so the margin's excess costs one slice on that load, 0.5 dB of the least loop gain at 10 kHz in the model (34.6 against 34.1 dB) and 1.0 dB in the bench at the worst condition (44.3 against 43.3 dB). build/size/settings.spice gives the slice count of each load and the capacitor's units as parameters for the benches.
 
 Proof of the loop
 ~~~~~~~~~~~~~~~~~
@@ -540,7 +540,7 @@ The bench holds the series switches closed at every potential. With VSET at 0.90
      - -38.0 / -39.0
      - -38.1 / -39.2
 
-The bench's supply gain rises by 22 to 31 dB from 0.90 V to 0.985 V, and the model meets it within 1.1 dB at 0.985 V. At 0.90 V the model misses three of the six cases by 6.2 to 7.7 dB, and they are listed misses with both figures. Both tables come from the amplifier bench of the build of REG_RUN, with the corner's model header, seven slices on 10 kOhm and 2 pF as two 22.21 um units.
+The bench's supply gain rises by 22 to 31 dB from 0.90 V to 0.985 V, and the model meets it within 1.1 dB at 0.985 V. At 0.90 V the model misses three of the six cases by 6.2 to 7.7 dB, and they are listed misses with both figures. Both tables come from the amplifier bench of the build of 1c74d7e, with the corner's model header, seven slices on 10 kOhm and 2 pF as two 22.21 um units.
 
 Replica side
 ~~~~~~~~~~~~
@@ -677,7 +677,7 @@ build/size/replica_tb.spice holds the bias block fed from IBIAS, the output stag
 
 The largest difference in the copy error is 0.025 percentage points (tt, 1:1, 100 nA, WE at 0.25 V), near the 0.03 allowance. Most of it is ngspice's gmin: with the default 1e-12 S across every device the bench reads -0.0179 % at +100 nA there, and with gmin at 1e-15 S -0.0038 %. At ss_cold_low the P offset reads up to 65 % above the prediction, 3.6 uV, which is far inside the floor of about 60 uV.
 
-build/size/regulation_tb.spice breaks both regulation loops at their cascode gate lines and takes the return ratio by double injection (a voltage in series with the gate line, then a current into the amplifier's output) at the largest current each way of each ratio. tests/test_replica_proof.py runs it at tt and compares the unity-gain frequency (within 30 %), the phase margin (within 10 degrees) and the gain margin (within 3 dB) with the model at the same points, without the wiring allowance. The unity-gain frequency agrees within 6 % and the phase margin within 3 degrees, with the bench at 832 to 862 kHz and 85 to 87 degrees (P) and 1.00 to 1.05 MHz and 84 to 88 degrees (N). The gain margin misses: the model reads 18.9 to 28.2 dB (P) and 20.0 to 30.6 dB (N), the bench 8.3 to 9.7 dB and 11.5 to 14.5 dB. All eight stay in the test as listed misses with both figures. Near 4 MHz the bench's loop has a resonance on the first stage's cascode sources (on the build of 3f36c00, with its 10 x 10 um capacitor, 50 fF added to the NMOS cascode source of the P amplifier took its gain margin from 8.4 to 3.0 dB, at the folding node to 4.0 dB), while the tables hold no source-side or transcapacitance of a device, so the model damps it. The P loop therefore keeps less than the 10 dB that the designs file asks for. The levers are the source capacitances in the tables and, in the circuit, three folding fingers in place of two, which gives 10.4 dB in the bench at tt for 60 nA more per amplifier; a larger capacitor does not help (0.5 pF gives 9.6 dB). The figures with added capacitance, three folding fingers and 0.5 pF come from copies of the regulation bench at tt on the build of 3f36c00. The bench figures above come from the regulation bench at tt on the build of REG_RUN, whose capacitor is one 9.85 um unit (0.2 pF typical).
+build/size/regulation_tb.spice breaks both regulation loops at their cascode gate lines and takes the return ratio by double injection (a voltage in series with the gate line, then a current into the amplifier's output) at the largest current each way of each ratio. tests/test_replica_proof.py runs it at tt and compares the unity-gain frequency (within 30 %), the phase margin (within 10 degrees) and the gain margin (within 3 dB) with the model at the same points, without the wiring allowance. The unity-gain frequency agrees within 6 % and the phase margin within 3 degrees, with the bench at 832 to 862 kHz and 85 to 87 degrees (P) and 1.00 to 1.05 MHz and 84 to 88 degrees (N). The gain margin misses: the model reads 18.9 to 28.2 dB (P) and 20.0 to 30.6 dB (N), the bench 8.3 to 9.7 dB and 11.5 to 14.5 dB. All eight stay in the test as listed misses with both figures. Near 4 MHz the bench's loop has a resonance on the first stage's cascode sources (on the build of 3f36c00, with its 10 x 10 um capacitor, 50 fF added to the NMOS cascode source of the P amplifier took its gain margin from 8.4 to 3.0 dB, at the folding node to 4.0 dB), while the tables hold no source-side or transcapacitance of a device, so the model damps it. The P loop therefore keeps less than the 10 dB that the designs file asks for. The levers are the source capacitances in the tables and, in the circuit, three folding fingers in place of two, which gives 10.4 dB in the bench at tt for 60 nA more per amplifier; a larger capacitor does not help (0.5 pF gives 9.6 dB). The figures with added capacitance, three folding fingers and 0.5 pF come from copies of the regulation bench at tt on the build of 3f36c00. The bench figures above come from the regulation bench at tt on the build of 1c74d7e, whose capacitor is one 9.85 um unit (0.2 pF typical).
 
 build/size/replica_mismatch_tb.spice draws the same replica side thirty times on one bias block. At tt with the kit's mismatch switch on (tt_mm) and ngspice's seed fixed at 1, the sigma of the thirty copies at 100 nA and 1:1 is compared with the prediction made with the bench's stand-ins, within 30 %. The run of `make proof-mismatch` on the build of commit fc3448e read 40.84 % at +100 nA against 41.35 % predicted, and 42.83 % at -100 nA against 42.72 %, with means of -2.67 % and +2.33 %. The run takes about seven core-minutes, more than the tests may take in CI, so it runs outside CI with `make proof-mismatch` (pytest -m mismatch), and this comparison is the one on record.
 
