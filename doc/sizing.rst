@@ -336,7 +336,7 @@ build/size/first_stage_tb.spice holds the bias block, eight slices and the outpu
      - 90.29 / 90.30
      - 104.54 / 104.52
 
-Every bias branch and supply current agrees within 2 %. The transconductance agrees within 2.5 %, and tests/test_first_stage_proof.py also holds it to 10 %. The table comes from the first-stage bench of the build of 1c74d7e, with VSW from 2/0.5 um diodes. At the other four corners, where the bench was run once by hand on the build with 2/1 um diodes, it agreed within 1.5 %. It uses the tail current mirrored at each WE potential's own tail node, which at VDD - 0.25 V sits about 0.3 V higher than at VDD/2 and passes 5 % more current.
+Every bias branch and supply current agrees within 2 %. The transconductance agrees within 2.5 %, and tests/test_first_stage_proof.py also holds it to 10 %. The table comes from the first-stage bench of the build of 1c74d7e, with VSW from 2/0.5 um diodes. At the other four corners the bench was run once outside the tests, on the build of 1ebcbac with 2/1 um diodes, and agreed within 1.5 %. It uses the tail current mirrored at each WE potential's own tail node, which at VDD - 0.25 V sits about 0.3 V higher than at VDD/2 and passes 5 % more current.
 
 Before the folding nodes were modelled, the prediction was the gm of the pair devices alone and read 6 % to 21 % high, most where the native pair carries the tail. The bench was taken apart at tt with meters on every device of one slice, per volt on VSET:
 
@@ -513,7 +513,7 @@ build/size/amplifier_tb.spice holds the bias block, the slices (one instance wit
 
 The unity-gain frequency agrees within 27 %, the phase margin within 4.4 degrees and the gain within 2.4 dB in every case, both ratios included. The model reads the unity-gain frequency up to 26.6 % high at ss_cold_low on the Randles cell. The supply gain agrees within 6 dB at tt, ss_cold_low and ss_hot_low, where the model reads between 0.4 dB less and 5.9 dB more coupling than the bench. At ff_hot_high the model reads 5.4 to 14.3 dB less, and the five cases beyond 6 dB stay in tests/test_loop_proof.py as listed misses with both figures. There the supply gain is the small difference of currents of tens of nanoamperes per volt of ripple that the two sides of the folded cascode draw, and it moves by up to 16 dB when the figures of any one slice device are taken from the bench's operating point. With every slice device's gm, gds and gmb from the bench, the model read -66.8 dB against -68.8 dB (10 kOhm, 1:1, eight slices on the build of 5c80828), so the rest of the miss is in the operating point. The model puts FO 0.104 V above GP against 0.114 V in the bench, which raises the gds of the output-side PMOS cascode by 22 %.
 
-The bench holds the series switches closed at every potential. With VSET at 0.90 V and 0.985 V at ss_hot_low, the same bench measures the supply gain where the native pair reaches triode (review case R18). At 0.985 V the pair still carries 3.2 % of the tail with 15.4 and 10.3 mV across its two devices, and the 5 mV between FO and FD gives them different gm and gds, which turns the folding nodes' ripple into a differential current. `finch size` predicts both potentials with the switches held closed (loop_predictions_closed in channel.json), and tests/test_loop_proof.py compares them with the bench within 6 dB. Each cell gives the prediction and the bench.
+The bench holds the series switches closed at every potential. With VSET at 0.90 V and 0.985 V at ss_hot_low, the same bench measures the supply gain where the native pair reaches triode (review case R18). At 0.985 V the pair still carries 3.2 % of the tail with 15.4 and 10.3 mV across its two devices, and the 5 mV between FO and FD gives them different gm and gds, which turns the folding nodes' ripple into a differential current. `finch size` predicts both potentials with the switches held closed (loop_predictions_closed in channel.json) and writes them as cases of build/size/amplifier_closed_tb.spice, and tests/test_loop_proof.py compares them with the bench within 6 dB. Each cell gives the prediction and the bench.
 
 .. list-table::
    :header-rows: 1

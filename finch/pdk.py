@@ -125,9 +125,8 @@ def model_library(kit=KIT):
 
 # the resistor and capacitor settings that a limits file's corner may name; a corner that names none is typical
 RESCAP = ("low", "high")
-# the switches and factors that the kit's corner sections set ahead of their files
-HEADER_PARAMETERS = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
-                     "mismatch_factor=1")
+# the switches and factors that the kit's corner sections set ahead of their files, after the mismatch switch
+HEADER_PARAMETERS = ("MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
 MODEL_SOURCES = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
 
 
@@ -161,7 +160,7 @@ def model_header(process, res=None, cap=None, mismatch=False, kit=KIT):
     missing = [name for name in files if not (combined / name).is_file()]
     if missing:
         raise FinchError(f"model file not found: {combined / missing[0]}")
-    switches = [each.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1") if mismatch else each for each in HEADER_PARAMETERS]
+    switches = [f"MC_MM_SWITCH={int(mismatch)}", *HEADER_PARAMETERS]
     return [f".param {each}" for each in switches] + [f".include {combined / name}" for name in files]
 
 

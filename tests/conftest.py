@@ -43,7 +43,8 @@ def run_deck(deck, cell_netlist, folder, corner=TT):
     (pathlib.Path(folder) / ".spiceinit").write_text(
         f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=900)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                            timeout=900)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log[-2000:]
     assert "aborted" not in log, log[-2000:]
@@ -96,8 +97,8 @@ def sizing(tmp_path_factory):
         folder = tmp_path_factory.mktemp("size")
         core.run(ROOT / "designs/channel.toml", ROOT / "build/tables", folder, echo=lambda line: None)
     for name in ("channel.json", "output_stage_tb.spice", "first_stage_tb.spice", "amplifier_tb.spice",
-                 "amplifier_worst_tb.spice", "settings.spice", "replica_tb.spice", "replica_mismatch_tb.spice",
-                 "regulation_tb.spice"):
+                 "amplifier_worst_tb.spice", "amplifier_closed_tb.spice", "settings.spice", "replica_tb.spice",
+                 "replica_mismatch_tb.spice", "regulation_tb.spice"):
         assert (folder / name).is_file(), f"finch size wrote no {name}"
     return folder
 

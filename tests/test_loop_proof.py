@@ -27,7 +27,6 @@ MISSES = {
 }
 # the amplifier bench with VSET moved from VDD/2 and the native pair's series switches held closed, as the
 # bench holds them; at ss_hot_low and 0.985 V the pair carries a few percent of the tail in triode
-VSET = ".param vset={vdd/2}"
 CLOSED = (("ss_hot_low", "0.900"), ("ss_hot_low", "0.985"))
 CLOSED_MISSES = {
     ("ss_hot_low", "0.900", "10k", 10): "predicted -63.01 dB, bench -70.52 dB",
@@ -36,7 +35,8 @@ CLOSED_MISSES = {
 }
 
 
-def run_bench(bench, corner, folder, frequency):
+def run_bench(bench, corner, folder, frequency, tags=None):
+    """Figures of each tag that the amplifier bench ran; by default every load at both ratios at rest."""
     output = run_sized_bench(bench, corner, folder)
     supply = {}
     for line in output.splitlines():
@@ -44,42 +44,42 @@ def run_bench(bench, corner, folder, frequency):
         if len(words) == 3 and words[0] == "supply":
             supply[words[1]] = float(words[2])
     figures = {}
-    for load in LOADS:
-        for ratio in RATIOS:
-            tag = f"{load}_ratio{ratio}"
-            path = folder / f"loop_{tag}.txt"
-            assert path.is_file() and tag in supply, f"the bench wrote no {tag}: {output[-1500:]}"
-            data = np.loadtxt(path)
-            frequencies, returned = data[:, 0], data[:, 1] + 1j * data[:, 2]
-            ugf, margin = network.crossover(frequencies, returned)
-            gain = np.abs(network.at(frequencies, returned, frequency))
-            figures[tag] = {"ugf_hz": float(ugf[0]), "margin_deg": float(margin[0]),
-                            "gain_10k_db": float(20 * np.log10(gain[0])),
-                            "supply_gain_db": float(20 * np.log10(supply[tag]))}
+    for tag in tags or [f"{load}_ratio{ratio}" for load in LOADS for ratio in RATIOS]:
+        path = folder / f"loop_{tag}.txt"
+        assert path.is_file() and tag in supply, f"the bench wrote no {tag}: {output[-1500:]}"
+        data = np.loadtxt(path)
+        frequencies, returned = data[:, 0], data[:, 1] + 1j * data[:, 2]
+        ugf, margin = network.crossover(frequencies, returned)
+        gain = np.abs(network.at(frequencies, returned, frequency))
+        figures[tag] = {"ugf_hz": float(ugf[0]), "margin_deg": float(margin[0]),
+                        "gain_10k_db": float(20 * np.log10(gain[0])),
+                        "supply_gain_db": float(20 * np.log10(supply[tag]))}
     return figures
+
+
+def rejection_frequency():
+    import tomllib
+    return tomllib.loads((ROOT / "designs/channel.toml").read_text())["loop"]["rejection_hz"]
 
 
 @pytest.fixture(scope="module")
 def benches(sizing, limit_corners, tmp_path_factory):
-    import tomllib
-    frequency = tomllib.loads((ROOT / "designs/channel.toml").read_text())["loop"]["rejection_hz"]
     return {name: run_bench(sizing / "amplifier_tb.spice", limit_corners[name], tmp_path_factory.mktemp(name),
-                            frequency)
+                            rejection_frequency())
             for name in CORNERS}
 
 
 @pytest.fixture(scope="module")
 def closed_benches(sizing, limit_corners, tmp_path_factory):
-    import tomllib
-    frequency = tomllib.loads((ROOT / "designs/channel.toml").read_text())["loop"]["rejection_hz"]
-    text = (sizing / "amplifier_tb.spice").read_text()
-    assert text.count(VSET) == 1, f"the amplifier bench has no single line {VSET}"
+    """The closed-switch cases of the amplifier bench by (corner, WE), one run per corner among them."""
     found = {}
-    for corner, we in CLOSED:
-        folder = tmp_path_factory.mktemp(f"{corner}_{we}")
-        bench = folder / "amplifier_tb.spice"
-        bench.write_text(text.replace(VSET, f".param vset={we}"))
-        found[(corner, we)] = run_bench(bench, limit_corners[corner], folder, frequency)
+    for corner in sorted({corner for corner, _ in CLOSED}):
+        places = [we for each, we in CLOSED if each == corner]
+        tags = [f"{load}_ratio{ratio}_{we}" for we in places for load in LOADS for ratio in RATIOS]
+        figures = run_bench(sizing / "amplifier_closed_tb.spice", limit_corners[corner],
+                            tmp_path_factory.mktemp(f"closed_{corner}"), rejection_frequency(), tags)
+        for we in places:
+            found[(corner, we)] = {tag[:-len(we) - 1]: value for tag, value in figures.items() if tag.endswith(we)}
     return found
 
 
@@ -108,16 +108,11 @@ def worst_benches(sizing, limit_corners, tmp_path_factory):
     loads = json.loads((sizing / "channel.json").read_text())["loop"]
     found = {}
     for corner in sorted({figures["worst_margin_case"]["corner"] for figures in loads.values()}):
-        folder = tmp_path_factory.mktemp(f"worst_{corner}")
-        output = run_sized_bench(sizing / "amplifier_worst_tb.spice", limit_corners[corner], folder)
-        for load, figures in loads.items():
-            if figures["worst_margin_case"]["corner"] != corner:
-                continue
-            path = folder / f"loop_{load}_worst.txt"
-            assert path.is_file(), f"the bench wrote no {path.name}: {output[-1500:]}"
-            data = np.loadtxt(path)
-            _, margin = network.crossover(data[:, 0], data[:, 1] + 1j * data[:, 2])
-            found[load] = float(margin[0])
+        own = [load for load, figures in loads.items() if figures["worst_margin_case"]["corner"] == corner]
+        figures = run_bench(sizing / "amplifier_worst_tb.spice", limit_corners[corner],
+                            tmp_path_factory.mktemp(f"worst_{corner}"), rejection_frequency(),
+                            [f"{load}_worst" for load in own])
+        found.update({load: figures[f"{load}_worst"]["margin_deg"] for load in own})
     return found
 
 

@@ -65,25 +65,16 @@ def test_copied_kit_reads_the_same(tmp_path, monkeypatch):
     assert pdk.mim() == pdk.Mim("typical", 2e-15, 0.15, 2.0, 30.0)
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("sw_cap_mim_ca", "sw_cap_other"), "sw_cap_mim_ca"),
-    (lambda text: text.replace("{2e-15+corner_factor", "{2e-15*corner_factor"), "sw_cap_mim_ca"),
-    (lambda text: text.replace("sw_cap_mim_dw", "sw_cap_mim_xx"), "sw_cap_mim_dw"),
-    (lambda text: text.replace("{2e-15+", "{2e-10+"), "out of range"),
+@pytest.mark.parametrize("part, change, message", [
+    ("parameters", lambda text: text.replace("sw_cap_mim_ca", "sw_cap_other"), "sw_cap_mim_ca"),
+    ("parameters", lambda text: text.replace("{2e-15+corner_factor", "{2e-15*corner_factor"), "sw_cap_mim_ca"),
+    ("parameters", lambda text: text.replace("sw_cap_mim_dw", "sw_cap_mim_xx"), "sw_cap_mim_dw"),
+    ("parameters", lambda text: text.replace("{2e-15+", "{2e-10+"), "out of range"),
+    ("magic", lambda text: text.replace("lmax 30.0 wmax 30.0", "lmax thirty wmax 30.0", 1), "lmax"),
+    ("magic", lambda text: text.replace("sky130_fd_pr__cap_mim_m3_1_defaults", "other_defaults"), "_defaults"),
 ])
-def test_garbled_parameter_file_fails(tmp_path, monkeypatch, change, message):
-    kit_copy(tmp_path, monkeypatch, parameters=change)
-    with pytest.raises(FinchError, match=message) as error:
-        pdk.mim()
-    assert len(str(error.value).splitlines()) == 1
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("lmax 30.0 wmax 30.0", "lmax thirty wmax 30.0", 1), "lmax"),
-    (lambda text: text.replace("sky130_fd_pr__cap_mim_m3_1_defaults", "other_defaults"), "_defaults"),
-])
-def test_garbled_generator_fails(tmp_path, monkeypatch, change, message):
-    kit_copy(tmp_path, monkeypatch, magic=change)
+def test_garbled_kit_file_fails(tmp_path, monkeypatch, part, change, message):
+    kit_copy(tmp_path, monkeypatch, **{part: change})
     with pytest.raises(FinchError, match=message) as error:
         pdk.mim()
     assert len(str(error.value).splitlines()) == 1

@@ -267,6 +267,10 @@ def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="
             benches["amplifier_worst_tb.spice"] = testbench.amplifier_deck(
                 design, chosen, outcome, part, counts, capacitor,
                 [case for _, case in worst_cases(picked, corners).values()])
+            benches["amplifier_closed_tb.spice"] = testbench.amplifier_deck(
+                design, chosen, outcome, part, counts, capacitor,
+                [(f"{name}_ratio{ratio}_{we:.3f}", name, ratio, we, 0.0) for _, we in loop_sizing.CLOSED_CASES
+                 for name, *_ in design.loop["loads"] for ratio in loop_sizing.RATIOS])
             data.update(loop_json(capacitor, corners, picked))
             proof_corners = [sizer.by_name[name] for name in design.loop["proof_corners"]]
             data["loop_predictions"] = loop_sizing.proof(loop, capacitor, picked, proof_corners)

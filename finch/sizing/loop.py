@@ -187,7 +187,7 @@ class Loop:
         found["upper_out"] = small_signal(upper, corner, we - t, fo - t, t)
         found["upper_diode"] = small_signal(upper, corner, we - t, fd - t, t)
         series = Device(p, s["series_length"], s["series_fingers"])
-        source, drains = self.native_pair(op, native, series, closed)
+        source, drains = self.native_pair(op, native, closed)
         found["switch"] = small_signal(Device(n, choice.upper_length, 2 * choice.upper_fingers), corner,
                                        bias["vsw"] - t, source - t, t)
         found["tail"] = small_signal(part.tail, corner, bias["vbt"], t, 0.0)
@@ -325,14 +325,14 @@ class Loop:
         """The series switches are closed while the native pair carries a share of the tail."""
         return inputs["i_switch"] >= slices.OPEN_SHARE * self.part.tail_current
 
-    def native_pair(self, op, native, series, closed):
+    def native_pair(self, op, native, closed):
         """Source and the two drains of the native pair, at each condition.
 
-        Slice.inputs bounds the drains by the switch drop at the table floor and reads the pair in saturation,
-        which puts the source above the folding nodes once the pair reaches triode near the top of the window.
-        Behind closed switches each drain is here its folding node less the drop of half the pair current
+        Slice.inputs takes both drains at one folding node and reads the pair on the tables, which start at a
+        VDS of 50 mV, so near the top of the window, where the pair reaches triode, it puts the source too high.
+        Behind closed switches each drain is here its own folding node less the drop of half the pair current
         across the switch, and the source is solved so that the two devices, each at its own VDS, carry what
-        the tail switch passes. Behind open switches the pair keeps the bounds of Slice.inputs.
+        the tail switch passes. Behind open switches the pair keeps the figures of Slice.inputs.
         """
         inputs = op["inputs"]
         source = np.array(inputs["sn"], dtype=float)
@@ -340,12 +340,11 @@ class Loop:
         rows = np.flatnonzero(closed)
         if rows.size == 0:
             return source, drains
-        corner, we, vdd = op["corner"][rows], op["we"][rows], op["vdd"][rows]
+        corner, we = op["corner"][rows], op["we"][rows]
         current = inputs["i_switch"][rows]
         levels = []
         for drain, level in zip(drains, (op["fold"]["f_out"][rows], op["fold"]["f_diode"][rows])):
-            _, conductance, _ = triode(series, corner, level, 0.0, vdd - level)
-            drain[rows] = level - current / 2 / conductance
+            drain[rows] = level - self.part.series_drop(corner, level, current / 2)
             levels.append(drain[rows])
         top = np.minimum(*levels)
         bottom = np.minimum(np.nan_to_num(source[rows], nan=0.0), top) - 0.3
@@ -505,49 +504,44 @@ def per_corner(corners, conditions, ugf, margin, gain, rejection):
     return table
 
 
+def bench_figures(loop, capacitor, picked, rows, closed=None):
+    """Predicted amplifier bench figures at rows of (corner index, WE, 0), per load: one dict per row, by ratio.
+
+    closed holds the native pair's series switches as Loop.devices takes it.
+    """
+    figures = loop.devices(loop.operating(rows), closed=closed)
+    grid = np.tile(np.arange(len(rows)), len(RATIOS))
+    ratio = np.repeat(RATIOS, len(rows))
+    found = {}
+    for name, series, shunt, capacitance in loop.design.loop["loads"]:
+        best, _ = picked[name]
+        ugf, margin, gain, rejection = loop.figures(Load(name, series, shunt, capacitance), figures, grid,
+                                                    best.slices, capacitor, ratio)
+        found[name] = [{} for _ in rows]
+        for at, (k, each) in enumerate(zip(grid, ratio)):
+            found[name][k][f"ratio{each}"] = {
+                "ugf_hz": round(float(ugf[at]), 1), "margin_deg": round(float(margin[at]), 2),
+                "gain_10k_db": round(float(gain[at]), 2), "supply_gain_db": round(float(-rejection[at]), 2)}
+    return found
+
+
 def proof(loop, capacitor, picked, corners):
     """Predicted bench figures at rest with WE at VDD/2, per load, corner and ratio, for the amplifier bench."""
-    requirement = loop.design.loop
-    found = {}
-    for name, series, shunt, capacitance in requirement["loads"]:
-        load = Load(name, series, shunt, capacitance)
-        best, _ = picked[name]
-        index = [loop.models.corner_index(corner) for corner in corners]
-        rows = [(k, loop.corners[k].vdd / 2, 0.0) for k in index]
-        figures = loop.devices(loop.operating(rows))
-        grid = np.tile(np.arange(len(rows)), len(RATIOS))
-        ratio = np.repeat(RATIOS, len(rows))
-        ugf, margin, gain, rejection = loop.figures(load, figures, grid, best.slices, capacitor, ratio)
-        for k, corner in enumerate(corners):
-            for j, each in enumerate(RATIOS):
-                at = j * len(rows) + k
-                found.setdefault(name, {}).setdefault(corner.name, {})[f"ratio{each}"] = {
-                    "ugf_hz": round(float(ugf[at]), 1), "margin_deg": round(float(margin[at]), 2),
-                    "gain_10k_db": round(float(gain[at]), 2), "supply_gain_db": round(float(-rejection[at]), 2)}
-    return found
+    index = [loop.models.corner_index(corner) for corner in corners]
+    found = bench_figures(loop, capacitor, picked, [(k, loop.corners[k].vdd / 2, 0.0) for k in index])
+    return {name: {corner.name: values[k] for k, corner in enumerate(corners)} for name, values in found.items()}
 
 
 def closed_proof(loop, capacitor, picked):
     """Predicted bench figures at rest with the native pair's series switches held closed, per load, corner,
-    WE potential of CLOSED_CASES and ratio, for the amplifier bench with its VSET moved there."""
-    requirement = loop.design.loop
+    WE potential of CLOSED_CASES and ratio, for build/size/amplifier_closed_tb.spice."""
     rows = []
     for name, we in CLOSED_CASES:
         if name not in loop.sizer.by_name:
             raise FinchError(f"closed-switch proof: no corner {name} in the limits file")
         rows.append((loop.models.corner_index(loop.sizer.by_name[name]), we, 0.0))
-    figures = loop.devices(loop.operating(rows), closed=True)
-    grid = np.tile(np.arange(len(rows)), len(RATIOS))
-    ratio = np.repeat(RATIOS, len(rows))
     found = {}
-    for name, series, shunt, capacitance in requirement["loads"]:
-        load = Load(name, series, shunt, capacitance)
-        best, _ = picked[name]
-        ugf, margin, gain, rejection = loop.figures(load, figures, grid, best.slices, capacitor, ratio)
-        for k, (corner, we) in enumerate(CLOSED_CASES):
-            for j, each in enumerate(RATIOS):
-                at = j * len(rows) + k
-                found.setdefault(name, {}).setdefault(corner, {}).setdefault(f"{we:.3f}", {})[f"ratio{each}"] = {
-                    "ugf_hz": round(float(ugf[at]), 1), "margin_deg": round(float(margin[at]), 2),
-                    "gain_10k_db": round(float(gain[at]), 2), "supply_gain_db": round(float(-rejection[at]), 2)}
+    for load, values in bench_figures(loop, capacitor, picked, rows, closed=True).items():
+        for (corner, we), figures in zip(CLOSED_CASES, values):
+            found.setdefault(load, {}).setdefault(corner, {})[f"{we:.3f}"] = figures
     return found
