@@ -13,9 +13,9 @@ MANIFEST := build/tables/manifest.json
 
 export PDK_ROOT PDK
 
-.PHONY: all venv tables corner-tables size plots layout signoff test proof-mismatch clean FORCE
+.PHONY: all venv tables corner-tables size netlist plots layout signoff test proof-mismatch clean FORCE
 
-all: size layout signoff
+all: size netlist layout signoff
 
 venv: $(INSTALLED)
 
@@ -45,6 +45,12 @@ size: build/size/channel.json
 
 build/size/channel.json: designs/channel.toml $(LIMITS) $(wildcard finch/*.py finch/sizing/*.py) $(MANIFEST)
 	$(FINCH) size
+
+# the Hdl21 netlist and the plain writer's, from one rule
+netlist: build/netlist/channel.spice
+
+build/netlist/channel.spice: build/size/channel.json $(wildcard finch/generators/*.py) finch/netlist.py
+	$(FINCH) netlist
 
 layout: $(CELLS:%=build/gds/%.gds)
 

@@ -40,6 +40,11 @@ def _size(arguments):
     sizing.run(arguments.designs, arguments.tables, arguments.out)
 
 
+def _netlist(arguments):
+    from finch.generators import channel
+    channel.write(arguments.sizes, arguments.out)
+
+
 def _plot(arguments):
     from finch import plots
     from finch import tables
@@ -90,6 +95,11 @@ def _parser():
     sizing.add_argument("--tables", default="build/tables")
     sizing.add_argument("--out", default="build/size")
     sizing.set_defaults(run=_size)
+
+    netlists = commands.add_parser("netlist", help="write the channel netlist with Hdl21 and with the plain writer")
+    netlists.add_argument("--sizes", default="build/size/channel.json")
+    netlists.add_argument("--out", default="build/netlist")
+    netlists.set_defaults(run=_netlist)
 
     chart = commands.add_parser("plot", help="draw the charts of the tables")
     chart.add_argument("--folder", default="build/tables")

@@ -6,6 +6,7 @@ import pathlib
 import time
 
 from finch import FinchError
+from finch.sizing.bias import LINES
 from finch.sizing import channel
 from finch.sizing import design as design_file
 from finch.sizing import first_stage
@@ -39,6 +40,9 @@ def sizes_json(sizer, chosen, fault, predicted, tables_folder):
         "designs": str(design.path),
         "limits": design.limits,
         "tables_manifest": str(manifest),
+        "devices": {kind: {"device": device.name, "finger_um": device.finger_width, "logic_um": device.logic_width}
+                    for kind, device in (("pfet", design.pfet), ("nfet", design.nfet), ("native", design.native))
+                    if device is not None},
         "output": {
             "units": sizes.units,
             "mp": {"device": design.pfet.name, "finger_um": design.pfet.finger_width,
@@ -104,7 +108,7 @@ def first_stage_json(design, outcome, part, meters):
             "upper_pair": {"device": design.nfet.name, "finger_um": design.nfet.finger_width,
                            "fingers": choice.upper_fingers, "length_um": _snap(choice.upper_length)},
             "tail_switch": {"fingers": 2 * choice.upper_fingers, "length_um": _snap(choice.upper_length),
-                            "gate_diode_length_um": _snap(choice.switch_length)},
+                            "gate_diode_length_um": _snap(choice.switch_length), "gate_diode_fingers": 1},
             "tail": {"fingers": part.tail.fingers, "length_um": _snap(s["tail_length"])},
             "folding_source": {"fingers": part.fold.fingers, "length_um": _snap(s["fold_length"])},
             **{name: {"fingers": s[f"{name}_fingers"], "length_um": _snap(s[f"{name}_length"])}
@@ -115,8 +119,16 @@ def first_stage_json(design, outcome, part, meters):
         "bias": {
             "n_master": {"fingers": outcome.masters[0], "length_um": _snap(b["n_length"])},
             "p_master": {"fingers": outcome.masters[1], "length_um": _snap(b["p_length"])},
-            "branches": [{"name": branch.name, "side": branch.side, "fingers": branch.fingers,
-                          "target_na": round(branch.target * 1e9, 3)} for branch in outcome.branches],
+            "branches": [{"name": branch.name, "side": branch.side, "line": LINES[branch.name],
+                          "fingers": branch.fingers, "target_na": round(branch.target * 1e9, 3)}
+                         for branch in outcome.branches],
+            "references": {name: {"fingers": s[f"{key}_fingers"], "length_um": _snap(s[f"{length}_length"])}
+                           for name, key, length in (("folding_source", "fold_reference", "fold"),
+                                                     ("tail", "tail_reference", "tail"),
+                                                     ("pcascode", "pcascode_bias", "pcascode_bias"),
+                                                     ("ncascode", "ncascode_bias", "ncascode_bias"))},
+            "shift_p_chain": {"fingers": 1, "lengths_um": [_snap(length) for length in b["shift_chain"][0]]},
+            "shift_n_chain": {"fingers": 1, "lengths_um": [_snap(length) for length in b["shift_chain"][1]]},
         },
         "first_stage_meters": meters,
         "first_stage_predictions": predictions,
@@ -294,6 +306,10 @@ def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="
                      f"fingers; worst systematic copy error {result.worst[1][0]:.3f} % at 1:1, "
                      f"{result.worst[10][0]:.3f} % at 10:1; worst supply with every part sized "
                      f"{result.supply['total'][worst] * 1e6:.2f} uA at {worst[0]}, {worst[1]}:1")
+
+    # sizes of the parts that no sizing step draws go to the generators as the designs file gives them
+    if "logic" in design.data:
+        data["logic"] = design.data["logic"]
 
     out = pathlib.Path(out)
     out.mkdir(parents=True, exist_ok=True)

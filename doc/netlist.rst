@@ -1,0 +1,101 @@
+Channel netlist
+===============
+
+The channel is generated whole from the sizes in build/size/channel.json. `finch netlist` (or `make netlist`) builds it twice. The Hdl21 generators in finch/generators/ write build/netlist/channel.spice, and the plain writer finch/netlist.py, which imports no Hdl21, writes build/netlist/channel.plain.spice. Both hold the same subcircuits, port orders, instance names, devices and parameters. cells/channel.spice is the committed copy of the Hdl21 netlist, and the ``[[rebuilt]]`` entry of signoff/channel.toml compares it with the build. The first line of each file names the tool and the sizes file. Neither file holds a date or an absolute path, so a rebuild from the same sizes gives the same text.
+
+The circuit is the one of the sized benches (build/size/amplifier_tb.spice and regulation_tb.spice), with eight slice instances of one slice each, the compensation capacitor as its MIM units from WE to the shared cascode source, and the bench's meters, sources and stand-ins left out. The only devices are sky130_fd_pr__nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt and cap_mim_m3_1.
+
+Ports
+-----
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - VDD, VSS
+     - supply and ground
+   * - VSET
+     - WE setpoint
+   * - WE
+     - working electrode, the drains of both shift devices and the compensation capacitor
+   * - SENSE
+     - inverting input gates of every slice, tied to WE outside the cell
+   * - IOUT
+     - replica output, into a node held at 0.75 V
+   * - IBIAS
+     - 100 nA into the NMOS master of the bias part
+   * - SLICE_2, SLICE_1, SLICE_0
+     - active slices minus one; slice k conducts when k is at most SLICE
+   * - RANGE
+     - low for 1:1, high for 10:1
+
+Parts
+-----
+.. list-table::
+   :header-rows: 1
+
+   * - subcircuit
+     - instances
+     - contents
+   * - bias
+     - xbias
+     - NMOS master on IBIAS, PMOS master, one branch for each entry of bias.branches, the diode stacks, the reference diodes and the shift-device gate chains
+   * - slice
+     - xslice0 to xslice7
+     - both input pairs, tail source and tail switch, native series switches, folded cascode with its NMOS mirror, floating control pair, and the switches that disable the slice
+   * - output
+     - xoutput
+     - MP and MN arrays, one instance per finger (mp<unit>_<finger>), with the shift devices SP and SN to WE
+   * - replica
+     - xreplica
+     - P and N replica arrays, one instance per finger (unit 0 on GP and GN, units 1 to 9 on the cut lines), one cascode and two steering switches per unit, the gate cut with its pulls, and both regulating amplifiers with their MIM units
+   * - control
+     - xcontrol
+     - RANGE buffers, the SLICE decoder and the driver of the native pair's series switches
+   * - channel
+     - top
+     - the parts above and the compensation units xcc0, xcc1 from WE to so
+
+The channel-level nets are the bias lines (vbp, vbn, vbfp, vbt, vbcp, vbcn, vsw, vsp, vsn), the output gate lines (gp, gn), the shared cascode source (so), the output drains (xp, xn), the series switch gate (swg), the slice enables (en0 to en7 and enb0 to enb7) and the buffered range lines (range, rangeb).
+
+Sizes
+-----
+Every device takes its finger count, length and finger width from channel.json. Finger widths come from the devices table, which `finch size` writes from designs/channel.toml. The bias part's reference diodes and shift-device gate chains are under bias.references, bias.shift_p_chain and bias.shift_n_chain, and each bias branch names the line it feeds. The control part and the slice disable switches are sized by the logic table, which `finch size` copies unchanged from the ``[logic]`` table of designs/channel.toml.
+
+Every fet instance carries nf, ad, As, pd, ps, nrd, nrs, sa, sb, sd, mult and m beside w and l, as sky130-hdl21 writes them. The kit's fet subcircuits default to zero diffusion area, so these expressions are what gives each finger its junction capacitance. The amplifier and regulation benches leave them out.
+
+Control part and slice disable
+------------------------------
+The control part is static CMOS of 0.42/1 um devices. An inverter pair buffers RANGE into rangeb and range, which drive the steering switches and the gate cut directly. The decoder is one gate per slice (NOR3, NOR2, AOI21, inverter, OAI21, NAND2 and NAND3 for slices 1 to 7) with an inverter behind each, and slice 0 is enabled from VDD. An inverter with its input at VDD holds swg low, so the native pair's series switches are always closed. The slow close of the gate cut, the switch-control comparator and the tail hold are not drawn yet.
+
+A disabled slice has its tail gate, its folding-source gates and both control pair gates cut from the shared bias lines by 0.42/2 um series switches, and pulled to the rail that turns each device off. The nfet switches serve vbt and vbp, and the pfet switches vbfp and vbn, each on the side where the line leaves it the larger drive. Every pfet that can be off with its source at VDD is 0.42 um wide and 1 um or more long, and none sits on a node that reaches WE, IOUT or a folding node.
+
+Checks
+------
+tests/test_netlist.py builds both netlists with `finch netlist` from build/size/channel.json and checks that:
+
+* the two netlists are the same statements after continuation lines, comments, quotes, spacing and case are made uniform;
+* every node voltage of the operating point at tt agrees between the two within 10 uV, on the bench below;
+* WE lies within 5 mV of VSET and the supply current between 5 and 20 uA on that bench, with slice 7 cut;
+* a finger count changed in a copy of channel.json (the slice's folding sources, and the MP fingers of a unit, which the replica units follow) reaches both netlists;
+* a missing, garbled or incomplete channel.json, or one with a count that is not a whole number, stops the command with a one-line error naming the file and the key, and nothing is written;
+* every statement is a subcircuit bound or an instance of one of the four kit devices or a part, and the scan flags a planted resistor, source, capacitor, behavioural source, other kit device or include;
+* cells/channel.spice equals the netlist built from build/size/channel.json, and the plain writer loads no Hdl21 module.
+
+The operating point bench holds VDD at 1.5 V and VSET at 0.75 V, ties WE to SENSE, loads WE with 10 kOhm to a 0.75 V source, holds IOUT at 0.75 V, sinks 100 nA from VDD into IBIAS, sets SLICE to 6 (seven slices) and RANGE low.
+
+.. list-table:: Operating point at tt, both netlists of the sizes in build/size/channel.json
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - WE
+     - 0.751338 V
+   * - supply current
+     - 9.966 uA
+   * - XP, YP
+     - 0.997156 V, 0.997161 V
+   * - XN, YN
+     - 0.432324 V, 0.432326 V
+   * - greatest difference of a node voltage between the two netlists (213 nodes)
+     - 42 nV, the tail node of the cut slice
