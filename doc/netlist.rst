@@ -51,24 +51,28 @@ Parts
      - P and N replica arrays, one instance per finger (unit 0 on GP and GN, units 1 to 9 on the cut lines), one cascode and two steering switches per unit, the gate cut with its pulls, and both regulating amplifiers with their MIM units
    * - control
      - xcontrol
-     - RANGE buffers, the SLICE decoder and the driver of the native pair's series switches
+     - SLICE decoder, RANGE logic with the slow close of the gate cut, and the driver of the native pair's series switches
    * - channel
      - top
      - the parts above and the compensation units xcc0, xcc1 from WE to so
 
-The channel-level nets are the bias lines (vbp, vbn, vbfp, vbt, vbcp, vbcn, vsw, vsp, vsn), the output gate lines (gp, gn), the shared cascode source (so), the output drains (xp, xn), the series switch gate (swg), the slice enables (en0 to en7 and enb0 to enb7) and the buffered range lines (range, rangeb).
+The channel-level nets are the bias lines (vbp, vbn, vbfp, vbt, vbcp, vbcn, vsw, vsp, vsn), the output gate lines (gp, gn), the shared cascode source (so), the output drains (xp, xn), the series switch gate (swg), the slice enables (en0 to en7 and enb0 to enb7), the steering lines (steer, steerb) and the gate lines of the cut switches and pulls (cutp, cutn, pullp, pulln).
 
 Sizes
 -----
-Every device takes its finger count, length and finger width from channel.json. Finger widths come from the devices table, which `finch size` writes from designs/channel.toml. The bias part's reference diodes and shift-device gate chains are under bias.references, bias.shift_p_chain and bias.shift_n_chain, and each bias branch names the line it feeds. The control part and the slice disable switches are sized by the logic table, which `finch size` copies unchanged from the ``[logic]`` table of designs/channel.toml.
+Every device takes its finger count, length and finger width from channel.json. Finger widths come from the devices table, which `finch size` writes from designs/channel.toml. The bias part's reference diodes and shift-device gate chains are under bias.references, bias.shift_p_chain and bias.shift_n_chain, and each bias branch names the line it feeds. The control part and the slice disable are sized by the logic section, which `finch size` copies unchanged from the ``[logic]`` tables of designs/channel.toml.
 
 Every fet instance carries nf, ad, As, pd, ps, nrd, nrs, sa, sb, sd, mult and m beside w and l, as sky130-hdl21 writes them. The kit's fet subcircuits default to zero diffusion area, so these expressions are what gives each finger its junction capacitance. The amplifier and regulation benches leave them out.
 
 Control part and slice disable
 ------------------------------
-The control part is static CMOS of 0.42/1 um devices. An inverter pair buffers RANGE into rangeb and range, which drive the steering switches and the gate cut directly. The decoder is one gate per slice (NOR3, NOR2, AOI21, inverter, OAI21, NAND2 and NAND3 for slices 1 to 7) with an inverter behind each, and slice 0 is enabled from VDD. An inverter with its input at VDD holds swg low, so the native pair's series switches are always closed. The slow close of the gate cut, the switch-control comparator and the tail hold are not drawn yet.
+The device lists of the slice disable and of the control part are in finch/generators/logic.py, and each device takes its size from the entry of the same name in channel.json's logic section. Both writers draw the lists as they stand.
 
-A disabled slice has its tail gate, its folding-source gates and both control pair gates cut from the shared bias lines by 0.42/2 um series switches, and pulled to the rail that turns each device off. The nfet switches serve vbt and vbp, and the pfet switches vbfp and vbn, each on the side where the line leaves it the larger drive. Every pfet that can be off with its source at VDD is 0.42 um wide and 1 um or more long, and none sits on a node that reaches WE, IOUT or a folding node.
+A disabled slice is cut from every shared line that it would load. Each bias line reaches the slice through a link (an nfet for vbt and vbcn, a pfet for vbfp and vbcp, a transmission gate for vbp and vbn, which span 0.08 V to 1.12 V over the corners) and is pulled to the rail that turns its devices off. The folding nodes and the mirror gate are pulled to VSS, and the output branch reaches gp, gn and so through links of its own. The quiescent current of the output stage then moves by at most 0.06 % between one and eight slices.
+
+The control part holds the SLICE decoder, the RANGE logic and the driver of the series switch gate. The decoder is one static gate per slice (NOR3, NOR2, AOI21, inverter, OAI21, NAND2 and NAND3 for slices 1 to 7) with an inverter behind each, and slice 0 is tied on. The RANGE logic drives the steering switches (steer, steerb) at once. The cut switches (cutp, cutn) close slowly through current-starved stages, fed from vbt and vbfp, onto MIM loads, and each pull (pullp, pulln) follows its switch through an interlock, so the pulls release before the switches close and the switches open before the pulls close. An inverter with its input at VDD holds swg low, so the native pair's series switches are always closed. The switch-control comparator and the tail hold are not drawn yet.
+
+Every pfet that can be off with its source at VDD is 0.42 um wide and 1 um or more long.
 
 Checks
 ------
@@ -78,7 +82,7 @@ tests/test_netlist.py builds both netlists with `finch netlist` from build/size/
 * every node voltage of the operating point at tt agrees between the two within 10 uV, on the bench below;
 * WE lies within 5 mV of VSET and the supply current between 5 and 20 uA on that bench, with slice 7 cut;
 * a finger count changed in a copy of channel.json (the slice's folding sources, and the MP fingers of a unit, which the replica units follow) reaches both netlists;
-* a missing, garbled or incomplete channel.json, or one with a count that is not a whole number, stops the command with a one-line error naming the file and the key, and nothing is written;
+* a missing, garbled or incomplete channel.json, one with a count that is not a whole number, and one whose logic section lacks a device of the lists or names one that is not there, each stop the command with a one-line error naming the file and the key, and nothing is written;
 * every statement is a subcircuit bound or an instance of one of the four kit devices or a part, and the scan flags a planted resistor, source, capacitor, behavioural source, other kit device or include;
 * cells/channel.spice equals the netlist built from build/size/channel.json, and the plain writer loads no Hdl21 module.
 
@@ -90,12 +94,12 @@ The operating point bench holds VDD at 1.5 V and VSET at 0.75 V, ties WE to SENS
    * - figure
      - value
    * - WE
-     - 0.751338 V
+     - 0.751241 V
    * - supply current
-     - 9.966 uA
+     - 9.963 uA
    * - XP, YP
-     - 0.997156 V, 0.997161 V
+     - 0.997121 V, 0.997126 V
    * - XN, YN
-     - 0.432324 V, 0.432326 V
-   * - greatest difference of a node voltage between the two netlists (213 nodes)
-     - 42 nV, the tail node of the cut slice
+     - 0.432127 V, 0.432129 V
+   * - greatest difference of a node voltage between the two netlists (269 nodes)
+     - 91 nV, at gp_slice of the cut slice

@@ -2,7 +2,7 @@
 
 from finch.generators import logic
 from finch.generators.params import (BIAS_PORTS, CHANNEL_PORTS, CONTROL_PORTS, MIM, OUTPUT_PORTS, REPLICA_PORTS,
-                                     SLICE_PORTS)
+                                     SLICE_PORTS, Mim)
 
 # The kit's fet subcircuits default to zero diffusion areas and perimeters. These expressions, which sky130-hdl21
 # writes on every fet, give each finger its diffusion, so the junction capacitances are modelled.
@@ -33,6 +33,12 @@ class _Subckt:
             self.lines.append(f"x{name}{k} {plus} {minus} {MIM} w={_number(capacitor.side)} "
                               f"l={_number(capacitor.side)} mf=1")
 
+    def device(self, device):
+        if isinstance(device.size, Mim):
+            self.mim(device.name, *device.nodes, device.size)
+        else:
+            self.fet(device.name, *device.nodes, device.size)
+
     def part(self, name, ports, cell):
         self.lines.append(f"x{name} {' '.join(ports)} {cell}")
 
@@ -43,7 +49,7 @@ class _Subckt:
 def slice_part(s):
     part = _Subckt("slice", SLICE_PORTS)
     fet = part.fet
-    fet("t", "tail", "tg", "vss", "vss", s.tail)
+    fet("t", "tail", "vbt_slice", "vss", "vss", s.tail)
     fet("u1", "fo", "vset", "tail", "vss", s.upper)
     fet("u2", "fd", "sense", "tail", "vss", s.upper)
     fet("sw", "sn", "vsw", "tail", "vss", s.tail_switch)
@@ -51,24 +57,18 @@ def slice_part(s):
     fet("n2", "nb", "sense", "sn", "vss", s.native)
     fet("s1", "na", "swg", "fo", "vdd", s.series)
     fet("s2", "nb", "swg", "fd", "vdd", s.series)
-    fet("f1", "fo", "fg", "vdd", "vdd", s.fold)
-    fet("f2", "fd", "fg", "vdd", "vdd", s.fold)
-    fet("c1", "gp", "vbcp", "fo", "vdd", s.pcascode)
-    fet("c2", "d", "vbcp", "fd", "vdd", s.pcascode)
-    fet("mcp", "gn", "pg", "gp", "vdd", s.mcp)
-    fet("mcn", "gp", "ng", "gn", "vss", s.mcn)
-    fet("k1", "gn", "vbcn", "so", "vss", s.ncascode)
-    fet("k2", "d", "vbcn", "sd", "vss", s.ncascode)
-    fet("m1", "so", "d", "vss", "vss", s.mirror)
+    fet("f1", "fo", "vbfp_slice", "vdd", "vdd", s.fold)
+    fet("f2", "fd", "vbfp_slice", "vdd", "vdd", s.fold)
+    fet("c1", "gp_slice", "vbcp_slice", "fo", "vdd", s.pcascode)
+    fet("c2", "d", "vbcp_slice", "fd", "vdd", s.pcascode)
+    fet("mcp", "gn", "vbp_slice", "gp", "vdd", s.mcp)
+    fet("mcn", "gp", "vbn_slice", "gn", "vss", s.mcn)
+    fet("k1", "gn_slice", "vbcn_slice", "so_slice", "vss", s.ncascode)
+    fet("k2", "d", "vbcn_slice", "sd", "vss", s.ncascode)
+    fet("m1", "so_slice", "d", "vss", "vss", s.mirror)
     fet("m2", "sd", "d", "vss", "vss", s.mirror)
-    fet("wt", "tg", "en", "vbt", "vss", s.enable_n)
-    fet("pt", "tg", "enb", "vss", "vss", s.enable_n)
-    fet("wf", "fg", "enb", "vbfp", "vdd", s.enable_p)
-    fet("pf", "fg", "en", "vdd", "vdd", s.enable_p)
-    fet("wp", "pg", "en", "vbp", "vss", s.enable_n)
-    fet("pp", "pg", "en", "vdd", "vdd", s.enable_p)
-    fet("wn", "ng", "enb", "vbn", "vdd", s.enable_p)
-    fet("pn", "ng", "enb", "vss", "vss", s.enable_n)
+    for device in logic.devices(logic.SLICE_DISABLE, s.disable):
+        part.device(device)
     return part.text()
 
 
@@ -117,8 +117,8 @@ def replica_part(r):
         for finger in range(r.rn.fingers):
             fet(f"rn{unit}_{finger}", drain_n, gate_n, "vss", "vss", r.rn, 1)
         # the centre unit feeds IOUT at both ratios, the others follow RANGE
-        to_iout_p, to_dump_p = ("vss", "vdd") if unit == 0 else ("range", "rangeb")
-        to_iout_n, to_dump_n = ("vdd", "vss") if unit == 0 else ("rangeb", "range")
+        to_iout_p, to_dump_p = ("vss", "vdd") if unit == 0 else ("steer", "steerb")
+        to_iout_n, to_dump_n = ("vdd", "vss") if unit == 0 else ("steerb", "steer")
         fet(f"cp{unit}", f"kp{unit}", "cp", drain_p, "vdd", r.cascode_p)
         fet(f"tp{unit}", "iout", to_iout_p, f"kp{unit}", "vdd", r.steering_p)
         fet(f"ep{unit}", "vss", to_dump_p, f"kp{unit}", "vdd", r.steering_p)
@@ -127,14 +127,14 @@ def replica_part(r):
         fet(f"en{unit}", "vdd", to_dump_n, f"kn{unit}", "vss", r.steering_n)
 
     # gate cut of units 1 to 9
-    fet("cutp", "gpc", "range", "gp", "vdd", r.cut_p)
-    fet("cutn", "gnc", "rangeb", "gn", "vss", r.cut_n)
+    fet("cutp", "gpc", "cutpg", "gp", "vdd", r.cut_p)
+    fet("cutn", "gnc", "cutng", "gn", "vss", r.cut_n)
     above_p, above_n = "vdd", "vss"
     for level in range(r.pull_stack):
         below_p = "gpc" if level == r.pull_stack - 1 else f"pullpm{level}"
         below_n = "gnc" if level == r.pull_stack - 1 else f"pullnm{level}"
-        fet(f"pullp{level}", below_p, "rangeb", above_p, "vdd", r.pull_p)
-        fet(f"pulln{level}", below_n, "range", above_n, "vss", r.pull_n)
+        fet(f"pullp{level}", below_p, "pullpg", above_p, "vdd", r.pull_p)
+        fet(f"pulln{level}", below_n, "pullng", above_n, "vss", r.pull_n)
         above_p, above_n = below_p, below_n
 
     _regulator(part, "p", r.regulator_p)
@@ -173,8 +173,9 @@ def bias_part(b):
 
 def control_part(c):
     part = _Subckt("control", CONTROL_PORTS)
-    for each in logic.transistors(c):
-        part.fet(each.name, each.drain, each.gate, each.source, each.bulk, each.fet)
+    for group, listing in logic.CONTROL.items():
+        for device in logic.devices(listing, getattr(c, group)):
+            part.device(device)
     return part.text()
 
 
@@ -186,11 +187,11 @@ def channel_part(c):
         part.part(f"slice{k}", ("VDD", "VSS", "VSET", "SENSE", "gp", "gn", *lines, "swg", "so", f"en{k}", f"enb{k}"),
                   "slice")
     part.part("output", ("VDD", "VSS", "WE", "gp", "gn", "vsp", "vsn", "xp", "xn"), "output")
-    part.part("replica", ("VDD", "VSS", "IOUT", "gp", "gn", "xp", "xn", "range", "rangeb", "vbfp", "vbt", "vbcp",
-                          "vbcn"), "replica")
+    part.part("replica", ("VDD", "VSS", "IOUT", "gp", "gn", "xp", "xn", "steer", "steerb", "cutp", "cutn", "pullp",
+                          "pulln", "vbfp", "vbt", "vbcp", "vbcn"), "replica")
     enables = [f"en{k}" for k in range(c.slices)] + [f"enb{k}" for k in range(c.slices)]
-    part.part("control", ("VDD", "VSS", "SLICE_2", "SLICE_1", "SLICE_0", "RANGE", "range", "rangeb", "swg",
-                          *enables), "control")
+    part.part("control", ("VDD", "VSS", "SLICE_2", "SLICE_1", "SLICE_0", "RANGE", "vbt", "vbfp", "steer", "steerb",
+                          "cutp", "cutn", "pullp", "pulln", "swg", *enables), "control")
     part.mim("cc", "WE", "so", c.compensation)
     return part.text()
 

@@ -162,7 +162,8 @@ def test_unit_finger_count_reaches_both(sizing, tmp_path):
             assert sum(bool(re.match(rf"x{array}\d+_\d+ ", statement)) for statement in found) == fingers, (name, array)
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled", "key missing", "bad count"])
+@pytest.mark.parametrize("case", ["missing", "garbled", "key missing", "bad count", "logic device missing",
+                                  "logic device unknown"])
 def test_bad_sizes_fail_in_one_line(sizing, tmp_path, case):
     sizes = tmp_path / "channel.json"
     text = (sizing / "channel.json").read_text()
@@ -175,13 +176,20 @@ def test_bad_sizes_fail_in_one_line(sizing, tmp_path, case):
     elif case == "bad count":
         data["slice"]["mirror"]["fingers"] = "two"
         sizes.write_text(json.dumps(data))
+    elif case == "logic device missing":
+        del data["logic"]["decoder"]["enb3_n1"]
+        sizes.write_text(json.dumps(data))
+    elif case == "logic device unknown":
+        data["logic"]["range"]["spare_p"] = data["logic"]["range"]["low_p"]
+        sizes.write_text(json.dumps(data))
     out = tmp_path / "out"
     result = build(sizes, out)
     assert result.returncode == 1
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and str(sizes) in lines[0], result.stderr
     expected = {"missing": "not found", "garbled": "not valid JSON", "key missing": "slice.tail",
-                "bad count": "slice.mirror.fingers"}[case]
+                "bad count": "slice.mirror.fingers", "logic device missing": "logic.decoder.enb3_n1",
+                "logic device unknown": "logic.range.spare_p"}[case]
     assert expected in lines[0]
     assert not out.exists() or not any(out.iterdir())
 

@@ -47,12 +47,14 @@ def channel_module(c):
     place("output", output_module(c.output), {**supplies, "we": "WE", "gp": "gp", "gn": "gn", "vsp": "vsp",
                                               "vsn": "vsn", "xp": "xp", "xn": "xn"})
     place("replica", replica_module(c.replica), {**supplies, "iout": "IOUT", "gp": "gp", "gn": "gn", "xp": "xp",
-                                                 "xn": "xn", "range": "range", "rangeb": "rangeb", "vbfp": "vbfp",
+                                                 "xn": "xn", "steer": "steer", "steerb": "steerb", "cutpg": "cutp",
+                                                 "cutng": "cutn", "pullpg": "pullp", "pullng": "pulln", "vbfp": "vbfp",
                                                  "vbt": "vbt", "vbcp": "vbcp", "vbcn": "vbcn"})
     enables = {f"en{k}": f"en{k}" for k in range(c.slices)} | {f"enb{k}": f"enb{k}" for k in range(c.slices)}
-    place("control", control_module(c.control), {**supplies, **{f"slice_{bit}": select[bit] for bit in
-                                                                 reversed(range(SLICE_BITS))},
-                                                  "range_in": "RANGE", "range": "range", "rangeb": "rangeb",
+    select = {f"slice_{bit}": select[bit] for bit in reversed(range(SLICE_BITS))}
+    place("control", control_module(c.control), {**supplies, **select, "range": "RANGE", "vbt": "vbt",
+                                                  "vbfp": "vbfp", "steer": "steer", "steerb": "steerb",
+                                                  "cutp": "cutp", "cutn": "cutn", "pullp": "pullp", "pulln": "pulln",
                                                   "swg": "swg", **enables})
     for k in range(c.compensation.units):
         unit = MIM_M3(w=c.compensation.side, l=c.compensation.side)

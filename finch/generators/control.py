@@ -5,6 +5,7 @@ from finch.generators.part import Part
 
 def control_module(c):
     part = Part("control", CONTROL_PORTS)
-    for each in logic.transistors(c):
-        part.fet(each.name, each.drain, each.gate, each.source, each.bulk, each.fet)
+    for group, listing in logic.CONTROL.items():
+        for device in logic.devices(listing, getattr(c, group)):
+            part.device(device)
     return part.module

@@ -1,76 +1,116 @@
-"""Transistors of the control part, which both the Hdl21 generator and the plain writer draw as listed here."""
+"""Devices of the slice disable and of the control part, which no sizing step draws.
+
+Each is listed as (name, drain, gate, source, bulk), or (name, plus, minus) for a MIM capacitor, and takes its size
+from the table of channel.json's logic section with the same name. The Hdl21 generators and the plain writer draw
+these lists as they stand.
+"""
 
 import dataclasses
 
-from finch.generators.params import SLICE_BITS
-
 
 @dataclasses.dataclass(frozen=True)
-class Transistor:
+class Device:
     name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    fet: object
+    nodes: tuple
+    size: object
 
 
-# pull-down networks of the decoder gates: enb<k> is low while SLICE >= k; a tuple is ("s" | "p", branches...)
-DECODER = {
-    1: ("p", "slice_2", "slice_1", "slice_0"),
-    2: ("p", "slice_2", "slice_1"),
-    3: ("p", "slice_2", ("s", "slice_1", "slice_0")),
-    4: "slice_2",
-    5: ("s", "slice_2", ("p", "slice_1", "slice_0")),
-    6: ("s", "slice_2", "slice_1"),
-    7: ("s", "slice_2", "slice_1", "slice_0"),
-}
+# slice disable: each bias line reaches the slice through a link and is pulled off behind it; the output branch joins
+# the shared gate lines and cascode source through links
+SLICE_DISABLE = (
+    ("linkn_vbt", "vbt", "en", "vbt_slice", "vss"),
+    ("pull_vbt", "vbt_slice", "enb", "vss", "vss"),
+    ("linkn_vbcn", "vbcn", "en", "vbcn_slice", "vss"),
+    ("pull_vbcn", "vbcn_slice", "enb", "vss", "vss"),
+    ("linkn_vbn", "vbn", "en", "vbn_slice", "vss"),
+    ("linkp_vbn", "vbn", "enb", "vbn_slice", "vdd"),
+    ("pull_vbn", "vbn_slice", "enb", "vss", "vss"),
+    ("linkn_vbp", "vbp", "en", "vbp_slice", "vss"),
+    ("linkp_vbp", "vbp", "enb", "vbp_slice", "vdd"),
+    ("pull_vbp", "vbp_slice", "en", "vdd", "vdd"),
+    ("linkp_vbfp", "vbfp", "enb", "vbfp_slice", "vdd"),
+    ("pull_vbfp", "vbfp_slice", "en", "vdd", "vdd"),
+    ("linkp_vbcp", "vbcp", "enb", "vbcp_slice", "vdd"),
+    ("pull_vbcp", "vbcp_slice", "en", "vdd", "vdd"),
+    ("pull_fo", "fo", "enb", "vss", "vss"),
+    ("pull_fd", "fd", "enb", "vss", "vss"),
+    ("pull_d", "d", "enb", "vss", "vss"),
+    ("linkn_gp", "gp_slice", "en", "gp", "vss"),
+    ("linkp_gp", "gp_slice", "enb", "gp", "vdd"),
+    ("linkn_gn", "gn_slice", "en", "gn", "vss"),
+    ("linkp_gn", "gn_slice", "enb", "gn", "vdd"),
+    ("linkn_so", "so_slice", "en", "so", "vss"),
+)
 
 
-def _dual(network):
-    if isinstance(network, str):
-        return network
-    kind, *branches = network
-    return ("p" if kind == "s" else "s", *(_dual(branch) for branch in branches))
+def _gates():
+    """SLICE decoder: enb<k> falls once SLICE reaches k, and an inverter drives en<k> from it."""
+    devices = [
+        ("en0_tie", "en0", "vss", "vdd", "vdd"),
+        ("enb0_tie", "enb0", "vdd", "vss", "vss"),
+        # NOR3
+        ("enb1_p0", "enb1_0", "slice_2", "vdd", "vdd"), ("enb1_n0", "enb1", "slice_2", "vss", "vss"),
+        ("enb1_p1", "enb1_1", "slice_1", "enb1_0", "vdd"), ("enb1_n1", "enb1", "slice_1", "vss", "vss"),
+        ("enb1_p2", "enb1", "slice_0", "enb1_1", "vdd"), ("enb1_n2", "enb1", "slice_0", "vss", "vss"),
+        # NOR2
+        ("enb2_p0", "enb2_0", "slice_2", "vdd", "vdd"), ("enb2_n0", "enb2", "slice_2", "vss", "vss"),
+        ("enb2_p1", "enb2", "slice_1", "enb2_0", "vdd"), ("enb2_n1", "enb2", "slice_1", "vss", "vss"),
+        # AOI21: not (slice_2 or slice_1 and slice_0)
+        ("enb3_p0", "enb3_p", "slice_2", "vdd", "vdd"), ("enb3_p1", "enb3", "slice_1", "enb3_p", "vdd"),
+        ("enb3_p2", "enb3", "slice_0", "enb3_p", "vdd"), ("enb3_n0", "enb3", "slice_1", "enb3_n", "vss"),
+        ("enb3_n1", "enb3_n", "slice_0", "vss", "vss"), ("enb3_n2", "enb3", "slice_2", "vss", "vss"),
+        # inverter
+        ("enb4_p", "enb4", "slice_2", "vdd", "vdd"), ("enb4_n", "enb4", "slice_2", "vss", "vss"),
+        # OAI21: not (slice_2 and (slice_1 or slice_0))
+        ("enb5_p0", "enb5", "slice_2", "vdd", "vdd"), ("enb5_p1", "enb5_p", "slice_1", "vdd", "vdd"),
+        ("enb5_p2", "enb5", "slice_0", "enb5_p", "vdd"), ("enb5_n0", "enb5_n", "slice_2", "vss", "vss"),
+        ("enb5_n1", "enb5", "slice_1", "enb5_n", "vss"), ("enb5_n2", "enb5", "slice_0", "enb5_n", "vss"),
+        # NAND2
+        ("enb6_p0", "enb6", "slice_2", "vdd", "vdd"), ("enb6_n0", "enb6", "slice_2", "enb6_0", "vss"),
+        ("enb6_p1", "enb6", "slice_1", "vdd", "vdd"), ("enb6_n1", "enb6_0", "slice_1", "vss", "vss"),
+        # NAND3
+        ("enb7_p0", "enb7", "slice_2", "vdd", "vdd"), ("enb7_n0", "enb7", "slice_2", "enb7_0", "vss"),
+        ("enb7_p1", "enb7", "slice_1", "vdd", "vdd"), ("enb7_n1", "enb7_0", "slice_1", "enb7_1", "vss"),
+        ("enb7_p2", "enb7", "slice_0", "vdd", "vdd"), ("enb7_n2", "enb7_1", "slice_0", "vss", "vss"),
+    ]
+    for k in range(1, 8):
+        devices += [(f"en{k}_p", f"en{k}", f"enb{k}", "vdd", "vdd"), (f"en{k}_n", f"en{k}", f"enb{k}", "vss", "vss")]
+    return tuple(devices)
 
 
-def _network(devices, network, top, bottom, prefix, fet, rail):
-    """Devices of a series-parallel network from top to bottom, named prefix0, prefix1 and so on."""
-    if isinstance(network, str):
-        drain, source = (bottom, top) if fet.p else (top, bottom)
-        devices.append(Transistor(f"{prefix}{len(devices)}", drain, network, source, rail, fet))
-        return
-    kind, *branches = network
-    if kind == "p":
-        for branch in branches:
-            _network(devices, branch, top, bottom, prefix, fet, rail)
-        return
-    for k, branch in enumerate(branches):
-        below = bottom if k == len(branches) - 1 else f"{prefix}m{len(devices)}"
-        _network(devices, branch, top, below, prefix, fet, rail)
-        top = below
+DECODER = _gates()
+
+# RANGE logic: steering lines switch at once; the cut switches close slowly through starved stages on MIM loads,
+# and each pull follows its cut switch through an interlock
+RANGE = (
+    ("low_p", "low", "range", "vdd", "vdd"), ("low_n", "low", "range", "vss", "vss"),
+    ("high_p", "high", "low", "vdd", "vdd"), ("high_n", "high", "low", "vss", "vss"),
+    ("steer_p", "steer", "low", "vdd", "vdd"), ("steer_n", "steer", "low", "vss", "vss"),
+    ("steerb_p", "steerb", "high", "vdd", "vdd"), ("steerb_n", "steerb", "high", "vss", "vss"),
+    ("cutp_up", "cutp", "low", "vdd", "vdd"), ("cutp_down", "cutp", "low", "cutp_tail", "vss"),
+    ("cutp_source", "cutp_tail", "vbt", "vss", "vss"),
+    ("cutn_down", "cutn", "high", "vss", "vss"), ("cutn_up", "cutn", "high", "cutn_tail", "vdd"),
+    ("cutn_source", "cutn_tail", "vbfp", "vdd", "vdd"),
+    ("pullp_p0", "pullp", "high", "vdd", "vdd"), ("pullp_p1", "pullp", "cutp", "vdd", "vdd"),
+    ("pullp_n0", "pullp", "high", "pullp_0", "vss"), ("pullp_n1", "pullp_0", "cutp", "pullp_1", "vss"),
+    ("pullp_source0", "pullp_1", "vbt", "pullp_2", "vss"), ("pullp_source1", "pullp_2", "vbt", "pullp_3", "vss"),
+    ("pullp_source2", "pullp_3", "vbt", "vss", "vss"),
+    ("pulln_n0", "pulln", "low", "vss", "vss"), ("pulln_n1", "pulln", "cutn", "vss", "vss"),
+    ("pulln_p0", "pulln", "low", "pulln_0", "vdd"), ("pulln_p1", "pulln_0", "cutn", "pulln_1", "vdd"),
+    ("pulln_source0", "pulln_1", "vbfp", "pulln_2", "vdd"), ("pulln_source1", "pulln_2", "vbfp", "vdd", "vdd"),
+    ("cap_cutp", "cutp", "vss"),
+    ("cap_cutn", "cutn", "vss"),
+)
+
+# native pair series switches held closed
+SWITCH_GATE = (
+    ("swg_p", "swg", "vdd", "vdd", "vdd"),
+    ("swg_n", "swg", "vdd", "vss", "vss"),
+)
+
+# the control part's groups, in the order they are drawn, by their logic section name
+CONTROL = {"decoder": DECODER, "range": RANGE, "switch_gate": SWITCH_GATE}
 
 
-def transistors(control):
-    p, n = control.gate_p, control.gate_n
-    found = []
-
-    def inverter(name, output, source):
-        found.extend([Transistor(f"{name}p", output, source, "vdd", "vdd", p),
-                      Transistor(f"{name}n", output, source, "vss", "vss", n)])
-
-    # range buffers and the series switch gate
-    inverter("rb", "rangeb", "range_in")
-    inverter("ra", "range", "rangeb")
-    inverter("sg", "swg", "vdd")
-
-    # thermometer decoder; slice 0 always conducts
-    inverter("e0b", "enb0", "vdd")
-    for k in range(1, 2 ** SLICE_BITS):
-        pull_down, pull_up = [], []
-        _network(pull_down, DECODER[k], f"enb{k}", "vss", f"d{k}n", n, "vss")
-        _network(pull_up, _dual(DECODER[k]), "vdd", f"enb{k}", f"d{k}p", p, "vdd")
-        found.extend(pull_up + pull_down)
-    for k in range(2 ** SLICE_BITS):
-        inverter(f"e{k}", f"en{k}", f"enb{k}")
-    return found
+def devices(listing, sizes):
+    return [Device(name, tuple(nodes), sizes[name]) for name, *nodes in listing]

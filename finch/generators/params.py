@@ -6,6 +6,7 @@ import math
 import pathlib
 
 from finch import FinchError
+from finch.generators import logic
 
 KIT = "sky130_fd_pr__"
 FETS = ("pfet_01v8_lvt", "nfet_01v8_lvt", "nfet_03v3_nvt")
@@ -44,8 +45,8 @@ class SliceParams:
     mirror: Fet
     mcp: Fet
     mcn: Fet
-    enable_p: Fet
-    enable_n: Fet
+    # the disable's devices by name
+    disable: dict
 
 
 @dataclasses.dataclass(frozen=True)
@@ -115,8 +116,10 @@ class BiasParams:
 
 @dataclasses.dataclass(frozen=True)
 class ControlParams:
-    gate_p: Fet
-    gate_n: Fet
+    # each group's devices by name
+    decoder: dict
+    range: dict
+    switch_gate: dict
 
 
 @dataclasses.dataclass(frozen=True)
@@ -192,15 +195,27 @@ class _Reader:
             cell, width = self.kind(kind)
         return Fet(cell, width, self.number(f"{key}.{length}"), self.count(f"{key}.{fingers}"))
 
-    def logic(self, key, kind):
-        cell, _ = self.kind(kind)
-        return Fet(cell, self.number(f"{key}.width_um"), self.number(f"{key}.length_um"))
-
     def mim(self, key):
+        if "device" in self.value(key) and self.text(f"{key}.device").removeprefix(KIT) != MIM.removeprefix(KIT):
+            self.fail(f"{key}.device", f"must be {MIM.removeprefix(KIT)}")
         side = self.number(f"{key}.unit_w_um")
         if self.number(f"{key}.unit_l_um") != side:
             self.fail(f"{key}.unit_l_um", "must equal unit_w_um")
         return Mim(side, self.count(f"{key}.units"))
+
+
+def _sized(read, group, listing):
+    """The sizes of a logic group's devices, one entry for each device of its list and no other."""
+    key = f"logic.{group}"
+    entries = read.value(key)
+    if not isinstance(entries, dict):
+        read.fail(key, "must be a table of devices")
+    names = [name for name, *_ in listing]
+    for name in entries:
+        if name not in names:
+            read.fail(f"{key}.{name}", "is not a device of the generators")
+    return {name: read.mim(f"{key}.{name}") if len(nodes) == 2 else read.fet(f"{key}.{name}")
+            for name, *nodes in listing}
 
 
 def _slice(read):
@@ -218,8 +233,7 @@ def _slice(read):
         mirror=read.fet("slice.mirror", "nfet"),
         mcp=read.fet("control.mcp", fingers="fingers_per_slice"),
         mcn=read.fet("control.mcn", fingers="fingers_per_slice"),
-        enable_p=read.logic("logic.enable_p", "pfet"),
-        enable_n=read.logic("logic.enable_n", "nfet"))
+        disable=_sized(read, "slice_disable", logic.SLICE_DISABLE))
 
 
 def _output(read):
@@ -303,7 +317,7 @@ def _bias(read):
 
 
 def _control(read):
-    return ControlParams(gate_p=read.logic("logic.gate_p", "pfet"), gate_n=read.logic("logic.gate_n", "nfet"))
+    return ControlParams(**{group: _sized(read, group, listing) for group, listing in logic.CONTROL.items()})
 
 
 def load(path, name=None):
@@ -343,7 +357,9 @@ CHANNEL_PORTS = ("VDD", "VSS", "VSET", "WE", "SENSE", "IOUT", "IBIAS", "SLICE_2"
 SLICE_PORTS = ("vdd", "vss", "vset", "sense", "gp", "gn", "vbp", "vbn", "vbfp", "vbt", "vbcp", "vbcn", "vsw", "swg",
                "so", "en", "enb")
 OUTPUT_PORTS = ("vdd", "vss", "we", "gp", "gn", "vsp", "vsn", "xp", "xn")
-REPLICA_PORTS = ("vdd", "vss", "iout", "gp", "gn", "xp", "xn", "range", "rangeb", "vbfp", "vbt", "vbcp", "vbcn")
+REPLICA_PORTS = ("vdd", "vss", "iout", "gp", "gn", "xp", "xn", "steer", "steerb", "cutpg", "cutng", "pullpg", "pullng",
+                 "vbfp", "vbt", "vbcp", "vbcn")
 BIAS_PORTS = ("vdd", "vss", "ibias", "vbp", "vbn", "vbfp", "vbt", "vbcp", "vbcn", "vsw", "vsp", "vsn")
-CONTROL_PORTS = ("vdd", "vss", "slice_2", "slice_1", "slice_0", "range_in", "range", "rangeb", "swg",
+CONTROL_PORTS = ("vdd", "vss", "slice_2", "slice_1", "slice_0", "range", "vbt", "vbfp", "steer", "steerb", "cutp",
+                 "cutn", "pullp", "pulln", "swg",
                  *(f"en{k}" for k in range(2 ** SLICE_BITS)), *(f"enb{k}" for k in range(2 ** SLICE_BITS)))

@@ -36,8 +36,8 @@ def replica_module(r):
             fet(f"rp{unit}_{finger}", drain_p, gate_p, "vdd", "vdd", r.rp, 1)
         for finger in range(r.rn.fingers):
             fet(f"rn{unit}_{finger}", drain_n, gate_n, "vss", "vss", r.rn, 1)
-        to_iout_p, to_dump_p = ("vss", "vdd") if unit == 0 else ("range", "rangeb")
-        to_iout_n, to_dump_n = ("vdd", "vss") if unit == 0 else ("rangeb", "range")
+        to_iout_p, to_dump_p = ("vss", "vdd") if unit == 0 else ("steer", "steerb")
+        to_iout_n, to_dump_n = ("vdd", "vss") if unit == 0 else ("steerb", "steer")
         fet(f"cp{unit}", f"kp{unit}", "cp", drain_p, "vdd", r.cascode_p)
         fet(f"tp{unit}", "iout", to_iout_p, f"kp{unit}", "vdd", r.steering_p)
         fet(f"ep{unit}", "vss", to_dump_p, f"kp{unit}", "vdd", r.steering_p)
@@ -46,14 +46,14 @@ def replica_module(r):
         fet(f"en{unit}", "vdd", to_dump_n, f"kn{unit}", "vss", r.steering_n)
 
     # gate cut of units 1 to 9
-    fet("cutp", "gpc", "range", "gp", "vdd", r.cut_p)
-    fet("cutn", "gnc", "rangeb", "gn", "vss", r.cut_n)
+    fet("cutp", "gpc", "cutpg", "gp", "vdd", r.cut_p)
+    fet("cutn", "gnc", "cutng", "gn", "vss", r.cut_n)
     above_p, above_n = "vdd", "vss"
     for level in range(r.pull_stack):
         below_p = "gpc" if level == r.pull_stack - 1 else f"pullpm{level}"
         below_n = "gnc" if level == r.pull_stack - 1 else f"pullnm{level}"
-        fet(f"pullp{level}", below_p, "rangeb", above_p, "vdd", r.pull_p)
-        fet(f"pulln{level}", below_n, "range", above_n, "vss", r.pull_n)
+        fet(f"pullp{level}", below_p, "pullpg", above_p, "vdd", r.pull_p)
+        fet(f"pulln{level}", below_n, "pullng", above_n, "vss", r.pull_n)
         above_p, above_n = below_p, below_n
 
     # regulating amplifiers onto the cascode gate lines

@@ -1,3 +1,4 @@
+from finch.generators import logic
 from finch.generators.params import SLICE_PORTS
 from finch.generators.part import Part
 
@@ -7,7 +8,7 @@ def slice_module(s):
     fet = part.fet
 
     # input pairs, tail and tail switch
-    fet("t", "tail", "tg", "vss", "vss", s.tail)
+    fet("t", "tail", "vbt_slice", "vss", "vss", s.tail)
     fet("u1", "fo", "vset", "tail", "vss", s.upper)
     fet("u2", "fd", "sense", "tail", "vss", s.upper)
     fet("sw", "sn", "vsw", "tail", "vss", s.tail_switch)
@@ -16,25 +17,19 @@ def slice_module(s):
     fet("s1", "na", "swg", "fo", "vdd", s.series)
     fet("s2", "nb", "swg", "fd", "vdd", s.series)
 
-    # folded cascode and floating control pair
-    fet("f1", "fo", "fg", "vdd", "vdd", s.fold)
-    fet("f2", "fd", "fg", "vdd", "vdd", s.fold)
-    fet("c1", "gp", "vbcp", "fo", "vdd", s.pcascode)
-    fet("c2", "d", "vbcp", "fd", "vdd", s.pcascode)
-    fet("mcp", "gn", "pg", "gp", "vdd", s.mcp)
-    fet("mcn", "gp", "ng", "gn", "vss", s.mcn)
-    fet("k1", "gn", "vbcn", "so", "vss", s.ncascode)
-    fet("k2", "d", "vbcn", "sd", "vss", s.ncascode)
-    fet("m1", "so", "d", "vss", "vss", s.mirror)
+    # folded cascode and floating control pair, on the slice's own copies of the bias lines
+    fet("f1", "fo", "vbfp_slice", "vdd", "vdd", s.fold)
+    fet("f2", "fd", "vbfp_slice", "vdd", "vdd", s.fold)
+    fet("c1", "gp_slice", "vbcp_slice", "fo", "vdd", s.pcascode)
+    fet("c2", "d", "vbcp_slice", "fd", "vdd", s.pcascode)
+    fet("mcp", "gn", "vbp_slice", "gp", "vdd", s.mcp)
+    fet("mcn", "gp", "vbn_slice", "gn", "vss", s.mcn)
+    fet("k1", "gn_slice", "vbcn_slice", "so_slice", "vss", s.ncascode)
+    fet("k2", "d", "vbcn_slice", "sd", "vss", s.ncascode)
+    fet("m1", "so_slice", "d", "vss", "vss", s.mirror)
     fet("m2", "sd", "d", "vss", "vss", s.mirror)
 
-    # disable: gates cut from the shared bias lines and pulled off
-    fet("wt", "tg", "en", "vbt", "vss", s.enable_n)
-    fet("pt", "tg", "enb", "vss", "vss", s.enable_n)
-    fet("wf", "fg", "enb", "vbfp", "vdd", s.enable_p)
-    fet("pf", "fg", "en", "vdd", "vdd", s.enable_p)
-    fet("wp", "pg", "en", "vbp", "vss", s.enable_n)
-    fet("pp", "pg", "en", "vdd", "vdd", s.enable_p)
-    fet("wn", "ng", "enb", "vbn", "vdd", s.enable_p)
-    fet("pn", "ng", "enb", "vss", "vss", s.enable_n)
+    # disable
+    for device in logic.devices(logic.SLICE_DISABLE, s.disable):
+        part.device(device)
     return part.module
