@@ -42,7 +42,7 @@ Parts
      - NMOS master on IBIAS, PMOS master, one branch for each entry of bias.branches, the diode stacks, the reference diodes and the shift-device gate chains
    * - slice
      - xslice0 to xslice7
-     - both input pairs, tail source and tail switch, native series switches, folded cascode with its NMOS mirror, floating control pair, and the switches that disable the slice
+     - both input pairs, tail source and tail switch, native series switches and the tail hold, folded cascode with its NMOS mirror, floating control pair, and the switches that disable the slice
    * - output
      - xoutput
      - MP and MN arrays, one instance per finger (mp<unit>_<finger>), with the shift devices SP and SN to WE
@@ -51,12 +51,12 @@ Parts
      - P and N replica arrays, one instance per finger (unit 0 on GP and GN, units 1 to 9 on the cut lines), one cascode and two steering switches per unit, the gate cut with its pulls, and both regulating amplifiers with their MIM units
    * - control
      - xcontrol
-     - SLICE decoder, RANGE logic with the slow close of the gate cut, and the driver of the native pair's series switches
+     - SLICE decoder, RANGE logic with the slow close of the gate cut, and the switch control of the native pair's series switches with the tail-switch gate line
    * - channel
      - top
      - the parts above and the compensation units xcc0, xcc1 from WE to so
 
-The channel-level nets are the bias lines (vbp, vbn, vbfp, vbt, vbcp, vbcn, vsw, vsp, vsn), the output gate lines (gp, gn), the shared cascode source (so), the output drains (xp, xn), the series switch gate (swg), the slice enables (en0 to en7 and enb0 to enb7), the steering lines (steer, steerb) and the gate lines of the cut switches and pulls (cutp, cutn, pullp, pulln).
+The channel-level nets are the bias lines (vbp, vbn, vbfp, vbt, vbcp, vbcn, vsw, vsp, vsn), the output gate lines (gp, gn), the shared cascode source (so), the output drains (xp, xn), the series switch gate (swg), the tail-switch gate line (hold), the slice enables (en0 to en7 and enb0 to enb7), the steering lines (steer, steerb) and the gate lines of the cut switches and pulls (cutp, cutn, pullp, pulln).
 
 Sizes
 -----
@@ -70,7 +70,9 @@ The device lists of the slice disable and of the control part are in finch/gener
 
 A disabled slice is cut from every shared line that it would load. Each bias line reaches the slice through a link (an nfet for vbt and vbcn, a pfet for vbfp and vbcp, a transmission gate for vbp and vbn, which span 0.08 V to 1.12 V over the corners) and is pulled to the rail that turns its devices off. The folding nodes and the mirror gate are pulled to VSS, and the output branch reaches gp, gn and so through links of its own. The quiescent current of the output stage then moves by at most 0.06 % between one and eight slices.
 
-The control part holds the SLICE decoder, the RANGE logic and the driver of the series switch gate. The decoder is one static gate per slice (NOR3, NOR2, AOI21, inverter, OAI21, NAND2 and NAND3 for slices 1 to 7) with an inverter behind each, and slice 0 is tied on. The RANGE logic drives the steering switches (steer, steerb) at once. The cut switches (cutp, cutn) close slowly through current-starved stages, fed from vbt and vbfp, onto MIM loads, and each pull (pullp, pulln) follows its switch through an interlock, so the pulls release before the switches close and the switches open before the pulls close. An inverter with its input at VDD holds swg low, so the native pair's series switches are always closed. The switch-control comparator and the tail hold are not drawn yet.
+The control part holds the SLICE decoder, the RANGE logic and the switch control. The decoder is one static gate per slice (NOR3, NOR2, AOI21, inverter, OAI21, NAND2 and NAND3 for slices 1 to 7) with an inverter behind each, and slice 0 is tied on. The RANGE logic drives the steering switches (steer, steerb) at once. The cut switches (cutp, cutn) close slowly through current-starved stages, fed from vbt and vbfp, onto MIM loads, and each pull (pullp, pulln) follows its switch through an interlock, so the pulls release before the switches close and the switches open before the pulls close.
+
+The switch control opens the native pair's series switches before the pair runs out of drain room. A replica of one native device under a copy of the folding source and cascode, and a second with a free drain, feed a comparator with about 30 mV of hysteresis. A Schmitt inverter and a current-limited driver move swg with edges of 30 to 50 us. While the switches are closed, the tail-switch gates (hold) are charged to vsw through a mirror of a few nA. While they are open, hold is pulled to VSS and an nfet in each slice holds the cut pair's tail node up.
 
 Every pfet that can be off with its source at VDD is 0.42 um wide and 1 um or more long.
 
@@ -79,7 +81,7 @@ Checks
 tests/test_netlist.py builds both netlists with `finch netlist` from build/size/channel.json and checks that:
 
 * the two netlists are the same statements after continuation lines, comments, quotes, spacing and case are made uniform;
-* every node voltage of the operating point at tt agrees between the two within 10 uV, on the bench below;
+* every node voltage of the operating point at tt agrees between the two within 10 uV, on the bench below, and the op converges without ngspice's fallback transient op;
 * WE lies within 5 mV of VSET and the supply current between 5 and 20 uA on that bench, with slice 7 cut;
 * a finger count changed in a copy of channel.json (the slice's folding sources, and the MP fingers of a unit, which the replica units follow) reaches both netlists;
 * a missing, garbled or incomplete channel.json, one with a count that is not a whole number, and one whose logic section lacks a device of the lists or names one that is not there, each stop the command with a one-line error naming the file and the key, and nothing is written;
@@ -87,6 +89,8 @@ tests/test_netlist.py builds both netlists with `finch netlist` from build/size/
 * cells/channel.spice equals the netlist built from build/size/channel.json, and the plain writer loads no Hdl21 module.
 
 The operating point bench holds VDD at 1.5 V and VSET at 0.75 V, ties WE to SENSE, loads WE with 10 kOhm to a 0.75 V source, holds IOUT at 0.75 V, sinks 100 nA from VDD into IBIAS, sets SLICE to 6 (seven slices) and RANGE low.
+
+ngspice finds no operating point of the channel on its own. Gmin and source stepping fail, and the fallback transient op stops before swg and hold settle (WE at 0.772 V, swg at 1.15 V, 34.8 uA), which tests/test_netlist.py lists as a miss. The test therefore runs a 100 us transient that starts with the comparator's output stage held in the closed state (``.ic v(xchannel.xcontrol.y)=0 v(xchannel.swg)=0``), and solves the op of each netlist from a nodeset of every node at the transient's last point. Every bench that solves an op or a dc sweep of the channel needs the same start.
 
 .. list-table:: Operating point at tt, both netlists of the sizes in build/size/channel.json
    :header-rows: 1
@@ -96,10 +100,12 @@ The operating point bench holds VDD at 1.5 V and VSET at 0.75 V, ties WE to SENS
    * - WE
      - 0.751241 V
    * - supply current
-     - 9.963 uA
+     - 10.007 uA
    * - XP, YP
-     - 0.997121 V, 0.997126 V
+     - 0.997118 V, 0.997123 V
    * - XN, YN
-     - 0.432127 V, 0.432129 V
-   * - greatest difference of a node voltage between the two netlists (269 nodes)
-     - 91 nV, at gp_slice of the cut slice
+     - 0.432130 V, 0.432132 V
+   * - swg, hold, vsw
+     - 23 uV, 0.898761 V, 0.898742 V
+   * - greatest difference of a node voltage between the two netlists (299 nodes)
+     - 0.4 nV

@@ -52,7 +52,7 @@ def slice_part(s):
     fet("t", "tail", "vbt_slice", "vss", "vss", s.tail)
     fet("u1", "fo", "vset", "tail", "vss", s.upper)
     fet("u2", "fd", "sense", "tail", "vss", s.upper)
-    fet("sw", "sn", "vsw", "tail", "vss", s.tail_switch)
+    fet("sw", "sn", "hold", "tail", "vss", s.tail_switch)
     fet("n1", "na", "vset", "sn", "vss", s.native)
     fet("n2", "nb", "sense", "sn", "vss", s.native)
     fet("s1", "na", "swg", "fo", "vdd", s.series)
@@ -67,7 +67,7 @@ def slice_part(s):
     fet("k2", "d", "vbcn_slice", "sd", "vss", s.ncascode)
     fet("m1", "so_slice", "d", "vss", "vss", s.mirror)
     fet("m2", "sd", "d", "vss", "vss", s.mirror)
-    for device in logic.devices(logic.SLICE_DISABLE, s.disable):
+    for device in logic.devices(logic.SLICE_HOLD, s.hold) + logic.devices(logic.SLICE_DISABLE, s.disable):
         part.device(device)
     return part.text()
 
@@ -181,17 +181,17 @@ def control_part(c):
 
 def channel_part(c):
     part = _Subckt("channel", CHANNEL_PORTS)
-    lines = ("vbp", "vbn", "vbfp", "vbt", "vbcp", "vbcn", "vsw")
-    part.part("bias", ("VDD", "VSS", "IBIAS", *lines, "vsp", "vsn"), "bias")
+    lines = ("vbp", "vbn", "vbfp", "vbt", "vbcp", "vbcn")
+    part.part("bias", ("VDD", "VSS", "IBIAS", *lines, "vsw", "vsp", "vsn"), "bias")
     for k in range(c.slices):
-        part.part(f"slice{k}", ("VDD", "VSS", "VSET", "SENSE", "gp", "gn", *lines, "swg", "so", f"en{k}", f"enb{k}"),
-                  "slice")
+        part.part(f"slice{k}", ("VDD", "VSS", "VSET", "SENSE", "gp", "gn", *lines, "swg", "hold", "so", f"en{k}",
+                                f"enb{k}"), "slice")
     part.part("output", ("VDD", "VSS", "WE", "gp", "gn", "vsp", "vsn", "xp", "xn"), "output")
     part.part("replica", ("VDD", "VSS", "IOUT", "gp", "gn", "xp", "xn", "steer", "steerb", "cutp", "cutn", "pullp",
                           "pulln", "vbfp", "vbt", "vbcp", "vbcn"), "replica")
     enables = [f"en{k}" for k in range(c.slices)] + [f"enb{k}" for k in range(c.slices)]
-    part.part("control", ("VDD", "VSS", "SLICE_2", "SLICE_1", "SLICE_0", "RANGE", "vbt", "vbfp", "steer", "steerb",
-                          "cutp", "cutn", "pullp", "pulln", "swg", *enables), "control")
+    part.part("control", ("VDD", "VSS", "SLICE_2", "SLICE_1", "SLICE_0", "RANGE", "VSET", "vbt", "vsw", "vbfp", "vbcp",
+                          "steer", "steerb", "cutp", "cutn", "pullp", "pulln", "swg", "hold", *enables), "control")
     part.mim("cc", "WE", "so", c.compensation)
     return part.text()
 

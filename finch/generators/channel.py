@@ -16,7 +16,7 @@ from finch.generators.replica import replica_module
 from finch.generators.slice import slice_module
 
 # the shared bias lines of every slice
-LINES = ("vbp", "vbn", "vbfp", "vbt", "vbcp", "vbcn", "vsw")
+LINES = ("vbp", "vbn", "vbfp", "vbt", "vbcp", "vbcn")
 
 
 def channel_module(c):
@@ -39,11 +39,12 @@ def channel_module(c):
 
     supplies = {"vdd": "VDD", "vss": "VSS"}
     lines = {line: line for line in LINES}
-    place("bias", bias_module(c.bias), {**supplies, "ibias": "IBIAS", **lines, "vsp": "vsp", "vsn": "vsn"})
+    place("bias", bias_module(c.bias), {**supplies, "ibias": "IBIAS", **lines, "vsw": "vsw", "vsp": "vsp",
+                                        "vsn": "vsn"})
     part = slice_module(c.slice)
     for k in range(c.slices):
         place(f"slice{k}", part, {**supplies, "vset": "VSET", "sense": "SENSE", "gp": "gp", "gn": "gn", **lines,
-                                  "swg": "swg", "so": "so", "en": f"en{k}", "enb": f"enb{k}"})
+                                  "swg": "swg", "hold": "hold", "so": "so", "en": f"en{k}", "enb": f"enb{k}"})
     place("output", output_module(c.output), {**supplies, "we": "WE", "gp": "gp", "gn": "gn", "vsp": "vsp",
                                               "vsn": "vsn", "xp": "xp", "xn": "xn"})
     place("replica", replica_module(c.replica), {**supplies, "iout": "IOUT", "gp": "gp", "gn": "gn", "xp": "xp",
@@ -52,10 +53,11 @@ def channel_module(c):
                                                  "vbt": "vbt", "vbcp": "vbcp", "vbcn": "vbcn"})
     enables = {f"en{k}": f"en{k}" for k in range(c.slices)} | {f"enb{k}": f"enb{k}" for k in range(c.slices)}
     select = {f"slice_{bit}": select[bit] for bit in reversed(range(SLICE_BITS))}
-    place("control", control_module(c.control), {**supplies, **select, "range": "RANGE", "vbt": "vbt",
-                                                  "vbfp": "vbfp", "steer": "steer", "steerb": "steerb",
-                                                  "cutp": "cutp", "cutn": "cutn", "pullp": "pullp", "pulln": "pulln",
-                                                  "swg": "swg", **enables})
+    place("control", control_module(c.control), {**supplies, **select, "range": "RANGE", "vset": "VSET",
+                                                  "vbt": "vbt", "vsw": "vsw", "vbfp": "vbfp", "vbcp": "vbcp",
+                                                  "steer": "steer", "steerb": "steerb", "cutp": "cutp", "cutn": "cutn",
+                                                  "pullp": "pullp", "pulln": "pulln", "swg": "swg", "hold": "hold",
+                                                  **enables})
     for k in range(c.compensation.units):
         unit = MIM_M3(w=c.compensation.side, l=c.compensation.side)
         top.add(unit(p=net("WE"), n=net("so")), name=f"cc{k}")

@@ -43,6 +43,12 @@ SLICE_DISABLE = (
 )
 
 
+# the cut pair's tail held high while the series switches are open
+SLICE_HOLD = (
+    ("h", "vdd", "swg", "sn", "vss"),
+)
+
+
 def _gates():
     """SLICE decoder: enb<k> falls once SLICE reaches k, and an inverter drives en<k> from it."""
     devices = [
@@ -102,15 +108,81 @@ RANGE = (
     ("cap_cutn", "cutn", "vss"),
 )
 
-# native pair series switches held closed
-SWITCH_GATE = (
-    ("swg_p", "swg", "vdd", "vdd", "vdd"),
-    ("swg_n", "swg", "vdd", "vss", "vss"),
+# switch control: a replica of one native device under a copy of the folding source trips a comparator while the
+# folding node still has about 0.1 V of room; its driver moves swg slowly, and the tail-switch gates (hold) follow vsw
+# while the series switches are closed and fall to VSS while they are open
+SWITCH_CONTROL = (
+    ("rta", "rt", "vbt", "t1", "vss"),
+    ("rtb", "t1", "vbt", "t2", "vss"),
+    ("rtc", "t2", "vbt", "t3", "vss"),
+    ("rtd", "t3", "vbt", "t4", "vss"),
+    ("rte", "t4", "vbt", "vss", "vss"),
+    ("ru", "vdd", "vset", "rt", "vss"),
+    ("rwa", "rsa", "vsw", "rt", "vss"),
+    ("rwb", "rsb", "vsw", "rt", "vss"),
+    ("rna", "rf", "vset", "rsa", "vss"),
+    ("rnb", "vdd", "vset", "rsb", "vss"),
+    ("rfa", "rf", "vbfp", "f1", "vdd"),
+    ("rfb", "f1", "vbfp", "vdd", "vdd"),
+    # four fingers put the copy at a quarter of the slice cascode's density, so rf sits below the folding node
+    ("rc", "cb", "vbcp", "rf", "vdd"),
+    ("rd", "cb", "cb", "vss", "vss"),
+
+    # comparator; the rsa side is 7:2 while closed and 5:2 while open, and the steered finger keeps its current so
+    # that cs sees no charge step when the state changes
+    ("q1", "x1", "rsa", "cs", "vss"),
+    ("q1h", "ch", "rsa", "cs", "vss"),
+    ("qc", "x1", "closed", "ch", "vss"),
+    ("qo", "vdd", "opened", "ch", "vss"),
+    ("q2", "x2", "rsb", "cs", "vss"),
+    ("ct", "cs", "cb", "vss", "vss"),
+    ("p1", "x1", "x1", "vdd", "vdd"),
+    ("p2", "x2", "x1", "vdd", "vdd"),
+    # the extra sink while closed latches y, and the gate capacitor on y keeps the schmitt's output step from
+    # carrying y back across its threshold
+    ("p3", "y", "x2", "vdd", "vdd"),
+    ("n3", "y", "cb", "vss", "vss"),
+    ("n4", "y", "nb", "yl", "vss"),
+    ("n5", "yl", "closed", "vss", "vss"),
+    ("yc", "vss", "y", "vss", "vss"),
+
+    # schmitt inverter
+    ("sp1", "su", "y", "vdd", "vdd"),
+    ("sp2", "closed", "y", "su", "vdd"),
+    ("sp3", "vss", "closed", "su", "vdd"),
+    ("sn1", "sd", "y", "vss", "vss"),
+    ("sn2", "closed", "y", "sd", "vss"),
+    ("sn3", "vdd", "closed", "sd", "vss"),
+    ("op", "opened", "closed", "vdd", "vdd"),
+    ("on", "opened", "closed", "vss", "vss"),
+
+    # local bias of the driver and the hold line; the switched limiters hang on pb and nb, never on cb, vbfp or vbt,
+    # because their sources swing by the full supply at every event
+    ("dra", "pb", "cb", "r1", "vss"),
+    ("drb", "r1", "cb", "vss", "vss"),
+    ("dd", "pb", "pb", "vdd", "vdd"),
+    ("de", "nb", "pb", "vdd", "vdd"),
+    ("nd", "nb", "nb", "vss", "vss"),
+
+    # switch gate driver
+    ("dp", "drive_p", "closed", "vdd", "vdd"),
+    ("dl", "swg", "pb", "drive_p", "vdd"),
+    ("dm", "swg", "nb", "drive_n", "vss"),
+    ("dn", "drive_n", "closed", "vss", "vss"),
+
+    # hold is charged from vsw through a mirror of a few nA, because a plain pass device drew the charge of the eight
+    # tail-switch gates from vsw at once, dipped it by 0.1 V and made the replica reopen the switches
+    ("gra", "gh", "nb", "g1", "vss"),
+    ("grb", "g1", "nb", "vss", "vss"),
+    ("gd", "gh", "gh", "vsw", "vdd"),
+    ("gl", "hold_p", "gh", "vsw", "vdd"),
+    ("hp", "hold", "swg", "hold_p", "vdd"),
+    ("hn", "hold", "swg", "hold_n", "vss"),
+    ("hm", "hold_n", "nb", "vss", "vss"),
 )
 
 # the control part's groups, in the order they are drawn, by their logic section name
-CONTROL = {"decoder": DECODER, "range": RANGE, "switch_gate": SWITCH_GATE}
-
+CONTROL = {"decoder": DECODER, "range": RANGE, "switch_control": SWITCH_CONTROL}
 
 def devices(listing, sizes):
     return [Device(name, tuple(nodes), sizes[name]) for name, *nodes in listing]

@@ -45,7 +45,8 @@ class SliceParams:
     mirror: Fet
     mcp: Fet
     mcn: Fet
-    # the disable's devices by name
+    # the tail hold's and the disable's devices by name
+    hold: dict
     disable: dict
 
 
@@ -119,7 +120,7 @@ class ControlParams:
     # each group's devices by name
     decoder: dict
     range: dict
-    switch_gate: dict
+    switch_control: dict
 
 
 @dataclasses.dataclass(frozen=True)
@@ -233,6 +234,7 @@ def _slice(read):
         mirror=read.fet("slice.mirror", "nfet"),
         mcp=read.fet("control.mcp", fingers="fingers_per_slice"),
         mcn=read.fet("control.mcn", fingers="fingers_per_slice"),
+        hold=_sized(read, "slice_hold", logic.SLICE_HOLD),
         disable=_sized(read, "slice_disable", logic.SLICE_DISABLE))
 
 
@@ -354,12 +356,12 @@ def load(path, name=None):
 
 # port order of every part; the channel's own ports are the interface of the cell
 CHANNEL_PORTS = ("VDD", "VSS", "VSET", "WE", "SENSE", "IOUT", "IBIAS", "SLICE_2", "SLICE_1", "SLICE_0", "RANGE")
-SLICE_PORTS = ("vdd", "vss", "vset", "sense", "gp", "gn", "vbp", "vbn", "vbfp", "vbt", "vbcp", "vbcn", "vsw", "swg",
+SLICE_PORTS = ("vdd", "vss", "vset", "sense", "gp", "gn", "vbp", "vbn", "vbfp", "vbt", "vbcp", "vbcn", "swg", "hold",
                "so", "en", "enb")
 OUTPUT_PORTS = ("vdd", "vss", "we", "gp", "gn", "vsp", "vsn", "xp", "xn")
 REPLICA_PORTS = ("vdd", "vss", "iout", "gp", "gn", "xp", "xn", "steer", "steerb", "cutpg", "cutng", "pullpg", "pullng",
                  "vbfp", "vbt", "vbcp", "vbcn")
 BIAS_PORTS = ("vdd", "vss", "ibias", "vbp", "vbn", "vbfp", "vbt", "vbcp", "vbcn", "vsw", "vsp", "vsn")
-CONTROL_PORTS = ("vdd", "vss", "slice_2", "slice_1", "slice_0", "range", "vbt", "vbfp", "steer", "steerb", "cutp",
-                 "cutn", "pullp", "pulln", "swg",
+CONTROL_PORTS = ("vdd", "vss", "slice_2", "slice_1", "slice_0", "range", "vset", "vbt", "vsw", "vbfp", "vbcp",
+                 "steer", "steerb", "cutp", "cutn", "pullp", "pulln", "swg", "hold",
                  *(f"en{k}" for k in range(2 ** SLICE_BITS)), *(f"enb{k}" for k in range(2 ** SLICE_BITS)))

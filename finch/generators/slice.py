@@ -11,7 +11,7 @@ def slice_module(s):
     fet("t", "tail", "vbt_slice", "vss", "vss", s.tail)
     fet("u1", "fo", "vset", "tail", "vss", s.upper)
     fet("u2", "fd", "sense", "tail", "vss", s.upper)
-    fet("sw", "sn", "vsw", "tail", "vss", s.tail_switch)
+    fet("sw", "sn", "hold", "tail", "vss", s.tail_switch)
     fet("n1", "na", "vset", "sn", "vss", s.native)
     fet("n2", "nb", "sense", "sn", "vss", s.native)
     fet("s1", "na", "swg", "fo", "vdd", s.series)
@@ -29,7 +29,7 @@ def slice_module(s):
     fet("m1", "so_slice", "d", "vss", "vss", s.mirror)
     fet("m2", "sd", "d", "vss", "vss", s.mirror)
 
-    # disable
-    for device in logic.devices(logic.SLICE_DISABLE, s.disable):
+    # tail hold and disable
+    for device in logic.devices(logic.SLICE_HOLD, s.hold) + logic.devices(logic.SLICE_DISABLE, s.disable):
         part.device(device)
     return part.module
