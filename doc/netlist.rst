@@ -72,7 +72,7 @@ A disabled slice is cut from every shared line that it would load. Each bias lin
 
 The control part holds the SLICE decoder, the RANGE logic and the switch control. The decoder is one static gate per slice (NOR3, NOR2, AOI21, inverter, OAI21, NAND2 and NAND3 for slices 1 to 7) with an inverter behind each, and slice 0 is tied on. The RANGE logic drives the steering switches (steer, steerb) at once. The cut switches (cutp, cutn) close slowly through current-starved stages, fed from vbt and vbfp, onto MIM loads, and each pull (pullp, pulln) follows its switch through an interlock, so the pulls release before the switches close and the switches open before the pulls close.
 
-The switch control opens the native pair's series switches before the pair runs out of drain room. A replica of one native device under a copy of the folding source and cascode, and a second with a free drain, feed a comparator with about 30 mV of hysteresis. A Schmitt inverter and a current-limited driver move swg with edges of 30 to 50 us. While the switches are closed, the tail-switch gates (hold) are charged to vsw through a mirror of a few nA. While they are open, hold is pulled to VSS and an nfet in each slice holds the cut pair's tail node up.
+The switch control opens the native pair's series switches before the pair runs out of drain room. A replica of one native device under a copy of the folding source and cascode, and a second with a free drain, feed a comparator with hysteresis. A Schmitt inverter and a current-limited driver move swg with slow edges. While the switches are closed, the tail-switch gates (hold) are charged to vsw through a mirror of a few nA. While they are open, hold is pulled to VSS and an nfet in each slice holds the cut pair's tail node up.
 
 Every pfet that can be off with its source at VDD is 0.42 um wide and 1 um or more long.
 
