@@ -68,13 +68,11 @@ Control part and slice disable
 ------------------------------
 The device lists of the slice disable and of the control part are in finch/generators/logic.py, and each device takes its size from the entry of the same name in channel.json's logic section. Both writers draw the lists as they stand.
 
-A disabled slice is cut from every shared line that it would load. Each bias line reaches the slice through a link (an nfet for vbt and vbcn, a pfet for vbfp and vbcp, a transmission gate for vbp and vbn, which span 0.08 V to 1.12 V over the corners) and is pulled to the rail that turns its devices off. The folding nodes and the mirror gate are pulled to VSS, and the output branch reaches gp, gn and so through links of its own. The quiescent current of the output stage then moves by at most 0.06 % between one and eight slices.
+A disabled slice is cut from every shared line that it would load. Each bias line reaches the slice through a link (an nfet for vbt and vbcn, a pfet for vbfp and vbcp, a transmission gate for vbp and vbn, whose levels move across most of the supply over the corners) and is pulled to the rail that turns its devices off. The folding nodes and the mirror gate are pulled to VSS, and the output branch reaches gp, gn and so through links of its own, so a disabled slice leaves the output quiescent current where the enabled slices put it.
 
 The control part holds the SLICE decoder, the RANGE logic and the switch control. The decoder is one static gate per slice (NOR3, NOR2, AOI21, inverter, OAI21, NAND2 and NAND3 for slices 1 to 7) with an inverter behind each, and slice 0 is tied on. The RANGE logic drives the steering switches (steer, steerb) at once. The cut switches (cutp, cutn) close slowly through current-starved stages, fed from vbt and vbfp, onto MIM loads, and each pull (pullp, pulln) follows its switch through an interlock, so the pulls release before the switches close and the switches open before the pulls close.
 
 The switch control opens the native pair's series switches before the pair runs out of drain room. A replica of one native device under a copy of the folding source and cascode, and a second with a free drain, feed a comparator with hysteresis. A Schmitt inverter and a current-limited driver move swg with slow edges. While the switches are closed, the tail-switch gates (hold) are charged to vsw through a mirror of a few nA. While they are open, hold is pulled to VSS and an nfet in each slice holds the cut pair's tail node up.
-
-Every pfet that can be off with its source at VDD is 0.42 um wide and 1 um or more long.
 
 Checks
 ------
@@ -90,7 +88,7 @@ tests/test_netlist.py builds both netlists with `finch netlist` from build/size/
 
 The operating point bench holds VDD at 1.5 V and VSET at 0.75 V, ties WE to SENSE, loads WE with 10 kOhm to a 0.75 V source, holds IOUT at 0.75 V, sinks 100 nA from VDD into IBIAS, sets SLICE to 6 (seven slices) and RANGE low.
 
-ngspice finds no operating point of the channel on its own. Gmin and source stepping fail, and the fallback transient op stops before swg and hold settle (WE at 0.772 V, swg at 1.15 V, 34.8 uA), which tests/test_netlist.py lists as a miss. The test therefore runs a 100 us transient that starts with the comparator's output stage held in the closed state (``.ic v(xchannel.xcontrol.y)=0 v(xchannel.swg)=0``), and solves the op of each netlist from a nodeset of every node at the transient's last point. Every bench that solves an op or a dc sweep of the channel needs the same start.
+ngspice reaches the operating point only through true gmin stepping (dynamic gmin stepping fails), which takes about 20 s of CPU on this bench. The test fails when ngspice falls back to its transient op instead, because that one may stop before swg and hold settle.
 
 .. list-table:: Operating point at tt, both netlists of the sizes in build/size/channel.json
    :header-rows: 1
@@ -106,6 +104,6 @@ ngspice finds no operating point of the channel on its own. Gmin and source step
    * - XN, YN
      - 0.432130 V, 0.432132 V
    * - swg, hold, vsw
-     - 23 uV, 0.898761 V, 0.898742 V
+     - 30 uV, 0.898764 V, 0.898745 V
    * - greatest difference of a node voltage between the two netlists (299 nodes)
-     - 0.4 nV
+     - 0.3 nV

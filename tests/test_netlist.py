@@ -4,7 +4,6 @@ import re
 import subprocess
 import sys
 
-import numpy
 import pytest
 
 from conftest import ROOT, run_deck
@@ -18,33 +17,26 @@ KIT_CELLS = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky1
              "sky130_fd_pr__cap_mim_m3_1"}
 PARTS = {"bias", "slice", "output", "replica", "control"}
 
-BENCH = """channel {title} bench
-vsupply vdd 0 {{vdd}}
+OPERATING_POINT = """channel operating point bench
+vsupply vdd 0 {vdd}
 vsetpoint vset 0 0.75
 rload we ce 10e3
 vce ce 0 0.75
 viout iout 0 0.75
 ibias vdd ibias 100e-9
-vslice2 s2 0 {{vdd}}
-vslice1 s1 0 {{vdd}}
+vslice2 s2 0 {vdd}
+vslice1 s1 0 {vdd}
 vslice0 s0 0 0
 vrange range 0 0
 xchannel vdd 0 vset we we iout ibias s2 s1 s0 range channel
-{start}
 .control
-{analysis}
+set numdgt=12
+op
+print all
+print i(vsupply)
 .endc
 .end
 """
-
-# A plain op of the channel finds no solution: gmin and source stepping fail on the switch control's latch and its
-# nA hold line, and ngspice's fallback transient op stops before swg and hold settle. The op therefore starts from
-# every node of a 100 us transient that begins with the comparator's output stage held in the closed state.
-SETTLING = BENCH.format(title="settling", start=".ic v(xchannel.xcontrol.y)=0 v(xchannel.swg)=0",
-                        analysis="tran 1u 100u\nwrite settled.raw")
-OPERATING_POINT = BENCH.format(title="operating point", start=".include nodeset.spice",
-                               analysis="set numdgt=12\nop\nprint all\nprint i(vsupply)")
-UNAIDED = BENCH.format(title="operating point", start="", analysis="set numdgt=12\nop\nprint all\nprint i(vsupply)")
 
 
 def statements(text):
@@ -100,39 +92,15 @@ def voltages(log):
     return found, -float(supply.group(1))
 
 
-def last_point(raw):
-    """Node voltages at the last time point of an ngspice binary raw file."""
-    head, _, body = raw.read_bytes().partition(b"Binary:\n")
-    lines = head.decode().splitlines()
-    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
-    start = lines.index("Variables:") + 1
-    names = [lines[start + k].split("\t")[2] for k in range(count)]
-    values = numpy.frombuffer(body, dtype=numpy.float64)
-    last = values[len(values) // count * count - count:len(values) // count * count]
-    return {name[2:-1]: value for name, value in zip(names, last) if name.startswith("v(") and "#" not in name}
-
-
 @pytest.fixture(scope="module")
-def nodeset(netlists, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("settling")
-    (folder / "channel.spice").write_text(netlists["plain"])
-    (folder / "bench.spice").write_text(SETTLING)
-    run_deck(folder / "bench.spice", folder / "channel.spice", folder)
-    return "\n".join(f".nodeset v({node})={value:.9g}" for node, value in last_point(folder / "settled.raw").items())
-
-
-def solve(text, bench, folder, nodeset=""):
-    (folder / "channel.spice").write_text(text)
-    (folder / "bench.spice").write_text(bench)
-    (folder / "nodeset.spice").write_text(nodeset + "\n")
-    return run_deck(folder / "bench.spice", folder / "channel.spice", folder)
-
-
-@pytest.fixture(scope="module")
-def operating_points(netlists, nodeset, tmp_path_factory):
+def operating_points(netlists, tmp_path_factory):
     points = {}
     for name, text in netlists.items():
-        log = solve(text, OPERATING_POINT, tmp_path_factory.mktemp(f"op_{name}"), nodeset)
+        folder = tmp_path_factory.mktemp(f"op_{name}")
+        (folder / "channel.spice").write_text(text)
+        (folder / "bench.spice").write_text(OPERATING_POINT)
+        log = run_deck(folder / "bench.spice", folder / "channel.spice", folder)
+        # ngspice falls back to a transient op when gmin and source stepping fail, and that one may stop unsettled
         assert "transient op" not in log.lower(), log[-2000:]
         points[name] = voltages(log)
     return points
@@ -152,13 +120,6 @@ def test_operating_points_agree(operating_points):
     apart = {node: abs(hdl21[node] - plain[node]) for node in hdl21}
     worst = max(apart, key=apart.get)
     assert apart[worst] <= 10e-6, f"{worst}: {hdl21[worst]} V against {plain[worst]} V"
-
-
-@pytest.mark.xfail(strict=True, reason="without a nodeset the op falls back to a transient op that stops at WE "
-                                       "0.772 V, swg 1.15 V and hold 0.21 V, drawing 34.8 uA")
-def test_operating_point_unaided(netlists, tmp_path):
-    log = solve(netlists["plain"], UNAIDED, tmp_path)
-    assert "transient op" not in log.lower()
 
 
 @pytest.mark.parametrize("name", ["hdl21", "plain"])

@@ -124,12 +124,13 @@ SWITCH_CONTROL = (
     ("rnb", "vdd", "vset", "rsb", "vss"),
     ("rfa", "rf", "vbfp", "f1", "vdd"),
     ("rfb", "f1", "vbfp", "vdd", "vdd"),
-    # four fingers put the copy at a quarter of the slice cascode's density, so rf sits below the folding node
+    # the cascode copy runs at about a tenth of the slice cascode's density, so rf sits below the folding node and
+    # the replica's room is spent while the pair still has about 0.1 V
     ("rc", "cb", "vbcp", "rf", "vdd"),
     ("rd", "cb", "cb", "vss", "vss"),
 
-    # comparator; the rsa side is 7:2 while closed and 5:2 while open, and the steered finger keeps its current so
-    # that cs sees no charge step when the state changes
+    # comparator; the rsa side is 12:2 while closed and 6:2 while open, and the steered fingers keep their current,
+    # so cs sees no charge step when the state changes
     ("q1", "x1", "rsa", "cs", "vss"),
     ("q1h", "ch", "rsa", "cs", "vss"),
     ("qc", "x1", "closed", "ch", "vss"),
@@ -142,8 +143,8 @@ SWITCH_CONTROL = (
     # carrying y back across its threshold
     ("p3", "y", "x2", "vdd", "vdd"),
     ("n3", "y", "cb", "vss", "vss"),
-    ("n4", "y", "nb", "yl", "vss"),
-    ("n5", "yl", "closed", "vss", "vss"),
+    ("n5", "y", "closed", "yl", "vss"),
+    ("n4", "yl", "cb", "vss", "vss"),
     ("yc", "vss", "y", "vss", "vss"),
 
     # schmitt inverter
@@ -156,8 +157,8 @@ SWITCH_CONTROL = (
     ("op", "opened", "closed", "vdd", "vdd"),
     ("on", "opened", "closed", "vss", "vss"),
 
-    # local bias of the driver and the hold line; the switched limiters hang on pb and nb, never on cb, vbfp or vbt,
-    # because their sources swing by the full supply at every event
+    # local bias of the driver and the hold line; no switched device may hang on vbfp or vbt, or have its source on
+    # cb, because a source that swings by the supply kicks the gate line and makes each event ring
     ("dra", "pb", "cb", "r1", "vss"),
     ("drb", "r1", "cb", "vss", "vss"),
     ("dd", "pb", "pb", "vdd", "vdd"),
@@ -167,8 +168,8 @@ SWITCH_CONTROL = (
     # switch gate driver
     ("dp", "drive_p", "closed", "vdd", "vdd"),
     ("dl", "swg", "pb", "drive_p", "vdd"),
-    ("dm", "swg", "nb", "drive_n", "vss"),
-    ("dn", "drive_n", "closed", "vss", "vss"),
+    ("dn", "swg", "closed", "drive_n", "vss"),
+    ("dm", "drive_n", "cb", "vss", "vss"),
 
     # hold is charged from vsw through a mirror of a few nA, because a plain pass device drew the charge of the eight
     # tail-switch gates from vsw at once, dipped it by 0.1 V and made the replica reopen the switches

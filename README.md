@@ -2,7 +2,7 @@
 
 FINCH is a Python sizing tool for SKY130 low-threshold and native devices at a 1.5 V supply. It reads a block's specification table, looks devices up in gm/ID tables built from ngspice sweeps, and writes device sizes. Generators turn the sizes into netlists and Magic layouts, and the sign-off command `signoff` judges the result after extraction.
 
-Two blocks of an electrochemical sensor chip prove the tool: one channel of a bidirectional current-mirror potentiostat, whose class-AB working-electrode amplifier copies its output current into 1:1 and 10:1 replica mirrors, and a sub-1 V reference. The first cell in the tree is the channel's replica core (cells/replica_core.spice, layout/replica_core.tcl), described in doc/replica_core.rst. Its sizes are a first cut, taken from the channel plan and single-device runs, and recorded in doc/sizing.rst. `finch tables` sweeps the three devices at every process corner and temperature and writes the gm/ID tables, and `finch lookup` reads them (doc/tables.rst). `finch size` sizes every device of the channel from the tables at every corner (doc/sizing.rst): the output stage and its class-AB control, the first-stage slice, the bias block, the compensation and the slice count per load, and the replica side with its shift devices, regulating amplifiers and gate cut. Compensation capacitors are drawn as MIM units that the kit's generator can draw, and each corner takes them at its own capacitor setting. It predicts the first-stage gm, the loop's phase margin and supply rejection, the copy error, its mismatch sigma and the supply current, and writes benches that the proof tests run with the sign-off's model header for each corner and compare with the predictions. `finch netlist` generates the channel netlist from the sizes, with Hdl21 and with a plain writer (doc/netlist.rst). ngspice needs a nodeset to find the channel's operating point (doc/netlist.rst).
+Two blocks of an electrochemical sensor chip prove the tool: one channel of a bidirectional current-mirror potentiostat, whose class-AB working-electrode amplifier copies its output current into 1:1 and 10:1 replica mirrors, and a sub-1 V reference. The first cell in the tree is the channel's replica core (cells/replica_core.spice, layout/replica_core.tcl), described in doc/replica_core.rst. Its sizes are a first cut, taken from the channel plan and single-device runs, and recorded in doc/sizing.rst. `finch tables` sweeps the three devices at every process corner and temperature and writes the gm/ID tables, and `finch lookup` reads them (doc/tables.rst). `finch size` sizes every device of the channel from the tables at every corner (doc/sizing.rst): the output stage and its class-AB control, the first-stage slice, the bias block, the compensation and the slice count per load, and the replica side with its shift devices, regulating amplifiers and gate cut. Compensation capacitors are drawn as MIM units that the kit's generator can draw, and each corner takes them at its own capacitor setting. It predicts the first-stage gm, the loop's phase margin and supply rejection, the copy error, its mismatch sigma and the supply current, and writes benches that the proof tests run with the sign-off's model header for each corner and compare with the predictions. `finch netlist` generates the channel netlist from the sizes, with Hdl21 and with a plain writer (doc/netlist.rst).
 
 ## Commands
 
