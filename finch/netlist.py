@@ -4,11 +4,11 @@ from finch.generators import logic
 from finch.generators.params import (BIAS_PORTS, CHANNEL_PORTS, CONTROL_PORTS, MIM, OUTPUT_PORTS, REPLICA_PORTS,
                                      SLICE_PORTS, Mim)
 
-# The kit's fet subcircuits default to zero diffusion areas and perimeters. These expressions, which sky130-hdl21
-# writes on every fet, give each finger its diffusion, so the junction capacitances are modelled.
-FET_GEOMETRY = ("nf=1 ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' "
-                "pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' "
-                "nrs='0.29 / w' sa=0 sb=0 sd=0 mult=1")
+# The kit's fet subcircuits default to zero diffusion areas and perimeters. These expressions, the ones that
+# sky130-hdl21 writes on every fet, give each finger its diffusion, so the junction capacitances are modelled. They
+# carry no spaces, so that a netlist reader that splits on white space keeps each parameter whole.
+FET_GEOMETRY = ("nf=1 ad='int((nf+1)/2)*w/nf*0.29' As='int((nf+2)/2)*w/nf*0.29' pd='2*int((nf+1)/2)*(w/nf+0.29)' "
+                "ps='2*int((nf+2)/2)*(w/nf+0.29)' nrd='0.29/w' nrs='0.29/w' sa=0 sb=0 sd=0 mult=1")
 
 
 def title(source, tool):
