@@ -197,6 +197,8 @@ class _Reader:
         return Fet(cell, width, self.number(f"{key}.{length}"), self.count(f"{key}.{fingers}"))
 
     def mim(self, key):
+        if not isinstance(self.value(key), dict):
+            self.fail(key, "must be a table")
         if "device" in self.value(key) and self.text(f"{key}.device").removeprefix(KIT) != MIM.removeprefix(KIT):
             self.fail(f"{key}.device", f"must be {MIM.removeprefix(KIT)}")
         side = self.number(f"{key}.unit_w_um")
