@@ -61,7 +61,7 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	@! grep -n -i "^error\|error parsing\|invalid command name" build/layout/$*.log
 	test -s $@
 
-signoff: layout
+signoff: layout netlist
 	signoff run signoff/channel.toml
 
 # the thirty-sample mismatch run of the replica bench takes about seven core-minutes, so CI leaves it to
