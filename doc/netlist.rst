@@ -62,7 +62,7 @@ Sizes
 -----
 Every device takes its finger count, length and finger width from channel.json. Finger widths come from the devices table, which `finch size` writes from designs/channel.toml. The bias part's reference diodes and shift-device gate chains are under bias.references, bias.shift_p_chain and bias.shift_n_chain, and each bias branch names the line it feeds. The control part and the slice disable are sized by the logic section, which `finch size` copies unchanged from the ``[logic]`` tables of designs/channel.toml.
 
-Every fet instance carries nf, ad, As, pd, ps, nrd, nrs, sa, sb, sd, mult and m beside w and l, with the diffusion expressions of sky130-hdl21 written without spaces (for example ad='int((nf+1)/2)*w/nf*0.29'). The kit's fet subcircuits default to zero diffusion area, so these expressions are what gives each finger its junction capacitance. The amplifier and regulation benches leave them out.
+Every fet instance carries nf, ad, As, pd, ps, nrd, nrs, sa, sb, sd, mult and m beside w and l, as sky130-hdl21 writes them. The kit's fet subcircuits default to zero diffusion area, so these values are what gives each finger its junction capacitance. They are sky130-hdl21's default expressions (ad = int((nf+1)/2) * w/nf * 0.29 and so on) evaluated at nf = 1 for the finger's width, and every plain number is written without quotes. ngspice evaluates each quoted value as an expression, and the expressions with their quotes took 10.8 s of every load of the channel against 1.6 s for plain numbers (tt, ngspice 45). The amplifier and regulation benches leave the diffusion out.
 
 Control part and slice disable
 ------------------------------

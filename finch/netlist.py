@@ -4,11 +4,11 @@ from finch.generators import logic
 from finch.generators.params import (BIAS_PORTS, CHANNEL_PORTS, CONTROL_PORTS, MIM, OUTPUT_PORTS, REPLICA_PORTS,
                                      SLICE_PORTS, Mim)
 
-# The kit's fet subcircuits default to zero diffusion areas and perimeters. These expressions, the ones that
-# sky130-hdl21 writes on every fet, give each finger its diffusion, so the junction capacitances are modelled. They
-# carry no spaces, so that a netlist reader that splits on white space keeps each parameter whole.
-FET_GEOMETRY = ("nf=1 ad='int((nf+1)/2)*w/nf*0.29' As='int((nf+2)/2)*w/nf*0.29' pd='2*int((nf+1)/2)*(w/nf+0.29)' "
-                "ps='2*int((nf+2)/2)*(w/nf+0.29)' nrd='0.29/w' nrs='0.29/w' sa=0 sb=0 sd=0 mult=1")
+# The kit's fet subcircuits default to zero diffusion areas and perimeters, so every fet is written with those of
+# its finger, as sky130-hdl21 writes them.
+def _geometry(fet):
+    values = " ".join(f"{key}={value}" for key, value in fet.diffusion().items())
+    return f"nf=1 {values} sa=0 sb=0 sd=0 mult=1"
 
 
 def title(source, tool):
@@ -26,7 +26,7 @@ class _Subckt:
     def fet(self, name, drain, gate, source, bulk, fet, fingers=None):
         count = fet.fingers if fingers is None else fingers
         self.lines.append(f"x{name} {drain} {gate} {source} {bulk} {fet.cell} w={_number(fet.width)} "
-                          f"l={_number(fet.length)} {FET_GEOMETRY} m={count}")
+                          f"l={_number(fet.length)} {_geometry(fet)} m={count}")
 
     def mim(self, name, plus, minus, capacitor):
         for k in range(capacitor.units):

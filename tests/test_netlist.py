@@ -242,9 +242,18 @@ def test_title_names_the_sizes_file(netlists):
 def test_geometry_is_the_kit_wrappers_own():
     from sky130_hdl21.pdk_data import MosParams
 
-    from finch.generators.part import GEOMETRY
+    from finch.generators.params import Fet
 
     defaults = MosParams()
-    for key, text in GEOMETRY.items():
-        assert text == getattr(defaults, key).text.replace(" ", ""), key
-        assert f"{key}='{text}'" in netlist.FET_GEOMETRY
+    for width in (0.42, 2.0, 5.0, 5.6):
+        written = Fet("sky130_fd_pr__nfet_01v8_lvt", width, 1.0).diffusion()
+        for key, value in written.items():
+            expected = eval(getattr(defaults, key).text, {"int": int}, {"nf": 1, "w": width})
+            assert float(value) == pytest.approx(expected, rel=1e-5), (key, width)
+
+
+def test_netlists_carry_numbers_not_expressions(netlists):
+    for name, text in netlists.items():
+        assert "int(" not in text and "nf+" not in text, name
+
+

@@ -1,6 +1,7 @@
 import io
 import os
 import pathlib
+import re
 import time
 
 import hdl21 as h
@@ -65,10 +66,15 @@ def channel_module(c):
 
 
 def spice(c):
-    """The channel netlist as Hdl21 writes it, under the title line instead of its own header."""
+    """The channel netlist as Hdl21 writes it, under the title line instead of its own header.
+
+    Hdl21 quotes every parameter, and ngspice evaluates a quoted value as an expression, which took about seven
+    seconds of every load of the channel. Plain numbers are therefore written without their quotes.
+    """
     text = io.StringIO()
     h.netlist(channel_module(c), text, fmt="spice")
-    lines = text.getvalue().splitlines()
+    text = re.sub(r"=\'([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\'", r"=\1", text.getvalue())
+    lines = text.splitlines()
     while lines and (lines[0].startswith("*") or not lines[0].strip()):
         lines.pop(0)
     return netlist.title(c.source, "Hdl21") + "\n\n" + "\n".join(lines) + "\n"

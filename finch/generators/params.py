@@ -12,6 +12,8 @@ KIT = "sky130_fd_pr__"
 FETS = ("pfet_01v8_lvt", "nfet_01v8_lvt", "nfet_03v3_nvt")
 MIM = KIT + "cap_mim_m3_1"
 SLICE_BITS = 3
+# diffusion length beside each gate in sky130-hdl21's default expressions
+DIFFUSION_UM = 0.29
 
 
 @dataclasses.dataclass(frozen=True)
@@ -24,6 +26,18 @@ class Fet:
     @property
     def p(self):
         return self.cell.startswith(KIT + "pfet")
+
+    def diffusion(self):
+        """Drain and source areas, perimeters and squares of one finger, in the order the kit's wrapper takes them.
+
+        These are sky130-hdl21's default expressions at nf = 1, evaluated here, because ngspice spends about nine
+        seconds expanding the quoted expressions of the whole channel at every load of the netlist.
+        """
+        w = self.width
+        area = f"{w * DIFFUSION_UM:.6g}"
+        perimeter = f"{2 * (w + DIFFUSION_UM):.6g}"
+        squares = f"{DIFFUSION_UM / w:.6g}"
+        return {"ad": area, "As": area, "pd": perimeter, "ps": perimeter, "nrd": squares, "nrs": squares}
 
 
 @dataclasses.dataclass(frozen=True)

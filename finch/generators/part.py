@@ -5,11 +5,6 @@ from sky130_hdl21.primitives import MIM_M3, NMOS_1p8V_LOW, NMOS_3p3V_NAT, PMOS_1
 
 from finch.generators.params import KIT, Mim
 
-# sky130-hdl21's own diffusion expressions, written without spaces so that a netlist reader that splits on white
-# space keeps each parameter whole
-GEOMETRY = {"ad": "int((nf+1)/2)*w/nf*0.29", "As": "int((nf+2)/2)*w/nf*0.29", "pd": "2*int((nf+1)/2)*(w/nf+0.29)",
-            "ps": "2*int((nf+2)/2)*(w/nf+0.29)", "nrd": "0.29/w", "nrs": "0.29/w"}
-
 PRIMITIVES = {KIT + "pfet_01v8_lvt": PMOS_1p8V_LOW, KIT + "nfet_01v8_lvt": NMOS_1p8V_LOW,
               KIT + "nfet_03v3_nvt": NMOS_3p3V_NAT}
 
@@ -37,7 +32,7 @@ class Part:
         self.module.add(instance, name=name)
 
     def fet(self, name, drain, gate, source, bulk, fet, fingers=None):
-        geometry = {key: h.Literal(text) for key, text in GEOMETRY.items()}
+        geometry = {key: h.Literal(text) for key, text in fet.diffusion().items()}
         device = PRIMITIVES[fet.cell](w=fet.width, l=fet.length, **geometry,
                                       m=fet.fingers if fingers is None else fingers)
         self.add(device(d=self.net(drain), g=self.net(gate), s=self.net(source), b=self.net(bulk)), name)
