@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan had a design review before any design work. A second reading of the plan followed, then a review of the first cell as built, one of the plan as changed after it, one of the sizing plan for the steps after the output stage, one of the sized loop and the generator plan, and one of the sized replica side. Each finding below came with a failing case. The fixes of the plan's reviews stand in the plan, and those of the replica side's review in the sizing core. The last column names the test or run that covers the finding in this tree, or the later step that adds it. A pending key refers to a row of signoff/pending.
+The channel plan had a design review before any design work. A second reading of the plan followed, then a review of the first cell as built, one of the plan as changed after it, one of the sizing plan for the steps after the output stage, one of the sized loop and the generator plan, one of the sized replica side, and one of the generated channel. Each finding below came with a failing case. The fixes of the plan's reviews stand in the plan, and those of the replica side's review in the sizing core. The fixes of the generated channel's review are not built yet, and its cases stand as listed misses. The last column names the test or run that covers the finding in this tree, or the later step that adds it. A pending key refers to a row of signoff/pending.
 
 First review
 ------------
@@ -302,3 +302,34 @@ The replica side landed with its bench (build/size/replica_tb.spice). A reader w
      - The transfer bench with the channel (channel:spec:replica_error).
 
 The same runs held at DC at all seven corners with 36 cases a corner (the bench's cases and 1 uA at both ratios): the worst copy error was -0.096 % (ff_hot_high, 1:1, 100 nA, WE 0.25 V, against -0.087 to -0.097 % predicted), 10:1 stayed within 0.003 % everywhere, the offsets within 9.9 uV (P) and 5.6 uV (N), the P cascode kept 47 mV above VDSAT at ss_cold_low (22 mV over its requirement, as predicted), and the bias block and the regulating amplifiers drew what the supply table gives within 0.01 uA. Sensor-current steps of a decade at both ratios settled within 2 % in 0.4 to 2.6 us. The reader did not run AC or transients at sf, fs or ss_hot_low (but one range change), range changes at 1 uA, the 1 MOhm and Randles loads, the real first stage or mismatch.
+
+Review of the generated channel
+-------------------------------
+
+The generated channel (cells/channel.spice of commit 7293c5b) departs from the plan in one place: while the native pair's series switches are open, the tail switches are turned off through the hold line and sn is pulled up to VDD less a threshold, instead of a follower of VSET holding sn at its working level (doc/channel.rst, Switch control). A reader who had no part in the switch control, the slice disable or the RANGE logic ran that schematic at conditions that their own benches did not use (decks with the loop closed on 10 kOhm or the Randles cell, gear integration, one thread, 14 runs) and found R27 to R29.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R27
+     - VSET steps in 1 us from VDD - 0.25 V to 0.25 V on 10 kOhm. The switches are still open and the tail switches off, so the low-threshold pair carries the whole tail at 0.25 V and runs out of room until the comparator decides (20 to 40 us) and swg has fallen at its limited slope. WE sits 28.6 mV above VSET at tt and 95.8 mV at ss_cold_low over 10 to 40 us after the step, and is back within 1 mV only after 114 us (tt). The step up leaves WE 14.7 mV low for 43 us at tt.
+     - serious (headroom and replica_error during setpoint steps; no row steps VSET)
+     - A second, coarse threshold on the room replica that closes the switches and drives hold to vsw without the slope limit when VSET is far below the closing trip.
+     - tests/test_setpoint_steps.py, a listed miss: 28.7 mV 20 us after the step at tt.
+   * - R28
+     - Start-up with a 10 us supply ramp and VSET fixed: swg rises with VDD, so the switches come up open and the tail switches off whatever the decision. At ss_cold_low with VSET at 0.25 V, WE is 235 mV below VSET over 10 to 40 us and within 1 mV only 177 us after the supply is up.
+     - moderate (headroom in the first 0.2 ms after power-up)
+     - A power-on reset that holds the latch closed, swg at VSS and hold at vsw until the bias lines are up.
+     - tests/test_setpoint_steps.py, a listed miss: 229.7 mV 20 us after the supply is up at ss_cold_low.
+   * - R29
+     - An operating point at tt with VSET 3 mV below the opening and a nodeset on the closed state finds a second DC solution: WE 1.2001 V, swg 1.18 V (neither rail), hold 0.105 V, 57.2 uA of supply and a dead loop (unity gain at 2 kHz).
+     - to be settled (any bench that starts from an operating point near the trip)
+     - A transient from the same start at tt (WE tied to SENSE, gear) leaves it: after 400 us WE is 0.8 mV from VSET with swg at VDD and hold at VSS, so the point is an unstable solution of the latch and the driver, not a state the channel holds. Benches near the trip must set the state, as the switch-control test does with its stored start points.
+     - tests/test_switch_control.py starts every run from a stored operating point of its own bench. The psrr bench's potential search comes with step 4b (channel:spec:psrr).
+
