@@ -95,14 +95,19 @@ def voltages(log):
 @pytest.fixture(scope="module")
 def operating_points(netlists, tmp_path_factory):
     points = {}
-    for name, text in netlists.items():
+    start = ""
+    for name in ("hdl21", "plain"):
         folder = tmp_path_factory.mktemp(f"op_{name}")
-        (folder / "channel.spice").write_text(text)
-        (folder / "bench.spice").write_text(OPERATING_POINT)
+        (folder / "channel.spice").write_text(netlists[name])
+        (folder / "bench.spice").write_text(OPERATING_POINT.replace(".control", start + ".control"))
         log = run_deck(folder / "bench.spice", folder / "channel.spice", folder)
         # ngspice falls back to a transient op when gmin and source stepping fail, and that one may stop unsettled
         assert "transient op" not in log.lower(), log[-2000:]
         points[name] = voltages(log)
+        # the plain netlist starts from the Hdl21 solution, which saves its gmin stepping (about 20 s of CPU);
+        # Newton still ends on the plain netlist's own solution
+        start = "".join(f".nodeset v({node})={value:.12g}\n" for node, value in points[name][0].items()
+                        if not node.startswith(("i(", "v(")))
     return points
 
 
