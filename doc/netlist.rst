@@ -5,58 +5,7 @@ The channel is generated whole from the sizes in build/size/channel.json. `finch
 
 The circuit is the one of the sized benches (build/size/amplifier_tb.spice and regulation_tb.spice), with eight slice instances of one slice each, the compensation capacitor as its MIM units from WE to the shared cascode source, and the bench's meters, sources and stand-ins left out. The only devices are sky130_fd_pr__nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt and cap_mim_m3_1.
 
-Ports
------
-.. list-table::
-   :header-rows: 1
-
-   * - port
-     - function
-   * - VDD, VSS
-     - supply and ground
-   * - VSET
-     - WE setpoint
-   * - WE
-     - working electrode, the drains of both shift devices and the compensation capacitor
-   * - SENSE
-     - inverting input gates of every slice, tied to WE outside the cell
-   * - IOUT
-     - replica output, into a node held at 0.75 V
-   * - IBIAS
-     - 100 nA into the NMOS master of the bias part
-   * - SLICE_2, SLICE_1, SLICE_0
-     - active slices minus one; slice k conducts when k is at most SLICE
-   * - RANGE
-     - low for 1:1, high for 10:1
-
-Parts
------
-.. list-table::
-   :header-rows: 1
-
-   * - subcircuit
-     - instances
-     - contents
-   * - bias
-     - xbias
-     - NMOS master on IBIAS, PMOS master, one branch for each entry of bias.branches, the diode stacks, the reference diodes and the shift-device gate chains
-   * - slice
-     - xslice0 to xslice7
-     - both input pairs, tail source and tail switch, native series switches and the tail hold, folded cascode with its NMOS mirror, floating control pair, and the switches that disable the slice
-   * - output
-     - xoutput
-     - MP and MN arrays, one instance per finger (mp<unit>_<finger>), with the shift devices SP and SN to WE
-   * - replica
-     - xreplica
-     - P and N replica arrays, one instance per finger (unit 0 on GP and GN, units 1 to 9 on the cut lines), one cascode and two steering switches per unit, the gate cut with its pulls, and both regulating amplifiers with their MIM units
-   * - control
-     - xcontrol
-     - SLICE decoder, RANGE logic with the slow close of the gate cut, and the switch control of the native pair's series switches with the tail-switch gate line
-   * - channel
-     - top
-     - the parts above and the compensation units xcc0, xcc1 from WE to so
-
-The channel-level nets are the bias lines (vbp, vbn, vbfp, vbt, vbcp, vbcn, vsw, vsp, vsn), the output gate lines (gp, gn), the shared cascode source (so), the output drains (xp, xn), the series switch gate (swg), the tail-switch gate line (hold), the slice enables (en0 to en7 and enb0 to enb7), the steering lines (steer, steerb) and the gate lines of the cut switches and pulls (cutp, cutn, pullp, pulln).
+doc/channel.rst describes the circuit: its ports, parts, channel-level nets and device sizes.
 
 Sizes
 -----
@@ -68,18 +17,12 @@ Control part and slice disable
 ------------------------------
 The device lists of the slice disable and of the control part are in finch/generators/logic.py, and each device takes its size from the entry of the same name in channel.json's logic section. Both writers draw the lists as they stand.
 
-A disabled slice is cut from every shared line that it would load. Each bias line reaches the slice through a link (an nfet for vbt and vbcn, a pfet for vbfp and vbcp, a transmission gate for vbp and vbn, whose levels move across most of the supply over the corners) and is pulled to the rail that turns its devices off. The folding nodes and the mirror gate are pulled to VSS, and the output branch reaches gp, gn and so through links of its own, so a disabled slice leaves the output quiescent current where the enabled slices put it.
-
-The control part holds the SLICE decoder, the RANGE logic and the switch control. The decoder is one static gate per slice (NOR3, NOR2, AOI21, inverter, OAI21, NAND2 and NAND3 for slices 1 to 7) with an inverter behind each, and slice 0 is tied on. The RANGE logic drives the steering switches (steer, steerb) at once. The cut switches (cutp, cutn) close slowly through current-starved stages, fed from vbt and vbfp, onto MIM loads, and each pull (pullp, pulln) follows its switch through an interlock, so the pulls release before the switches close and the switches open before the pulls close.
-
-The switch control opens the native pair's series switches before the pair runs out of drain room. A replica of one native device under a copy of the folding source and cascode, and a second with a free drain, feed a comparator with hysteresis. A Schmitt inverter and a current-limited driver move swg with slow edges. While the switches are closed, the tail-switch gates (hold) are charged to vsw through a mirror of a few nA. While they are open, hold is pulled to VSS and an nfet in each slice holds the cut pair's tail node up.
-
 Checks
 ------
 tests/test_netlist.py builds both netlists with `finch netlist` from build/size/channel.json and checks that:
 
 * the two netlists are the same statements after continuation lines, comments, quotes, spacing and case are made uniform;
-* every node voltage of the operating point at tt agrees between the two within 10 uV, on the bench below, and the op converges without ngspice's fallback transient op;
+* every node voltage of the operating point at tt agrees between the two within 10 uV on the bench below. The Hdl21 netlist's op converges from cold without ngspice's fallback transient op, and the plain netlist's starts from a nodeset of that solution;
 * WE lies within 5 mV of VSET and the supply current between 5 and 20 uA on that bench, with slice 7 cut;
 * a finger count changed in a copy of channel.json (the slice's folding sources, and the MP fingers of a unit, which the replica units follow) reaches both netlists;
 * a missing, garbled or incomplete channel.json, one with a count that is not a whole number, and one whose logic section lacks a device of the lists or names one that is not there, each stop the command with a one-line error naming the file and the key, and nothing is written;
