@@ -179,7 +179,7 @@ def table_of(tables_folder):
 
 @pytest.fixture(scope="module")
 def sizer():
-    from finch.sizing import channel
+    from finch.sizing import output_stage
     from finch.sizing import design as design_file
     from finch.sizing import solver
 
@@ -188,19 +188,19 @@ def sizer():
         pytest.fail(f"no gm/ID tables in {tables}")
     design = design_file.Design(ROOT / "designs/channel.toml")
     corners = design_file.corners(ROOT / design.limits)
-    return channel.Sizer(design, corners, solver.Models(design, corners, tables))
+    return output_stage.Sizer(design, corners, solver.Models(design, corners, tables))
 
 
 @pytest.fixture(scope="module")
 def evaluation(sizer, sized):
-    from finch.sizing import channel
+    from finch.sizing import output_stage
     from finch.sizing import solver
 
     output, control = sized["output"], sized["control"]
     sizes = solver.Sizes(output["units"], output["mp"]["length_um"], output["mp"]["fingers_per_unit"],
                          output["mn"]["length_um"], output["mn"]["fingers_per_unit"])
     minimum = (control["idle_minimum"]["p"], control["idle_minimum"]["n"])
-    group = channel.Group(sizer.models, [sizes], [minimum])
+    group = output_stage.Group(sizer.models, [sizes], [minimum])
     result, = sizer.evaluate(group, [control["mcp_share"]], [output["quiescent_ua"] * 1e-6])
     assert result.feasible, result.failures
     return result

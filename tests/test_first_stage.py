@@ -13,7 +13,7 @@ from conftest import ROOT, case_variant
 from finch import FinchError
 from finch import sizing
 from finch.sizing import bias as bias_block
-from finch.sizing import channel
+from finch.sizing import output_stage
 from finch.sizing import design as design_file
 from finch.sizing import first_stage
 from finch.sizing import report

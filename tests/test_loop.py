@@ -226,9 +226,9 @@ def test_no_loads_fails(tmp_path):
 
 
 def test_proof_corner_must_be_a_corner(tmp_path):
-    from finch.sizing import channel
+    from finch.sizing import output_stage
     path = variant(tmp_path, 'proof_corners = ["tt"', 'proof_corners = ["nocorner"')
     design = design_file.Design(path)
     corners = design_file.corners(ROOT / design.limits)
     with pytest.raises(FinchError, match="nocorner"):
-        channel.Sizer(design, corners, None)
+        output_stage.Sizer(design, corners, None)

@@ -11,7 +11,7 @@ from conftest import ROOT, case_variant
 from finch import FinchError
 from finch import mismatch
 from finch.sizing import bias as bias_block
-from finch.sizing import channel
+from finch.sizing import output_stage
 from finch.sizing import design as design_file
 from finch.sizing import network
 from finch.sizing import replica
@@ -460,7 +460,7 @@ def test_replica_proof_corner_must_be_a_corner(tmp_path, sizer, evaluation, outc
     path = edited(tmp_path, 'proof_corners = ["tt", "ss_cold_low", "ff_hot_high"]',
                   'proof_corners = ["tt", "nocorner"]')
     with pytest.raises(FinchError) as error:
-        variant = channel.Sizer(design_file.Design(path), sizer.corners, sizer.models)
+        variant = output_stage.Sizer(design_file.Design(path), sizer.corners, sizer.models)
         served_size(monkeypatch, variant, evaluation, outcome, chosen)
     assert "'nocorner'" in str(error.value)
     assert single_line(error)

@@ -10,7 +10,7 @@ import pytest
 
 from conftest import ROOT, case_variant
 from finch import FinchError
-from finch.sizing import channel
+from finch.sizing import output_stage
 from finch.sizing import design as design_file
 from finch.sizing import solver
 from finch.sizing.solver import Sizes
@@ -139,13 +139,13 @@ def drive_figure(chosen, tmp_path_factory):
     data = json.loads((chosen / "channel.json").read_text())
     design = design_file.Design(designs)
     corners = design_file.corners(ROOT / design.limits)
-    sizer = channel.Sizer(design, corners, solver.Models(design, corners, TABLES))
+    sizer = output_stage.Sizer(design, corners, solver.Models(design, corners, TABLES))
     sizes = next(sizer.candidates())
     assert (sizes.mp_fingers, sizes.mn_fingers) == (2, 3)
 
     # the VSD of MP enters the drive figure only, so the chosen share and quiescent current still hold
     minimum = (data["control"]["idle_minimum"]["p"], data["control"]["idle_minimum"]["n"])
-    group = channel.Group(sizer.models, [sizes], [minimum])
+    group = output_stage.Group(sizer.models, [sizes], [minimum])
     result, = sizer.evaluate(group, [data["control"]["mcp_share"]], [data["output"]["quiescent_ua"] * 1e-6])
     assert result.feasible, result.failures
     return result.drive["mp_current"] * 1e6
@@ -185,18 +185,18 @@ def test_mp_drive_just_below_the_figure(drive_figure, tmp_path):
 def test_extreme_in_both_orders(pick, expected, reverse):
     items = [("ss_cold_low", 10.4), ("ff_hot_high", 11.9)]
     values = dict(reversed(items) if reverse else items)
-    assert channel.extreme(values, pick) == expected
+    assert output_stage.extreme(values, pick) == expected
 
 
 @pytest.mark.parametrize("values, pick", [({}, "least"), ({}, "greatest"), ({"tt": 1.0}, "worst"),
                                           ({"tt": 1.0}, "max"), ({"tt": 1.0}, None)])
 def test_extreme_refuses(values, pick):
     with pytest.raises(FinchError):
-        channel.extreme(values, pick)
+        output_stage.extreme(values, pick)
 
 
 def evaluation(supply, sizes=Sizes(10, 2.0, 2, 2.0, 3)):
-    return channel.Evaluation((0.8, 0.2), sizes, supply=supply)
+    return output_stage.Evaluation((0.8, 0.2), sizes, supply=supply)
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reverse"])
@@ -206,9 +206,9 @@ def test_choose_takes_the_lower_worst_supply(reverse):
     higher = evaluation({("tt", 1): 10.8e-6, ("ff_hot_high", 1): 12.3e-6})
     assert lower.feasible and higher.feasible
     tried = [higher, lower] if reverse else [lower, higher]
-    assert channel.choose([((0.8, 0.2), 0.8, tried)]) is lower
+    assert output_stage.choose([((0.8, 0.2), 0.8, tried)]) is lower
     groups = [((0.8, 0.2), 0.8, [tried[0]]), ((0.7, 0.3), 0.7, [tried[1]])]
-    assert channel.choose(groups) is lower
+    assert output_stage.choose(groups) is lower
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reverse"])
@@ -217,10 +217,10 @@ def test_choose_breaks_a_tie_by_size(reverse):
     small = evaluation({("ff_hot_high", 1): 11.921e-6}, Sizes(10, 2.0, 2, 2.0, 3))
     large = evaluation({("ff_hot_high", 1): 11.916e-6}, Sizes(10, 2.0, 2, 2.0, 4))
     tried = [large, small] if reverse else [small, large]
-    assert channel.choose([((0.8, 0.2), 0.8, tried)]) is small
+    assert output_stage.choose([((0.8, 0.2), 0.8, tried)]) is small
     lower = evaluation({("ff_hot_high", 1): 11.901e-6}, Sizes(10, 2.0, 2, 2.0, 4))
     tried = [lower, small] if reverse else [small, lower]
-    assert channel.choose([((0.8, 0.2), 0.8, tried)]) is lower
+    assert output_stage.choose([((0.8, 0.2), 0.8, tried)]) is lower
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reverse"])

@@ -6,7 +6,7 @@ import pathlib
 import time
 
 from finch import FinchError
-from finch.sizing import channel
+from finch.sizing import output_stage
 from finch.sizing import design as design_file
 from finch.sizing import first_stage
 from finch.sizing import loop as loop_sizing
@@ -68,7 +68,7 @@ def sizes_json(sizer, chosen, fault, predicted, tables_folder):
         "supply_ua": {f"{corner}_ratio{ratio}": round(value * 1e6, 3)
                       for (corner, ratio), value in chosen.supply.items()},
         "fault_supply_ua": {f"{corner}_ratio{ratio}": round(values[1][ratio] * 1e6, 3)
-                            for corner, values in fault.items() for ratio in channel.RATIOS},
+                            for corner, values in fault.items() for ratio in output_stage.RATIOS},
     }
 
 
@@ -232,11 +232,11 @@ def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="
     design = design_file.Design(designs_path)
     corners = design_file.corners(design.limits)
     models = solver.Models(design, corners, tables_folder)
-    sizer = channel.Sizer(design, corners, models)
-    points = channel.size(sizer, echo)
-    chosen = channel.choose(points)
+    sizer = output_stage.Sizer(design, corners, models)
+    points = output_stage.size(sizer, echo)
+    chosen = output_stage.choose(points)
     if chosen is None:
-        best = channel.best_failure(points)
+        best = output_stage.best_failure(points)
         detail = best.failures[0] if best and best.failures else "no candidate passed the screen"
         label = best.sizes.label(design) if best else "none"
         raise FinchError(f"no candidate meets every requirement; best {label}: {detail}")
@@ -244,7 +244,7 @@ def run(designs_path="designs/channel.toml", tables_folder="build/tables", out="
     fault = sizer.fault(chosen.sizes, chosen.control)
     least_fault = min(values[1][1] for values in fault.values())
     factor = None if least_fault > design.fault_minimum else sizer.fault_factor_needed(chosen.sizes, chosen.control)
-    predicted = channel.predictions(sizer, chosen, fault)
+    predicted = output_stage.predictions(sizer, chosen, fault)
     data = sizes_json(sizer, chosen, fault, predicted, tables_folder)
     text = report.markdown(sizer, points, chosen, fault, factor, predicted)
     benches = {"output_stage_tb.spice": testbench.deck(design, chosen.sizes, chosen.control, sizer.pair)}

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from finch.sizing import channel
+from finch.sizing import output_stage
 from finch.sizing import slice as slices
 
 
@@ -75,7 +75,7 @@ def markdown(sizer, points, chosen, fault, factor, predicted):
             rows.append([f"{minimum[0]:g} / {minimum[1]:g}", f"{share:.3f}", "no candidate passed the screen",
                          "", "", "", "", "", "not met"])
             continue
-        best = channel.choose([(minimum, share, tried)]) or min(
+        best = output_stage.choose([(minimum, share, tried)]) or min(
             pool, key=lambda each: (not each.supply, len(each.failures), each.worst_supply()))
         drive = best.drive
         rows.append([f"{minimum[0]:g} / {minimum[1]:g}", f"{best.share:.3f}", best.sizes.label(design),
@@ -106,7 +106,7 @@ def markdown(sizer, points, chosen, fault, factor, predicted):
     need_p, need_n = sizer.idle_current_needed(sizes)
     least_p = min(chosen.fraction.items(), key=lambda item: item[1][0])
     least_n = min(chosen.fraction.items(), key=lambda item: item[1][1])
-    worst_key, _ = channel.extreme(chosen.supply, "greatest")
+    worst_key, _ = output_stage.extreme(chosen.supply, "greatest")
     tt_key = (sizer.nominal.name, 1)
     out += ["### Choices", "",
             "The chosen candidate has the least worst-corner supply current of all that meet every requirement.", ""]

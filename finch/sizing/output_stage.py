@@ -1,4 +1,4 @@
-"""Sizing core of the channel: the output stage and its quiescent point (step 1) and the class-AB control (step 3)."""
+"""Output stage sizing: the output devices and their quiescent point (step 1) and the class-AB control (step 3)."""
 
 import dataclasses
 import itertools
