@@ -239,7 +239,7 @@ The sizing core's loop landed with its amplifier bench. Runs of copies of that b
      - Nothing drives the native pair's series switches, and the amplifier bench holds them closed. At tt with WE at 1.25 V the loop gain at 10 kHz reads 22.4 dB against 38.6 dB in the model, and the supply-to-WE gain -7.8 dB against -59.2 dB.
      - serious (psrr, phase_margin, headroom)
      - A comparator inside the channel drives the switches.
-     - The comparator comes with the generator step (finch:generator), and loopgain and psrr at VDD - 0.25 V with the channel (channel:spec:phase_margin, channel:spec:psrr).
+     - A comparator in the generated channel's control part opens the switches from a replica of the native pair's drain room (doc/channel.rst, Switch control). tests/test_switch_control.py ramps VSET across the trip on cells/channel.spice at tt, ss_hot_low and ff_hot_high on 10 kOhm and 1 MOhm: one toggle each way, the opening 22 to 44 mV before the switch limit. Loopgain and psrr at VDD - 0.25 V come with the channel's benches (channel:spec:phase_margin, channel:spec:psrr).
    * - R18
      - At ss_hot_low a trip 0.15 to 0.2 V above VSW comes after the native pair reaches triode, and the supply-to-WE gain reads -39.4 dB at WE 0.985 V.
      - serious (psrr)
@@ -249,7 +249,7 @@ The sizing core's loop landed with its amplifier bench. Runs of copies of that b
      - A switch event with the cut pair's tail left to fall moves WE by 74 mV with a 50 ns edge and 6.9 mV with a 5 us edge on 10 kOhm.
      - serious (replica_error)
      - The cut pair's tail is held at its working level, and the switch gates move in at least 20 us.
-     - The VSET ramp of the headroom bench, with the channel (channel:spec:headroom).
+     - The generated channel turns the tail switches off through the hold line while the switches are open and pulls sn up, instead of holding sn at its working level, because a follower of VSET would carry the native share of the tail (doc/channel.rst, Switch control). tests/test_switch_control.py reads the WE move at each event (0.14 to 0.52 mV against 1 mV) and the swg edges (18.9 to 53.1 us against 20 us, the 18.9 us with two slices at ff_hot_high a listed miss). The VSET ramp of the headroom bench comes with the channel (channel:spec:headroom).
    * - R20
      - The limits file sets the capacitors low at the ff corners, while the model and the proof benches use the typical MIM, so the bench's margin on 10 kOhm at ff_cold_high falls from 49.8 to 46.5 degrees.
      - serious (phase_margin)
@@ -259,7 +259,7 @@ The sizing core's loop landed with its amplifier bench. Runs of copies of that b
      - The 31.625 um square MIM of the loop exceeds the kit generator's 30 um, which Magic clamps with only a message, and LVS then fails.
      - serious (phase_margin, lvs)
      - The capacitor is a count of units no larger than 30 um on a side.
-     - The sizing core draws every compensation capacitor as equal units no larger than the side that the kit's Magic script allows (tests/test_mim.py), writes them to channel.json and settings.spice, and the benches draw the same units (tests/test_loop_proof.py). The generator, the writer and the layout follow in the generator step, where LVS of the channel covers them.
+     - The sizing core draws every compensation capacitor as equal units no larger than the side that the kit's Magic script allows (tests/test_mim.py), writes them to channel.json and settings.spice, and the benches draw the same units (tests/test_loop_proof.py). The Hdl21 generator and the plain writer draw the same two 22.21 um units from channel.json (tests/test_netlist.py), and LVS of the channel covers the layout when it is drawn.
    * - R22
      - A headroom sweep from 0 to VDD and back with both signs is about 604 dc points, and the amplifier bench alone took 94 s of CPU at tt with gmin stepping at 603 of them.
      - moderate (CI time)

@@ -48,5 +48,5 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPE
 | layout/ | Magic Tcl scripts, one per cell, with procedures in layout/lib/ |
 | benches/ | ngspice decks and their post scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | sizing notes, the gm/ID tables, the replica core, the channel netlist and the design review table |
+| doc/ | sizing notes, the gm/ID tables, the replica core, the channel schematic and its netlist, and the design review table |
 | tests/ | pytest tests, cases written here (cases/), planted faults (faults/) |
