@@ -244,7 +244,7 @@ The sizing core's loop landed with its amplifier bench. Runs of copies of that b
      - At ss_hot_low a trip 0.15 to 0.2 V above VSW comes after the native pair reaches triode, and the supply-to-WE gain reads -39.4 dB at WE 0.985 V.
      - serious (psrr)
      - The trip is taken from a native replica under a copy of the folding source, saturation is checked across the whole window, and psrr reads both sides of the trip.
-     - The sizing core checks every device above 1 % of its branch current at the 21 WE points and the handover in all three output states, and gives the native pair's switch limit at each corner in the report and channel.json (tests/test_first_stage.py; tests/test_first_stage_proof.py reads the pair's margin on the first-stage bench at the ss_hot_low limit). The loop model predicts the supply gain with the switches held closed at 0.90 V and 0.985 V, and tests/test_loop_proof.py compares it with the amplifier bench, three cases at 0.90 V listed as misses (doc/sizing.rst, Proof of the loop). The comparator comes with the generator step, and psrr on both sides of the trip with the channel (channel:spec:psrr).
+     - The sizing core checks every device above 1 % of its branch current at the 21 WE points and the handover in all three output states, and gives the native pair's switch limit at each corner in the report and channel.json (tests/test_first_stage.py; tests/test_first_stage_proof.py reads the pair's margin on the first-stage bench at the ss_hot_low limit). The loop model predicts the supply gain with the switches held closed at 0.90 V and 0.985 V, and tests/test_loop_proof.py compares it with the amplifier bench, three cases at 0.90 V listed as misses (doc/sizing.rst, Proof of the loop). The generated channel's comparator opens 22 to 44 mV before the switch limit at tt, ss_hot_low and ff_hot_high (tests/test_switch_control.py), and psrr on both sides of the trip comes with the channel's benches (channel:spec:psrr).
    * - R19
      - A switch event with the cut pair's tail left to fall moves WE by 74 mV with a 50 ns edge and 6.9 mV with a 5 us edge on 10 kOhm.
      - serious (replica_error)

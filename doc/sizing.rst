@@ -4,7 +4,7 @@ Sizing
 Sizing core
 -----------
 
-`finch size` (or `make size`) sizes every device of the channel from the gm/ID tables at every corner of signoff/channel.limits.toml: the output stage, its quiescent point, the class-AB control, one first-stage slice, the bias block, the compensation capacitor and the slice count per load, and the replica side (shift devices, regulating amplifiers, replica cascodes and switches, and the gate cut). Only the logic, the slice enables and the switch-control comparator are left to the generator step. The design choices are in designs/channel.toml. It writes build/size/channel.json (finger counts and lengths on the 5 nm grid, stack currents, bias ratios and the predictions), build/size/report.md (every candidate and choice with the corner that bound it), build/size/settings.spice and the proof benches output_stage_tb.spice, first_stage_tb.spice, amplifier_tb.spice, replica_tb.spice and replica_mismatch_tb.spice. Its last line gives its CPU and wall time.
+`finch size` (or `make size`) sizes every device of the channel from the gm/ID tables at every corner of signoff/channel.limits.toml: the output stage, its quiescent point, the class-AB control, one first-stage slice, the bias block, the compensation capacitor and the slice count per load, and the replica side (shift devices, regulating amplifiers, replica cascodes and switches, and the gate cut). The logic, the slice enables and the switch-control comparator were designed with the generators, and their sizes are in the ``[logic]`` tables of designs/channel.toml (doc/channel.rst). The design choices are in designs/channel.toml. It writes build/size/channel.json (finger counts and lengths on the 5 nm grid, stack currents, bias ratios and the predictions), build/size/report.md (every candidate and choice with the corner that bound it), build/size/settings.spice and the proof benches output_stage_tb.spice, first_stage_tb.spice, amplifier_tb.spice, replica_tb.spice and replica_mismatch_tb.spice. Its last line gives its CPU and wall time.
 
 The output stage is solved as a circuit from the tables: MP and MN, the control pair of every slice in parallel between their gates, and the two diode stacks, each an output-type diode under a control-type diode. The control devices are looked up with their drain-source voltage, body effect included, because the control NMOS falls into triode while MP drives from its gate floor. The unknown is the MP gate voltage. MP then carries the load and the MN current, the MN gate follows from the MN curve, and the control pair must pass the pair current from the MP gate to the MN gate. That residual rises with the MP gate voltage, so a Newton step on it, with a bisection whenever a step leaves the bracket, converges for every case. Where a control device is driven below VGS = 0 and the tables end, it carries no current, which gives the least idle current of the other output device and never more. Where that cut-off makes the residual jump across zero, the root is taken at the edge and the device carries what its partner leaves. Every case of a search (candidates, corners, WE potentials and drive states) is solved in one call on arrays, with the tables of all seven corners held in one array per device.
 
@@ -616,7 +616,7 @@ Gate cut
 
 The series switches are one finger each, 5.6/2 um (P) and 2/2 um (N) (review case R10). The pulls to the rail are single 0.42/2 um devices, whose off current comes from the logic-width data of the tables (doc/tables.rst). At 1:1 the P pull leaks into the nine gates through the closed switch and moves the copy at 100 nA by 0.093 % at ff_hot_high, within the 0.1 % that the designs file allows before it stacks the pulls.
 
-The cut lines charge from GP and GN when the switches close (review case R12). The pulls must be released with a fast edge before the series switches start to close, and the switches opened before the pulls close, because a pull and a half-closed switch together pass current straight from an output gate line to the rail (review case R23). The switches then close slowly: the P switch's gate falls at 0.41 V/us and the N switch's rises at 1.14 V/us, and each switch follows its gate as a source follower, so its nine gates (0.24 pF on the P side and 0.09 pF on the N side at most) draw at most 100 nA from the gate line for about 1.7 us. The loop holds GP and GN against those currents. With 1 uA and 10 uA flowing either way, the loop model moves GP by at most 3.3, 11.5 and 9.0 mV, GN by 4.8, 12.1 and 13.3 mV and WE by 0.83, 4.03 and 0.69 mV on 10 kOhm (seven slices), 1 MOhm and the Randles cell (ff_hot_high, -10 uA). The two lines pull WE in opposite directions, so WE moves less than either gate line would move it alone. Joining the lines at once would move GP by up to 305 mV and GN by up to 136 mV. The gate drive that gives the slopes and the order is part of the control logic of the generator step.
+The cut lines charge from GP and GN when the switches close (review case R12). The pulls must be released with a fast edge before the series switches start to close, and the switches opened before the pulls close, because a pull and a half-closed switch together pass current straight from an output gate line to the rail (review case R23). The switches then close slowly: the P switch's gate falls at 0.41 V/us and the N switch's rises at 1.14 V/us, and each switch follows its gate as a source follower, so its nine gates (0.24 pF on the P side and 0.09 pF on the N side at most) draw at most 100 nA from the gate line for about 1.7 us. The loop holds GP and GN against those currents. With 1 uA and 10 uA flowing either way, the loop model moves GP by at most 3.3, 11.5 and 9.0 mV, GN by 4.8, 12.1 and 13.3 mV and WE by 0.83, 4.03 and 0.69 mV on 10 kOhm (seven slices), 1 MOhm and the Randles cell (ff_hot_high, -10 uA). The two lines pull WE in opposite directions, so WE moves less than either gate line would move it alone. Joining the lines at once would move GP by up to 305 mV and GN by up to 136 mV. The RANGE logic of the generated channel gives the order by an interlock. Its cut stages are sized for the charge current instead of these slopes, because design runs read 0.32 pF and 0.28 pF on the nine cut gates rather than 0.24 pF and 0.09 pF, so the model's gate capacitance, and with it the moves above, is low by up to three times on the N side (doc/channel.rst, RANGE logic).
 
 Copy error
 ^^^^^^^^^^
