@@ -411,3 +411,44 @@ Widths are those of one finger. The counts are fingers, per slice for the slice 
      - 2 units
 
 The SLICE decoder's, the RANGE logic's and the switch control's sizes are in the ``[logic]`` tables of designs/channel.toml, which `finch size` copies into channel.json. Every pfet that can be off with its source at VDD is 0.42 um wide and at least 1 um long, but for the analog devices of the switch control at table widths. Of these, the second-stage load of its comparator (xp3, 5.6/2 um) is off with its source at VDD while the switches are open, and its leakage at ff_hot_high is part of the control's 80.3 nA.
+
+Proof on the generated channel
+------------------------------
+
+The sizing core's predictions are being compared with runs of cells/channel.spice itself: the supply current at both ratios with two and eight slices, the first-stage gm at three WE potentials, the loop on the three loads at both ratios, the copy error at 100 nA and 10 uA (1:1) and 10 uA and 100 uA (10:1), and the loop at each load's worst predicted condition. That module is not in CI yet, because every operating point of the channel needs gmin stepping (10 to 20 s of CPU each) and a corner's deck took 2 to 9 minutes of CPU. A first run at tt, ss_cold_low and ff_hot_high (cells/channel.spice of commit 7293c5b) passed 119 of 136 checks. At tt every figure agreed within its tolerance: the supply current read 0.92 to 0.96 of the prediction, the first-stage gm 0.996 to 1.005, and the unity-gain frequency 0.83 to 1.07.
+
+.. list-table:: Misses of the first run
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - predicted
+     - channel
+   * - supply gain at 10 kHz, every load and ratio
+     - ff_hot_high
+     - -77.5 to -80.7 dB
+     - -63.7 to -69.9 dB
+   * - phase margin, 1 MOhm, 1:1 and 10:1
+     - ss_cold_low
+     - 69.6, 84.3 deg
+     - 55.4, 71.4 deg
+   * - unity-gain frequency, Randles cell, 1:1 and 10:1
+     - ss_cold_low
+     - 155.5, 243 kHz
+     - 107.6, 164.9 kHz
+   * - copy error at +-100 nA, 1:1
+     - ff_hot_high
+     - +-0.085 %
+     - +-0.12 %
+   * - phase margin at the worst predicted condition, 10 kOhm (WE 0.25 V, 10:1)
+     - ff_cold_high
+     - 54.9 deg
+     - 49.2 deg
+   * - phase margin at the worst predicted condition, 1 MOhm (WE 0.787 V, +0.5 uA, 1:1)
+     - ff_cold_high
+     - 56.0 deg
+     - 39.5 deg
+
+Two copy cases at -10 uA at ss_cold_low read -99 % and +21 % after their operating points fell back to a transient, so they say nothing about the copy yet. The supply-gain misses at ff_hot_high are those of the amplifier bench (doc/sizing.rst). On 1 MOhm the channel keeps 11 to 16 degrees less margin than the amplifier bench, which has no shift devices, no real regulating amplifiers and no disabled slices on the gate lines.
+
+The generated channel must keep 50 degrees at each load's worst condition, and it does not. Raising the model's required excess (loop.model_margin_excess_deg in designs/channel.toml) from 4.8 to 16.5 degrees makes `finch size` choose four slices on 10 kOhm, one on 1 MOhm and five on the Randles cell, for 4.5, 6.0 and 3.4 dB less loop gain at 10 kHz at tt and a least predicted rejection of 53.3 dB. That change is not taken yet.

@@ -254,7 +254,7 @@ The sizing core's loop landed with its amplifier bench. Runs of copies of that b
      - The limits file sets the capacitors low at the ff corners, while the model and the proof benches use the typical MIM, so the bench's margin on 10 kOhm at ff_cold_high falls from 49.8 to 46.5 degrees.
      - serious (phase_margin)
      - Each corner's capacitor setting in the model and the proof benches.
-     - Every proof run builds its model header from the corner's process, resistor and capacitor files (tests/conftest.py), and the loop and regulation models take the MIM at each corner's setting from the kit's parameter files (tests/test_mim.py). The loop model must show the bench's 50 degrees plus the 4.8 degrees by which it has read high, so 10 kOhm runs seven slices, and tests/test_loop_proof.py runs the amplifier bench at each load's worst predicted condition and fails below 50 degrees (doc/sizing.rst, Loop). The generated schematic's loop proof waits for the generator step.
+     - Every proof run builds its model header from the corner's process, resistor and capacitor files (tests/conftest.py), and the loop and regulation models take the MIM at each corner's setting from the kit's parameter files (tests/test_mim.py). The loop model must show the bench's 50 degrees plus the 4.8 degrees by which it has read high, so 10 kOhm runs seven slices, and tests/test_loop_proof.py runs the amplifier bench at each load's worst predicted condition and fails below 50 degrees (doc/sizing.rst, Loop). On the generated schematic the first runs of the channel proof read 49.2 degrees (10 kOhm) and 39.5 degrees (1 MOhm) at those conditions, so the rule is not met yet, and that module is not in CI yet (finch:proof, doc/channel.rst).
    * - R21
      - The 31.625 um square MIM of the loop exceeds the kit generator's 30 um, which Magic clamps with only a message, and LVS then fails.
      - serious (phase_margin, lvs)
