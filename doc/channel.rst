@@ -1,7 +1,7 @@
 Channel schematic
 =================
 
-The channel is one potentiostat channel: a unity-gain WE amplifier whose class-AB output devices are copied into IOUT by 1:1 and 10:1 replica mirrors. cells/channel.spice holds its schematic, which `finch netlist` generates from the sizes in build/size/channel.json (doc/netlist.rst). Every device is a sky130_fd_pr__nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt or cap_mim_m3_1, and the cell holds no ideal element. Sizes and figures below are those of the netlist built from commit COMMIT.
+The channel is one potentiostat channel: a unity-gain WE amplifier whose class-AB output devices are copied into IOUT by 1:1 and 10:1 replica mirrors. cells/channel.spice holds its schematic, which `finch netlist` generates from the sizes in build/size/channel.json (doc/netlist.rst). Every device is a sky130_fd_pr__nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt or cap_mim_m3_1, and the cell holds no ideal element. Sizes and figures below are those of cells/channel.spice as of commit 7293c5b, which later commits leave unchanged.
 
 Ports
 -----
