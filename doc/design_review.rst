@@ -332,4 +332,9 @@ The generated channel (cells/channel.spice of commit 7293c5b) departs from the p
      - to be settled (any bench that starts from an operating point near the trip)
      - A transient from the same start at tt (WE tied to SENSE, gear) leaves it: after 400 us WE is 0.8 mV from VSET with swg at VDD and hold at VSS, so the point is an unstable solution of the latch and the driver, not a state the channel holds. Benches near the trip must set the state, as the switch-control test does with its stored start points.
      - tests/test_switch_control.py starts every run from a stored operating point of its own bench. The psrr bench's potential search comes with step 4b (channel:spec:psrr).
+   * - R30
+     - WE oscillates with sensor current, on 1 MOhm (two slices) from a few microamperes at tt and on 10 kOhm (seven slices) near 100 uA at 10:1.
+     - serious (replica_error, phase_margin)
+     - Not settled.
+     - The transfer and loopgain benches (channel:spec:replica_error, channel:spec:phase_margin).
 
