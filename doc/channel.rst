@@ -200,7 +200,7 @@ The requirements are an opening before the switch limit of the sizing report, at
 
 The opening lies 22 to 44 mV ahead of the switch limit, where the native pair still carries up to 46 % of the tail at ss_hot_low. Handing that share to the upper pair moves the first-stage gm by -3.0 to +1.2 % at the trips. Most of the WE move at a closing is a step of about 0.45 mV, because the native and the upper pair do not share the same systematic offset.
 
-The tail node sn is not held at its working level while the switches are open, as the plan asks. It sits at VDD less an lvt threshold, 50 mV above the working level at ss_hot_low and 156 mV below it at ss_cold_low. The pair's tail is off at the closing, so the event still moves WE by less than 0.53 mV. Two more weaknesses are known from the review of the generated channel (doc/design_review.rst, R27 and R28). On 10 kOhm with seven slices, a fast setpoint step down across the trip and start-up with VSET low both leave the switches open for tens of microseconds, so WE is 28.7 mV (tt) and 229.7 mV (ss_cold_low) from VSET 20 us after the event (tests/test_setpoint_steps.py, listed misses). On 1 MOhm with two slices at ss_cold_low, start-up with VSET at 0.25 V is far slower and leaves WE far below VSET for much longer. Design runs of the control with thirty-sample mismatch at four corners opened every sample before the switch limit, but one sample at ss_cold_low had 14.7 mV of hysteresis and three of 80 toggled twice at one event. These runs are outside the tree.
+The tail node sn is not held at its working level while the switches are open, as the plan asks. It sits at VDD less an lvt threshold, 50 mV above the working level at ss_hot_low and 156 mV below it at ss_cold_low. The pair's tail is off at the closing, so the event still moves WE by less than 0.53 mV. Two more weaknesses are known from the review of the generated channel (doc/design_review.rst, R27 and R28). On 10 kOhm with seven slices, a fast setpoint step down across the trip and start-up with VSET low both leave the switches open for tens of microseconds, so WE is 28.7 mV (tt) and 229.7 mV (ss_cold_low) from VSET 20 us after the event (tests/test_setpoint_steps.py, listed misses). On 1 MOhm with two slices at ss_cold_low, start-up with VSET at 0.25 V is far slower, and WE stays well below VSET for much longer. Design runs of the control with thirty-sample mismatch at four corners opened every sample before the switch limit, but one sample at ss_cold_low had 14.7 mV of hysteresis and three of 80 toggled twice at one event. These runs are outside the tree.
 
 Slice enables
 -------------
